@@ -56,6 +56,8 @@ let ota_current = 0
 let out_cm_error = 0
 let pin_current_worst = 0
 let ota_current_worst = 0
+let cm_error_worst = 0
+let hot_current_worst = 0
 let op_failures = 0
 let index = 0
 
@@ -78,6 +80,7 @@ foreach common_mode 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6
   let ota_current = max(abs(i(vprobe_p)), abs(i(vprobe_n)))
   let pin_current_worst = max(pin_current_worst, pin_current)
   let ota_current_worst = max(ota_current_worst, ota_current)
+  let cm_error_worst = max(cm_error_worst, out_cm_error)
 
   * GAIN AT 1 KHZ
   ac lin 1 1k 1k
@@ -87,17 +90,39 @@ foreach common_mode 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6
   echo "input common mode $common_mode V: gain $&gain dB, pin current $&pin_current A, OTA input current $&ota_current A, output common mode off vcm by $&out_cm_error V"
 end
 
+* OTA INPUT CURRENT AT 70 C
+* The input source-bulk junctions leak most when hot, so the figure is the OTA's own input current
+* (the probes between the switches and the OTA) at 70 C, worst over the common-mode range.
+option temp=70
+foreach common_mode 0.2 0.3 0.4 0.5 0.6
+  alter vinp dc = $common_mode
+  alter vinn dc = $common_mode
+  op
+  let o1_headroom = v(avdd) - (v(xota.o1p) + v(xota.o1n))/2
+  let op_good = (min(v(outp), v(outn)) gt 0.1) & (max(v(outp), v(outn)) lt v(avdd) - 0.1) & (o1_headroom gt 0.05) & (o1_headroom lt 0.6)
+  set op_good = $&op_good
+  if $op_good = 0
+    let op_failures = op_failures + 1
+  end
+  let ota_current = max(abs(i(vprobe_p)), abs(i(vprobe_n)))
+  let hot_current_worst = max(hot_current_worst, ota_current)
+  echo "70 C, input common mode $common_mode V: OTA input current $&ota_current A"
+end
+
 * DEVIATION FROM 0.4 V
 * sweep point 4 is 0.4 V
 let deviation = abs(gain_db - gain_db[4])
 let deviation_worst = vecmax(deviation)
 
 if op_failures = 0
-  let iin_na = pin_current_worst * 1e9
+  let pin_na = pin_current_worst * 1e9
+  let ota_iin_na = ota_current_worst * 1e9
+  echo "largest pin current $&pin_na nA, largest OTA input current $&ota_iin_na nA at the corner's temperature"
+  let iin_na = hot_current_worst * 1e9
+  let out_cm_error_mv = cm_error_worst * 1e3
   echo "gain_dev_db = $&deviation_worst"
   echo "iin_na = $&iin_na"
-  let ota_iin_na = ota_current_worst * 1e9
-  echo "largest OTA input current $&ota_iin_na nA"
+  echo "out_cm_error_mv = $&out_cm_error_mv"
 else
   echo "error: operating point outside its window at $&op_failures common modes, no figures printed"
 end

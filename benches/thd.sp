@@ -24,9 +24,10 @@ Rcode1 0 code1 1k
 Rcode0 0 code0 1k
 
 * INPUTS
-* 0.1 V peak differential around 0.4 V, so 0.4 V peak at the output
-Vsignal_p source_p 0 dc 0.4 sin(0.4 0.05 1k)
-Vsignal_n source_n 0 dc 0.4 sin(0.4 -0.05 1k)
+* 0.1 V peak differential, so 0.4 V peak at the output; the common mode is stepped in the control block
+Vcommon common 0 dc 0.4
+Vsignal_p source_p common dc 0 sin(0 0.05 1k)
+Vsignal_n source_n common dc 0 sin(0 -0.05 1k)
 Rsource_p source_p inp 1k
 Rsource_n source_n inn 1k
 
@@ -44,18 +45,25 @@ Cload_n outn 0 10p
 set num_threads=1
 save outp outn vcm
 
-* TRANSIENT
-* One period settles the loop from the operating point. The post script takes the last two.
-tran 1u 3m 0 1u
-wrdata thd.dat v(outp) v(outn)
+* TRANSIENTS AT THREE INPUT COMMON MODES
+* One period settles the loop from the operating point. The post script takes the last two of
+* each file and reports the worst.
+let index = 0
+foreach common_mode 0.2 0.4 0.6
+  let index = index + 1
+  alter vcommon dc = $common_mode
+  tran 1u 3m 0 1u
+  set tag = "$&index"
+  wrdata thd_cm{$tag}.dat v(outp) v(outn)
 
-* STATE CHECK
-* An output common mode far from vcm means a false operating point, and the run stops.
-let common = (v(outp) + v(outn)) / 2 - v(vcm)
-meas tran common_mean avg common from=1m to=3m > /dev/null
-if abs(common_mean) > 0.2
-  echo "error: output common mode $&common_mean V from vcm"
-  quit 1
+  * STATE CHECK
+  * An output common mode far from vcm means a false operating point, and the run stops.
+  let common = (v(outp) + v(outn)) / 2 - v(vcm)
+  meas tran common_mean avg common from=1m to=3m > /dev/null
+  if abs(common_mean) > 0.2
+    echo "error: output common mode $&common_mean V from vcm at input common mode $common_mode V"
+    quit 1
+  end
 end
 .endc
 .end

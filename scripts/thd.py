@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import glob
 import os
 import sys
 import warnings
@@ -89,29 +90,37 @@ def cm_excursion_mv(time, outp, outn, freq=1e3, periods=2):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="THD and output common-mode "
                                      "excursion from an ngspice wrdata file")
-    default = None
-    if os.environ.get("SIGNOFF_DIR"):
-        default = os.path.join(os.environ["SIGNOFF_DIR"], "thd.dat")
-    parser.add_argument("path", nargs="?", default=default)
+    parser.add_argument("paths", nargs="*", help="wrdata files; default: thd_*.dat in SIGNOFF_DIR")
     parser.add_argument("--freq", type=float, default=1e3, help="fundamental in Hz")
     parser.add_argument("--periods", type=int, default=2,
                         help="whole periods taken from the end of the file")
     args = parser.parse_args(argv)
-    if args.path is None:
-        parser.error("no data file given and SIGNOFF_DIR is not set")
+    paths = args.paths
+    if not paths:
+        if not os.environ.get("SIGNOFF_DIR"):
+            parser.error("no data file given and SIGNOFF_DIR is not set")
+        paths = sorted(glob.glob(os.path.join(os.environ["SIGNOFF_DIR"], "thd_*.dat")))
+        if not paths:
+            print("thd.py: no thd_*.dat file in SIGNOFF_DIR", file=sys.stderr)
+            return 1
     if args.freq <= 0 or args.periods < 1:
         parser.error("--freq and --periods must be positive")
 
-    try:
-        time, outp, outn = read_wrdata(args.path)
-        thd = thd_dbc(time, outp - outn, args.freq, args.periods)
-        excursion = cm_excursion_mv(time, outp, outn, args.freq, args.periods)
-    except DataError as error:
-        print(f"thd.py: {error}", file=sys.stderr)
-        return 1
+    # every file must read, so a missing common mode fails rather than shrinking the worst
+    results = []
+    for path in paths:
+        try:
+            time, outp, outn = read_wrdata(path)
+            thd = thd_dbc(time, outp - outn, args.freq, args.periods)
+            excursion = cm_excursion_mv(time, outp, outn, args.freq, args.periods)
+        except DataError as error:
+            print(f"thd.py: {error}", file=sys.stderr)
+            return 1
+        results.append((thd, excursion))
+        print(f"{os.path.basename(path)}: THD {thd:.3f} dBc, common-mode excursion {excursion:.4f} mV")
 
-    print(f"thd_dbc = {thd:.3f}")
-    print(f"cm_excursion_mv = {excursion:.4f}")
+    print(f"thd_dbc = {max(thd for thd, _ in results):.3f}")
+    print(f"cm_excursion_mv = {max(excursion for _, excursion in results):.4f}")
     return 0
 
 

@@ -41,7 +41,7 @@ def write(path, time, outp, outn):
 def run(*args):
     result = subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
                             capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     return result.returncode, {name: float(value) for name, value in figures.items()}
 
 
@@ -83,7 +83,55 @@ def test_cm_excursion(tmp_path):
     assert figures["cm_excursion_mv"] == pytest.approx(5.0, abs=0.02)
 
 
+# WORST OF SEVERAL COMMON MODES
+
+def distorted(time, h2_dbc):
+    phase = 2 * np.pi * FREQ * time
+    return AMPLITUDE * (np.sin(phase) + 10 ** (h2_dbc / 20) * np.sin(2 * phase))
+
+
+@pytest.mark.parametrize("order", [(-70.0, -55.0), (-55.0, -70.0)])
+def test_worst_of_files(tmp_path, order):
+    time = time_axis()
+    paths = []
+    for index, h2_dbc in enumerate(order):
+        diff = distorted(time, h2_dbc)
+        common = 0.4 + 1e-3 * (index + 1) * np.sin(4 * np.pi * FREQ * time)
+        paths.append(write(tmp_path / f"thd_cm{index}.dat", time, common + diff / 2, common - diff / 2))
+    code, figures = run(*paths, "--periods", 3)
+    assert code == 0
+    assert figures["thd_dbc"] == pytest.approx(-55.0, abs=0.1)
+    assert figures["cm_excursion_mv"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_default_reads_every_common_mode(tmp_path):
+    time = time_axis()
+    for index, h2_dbc in enumerate((-72.0, -58.0, -66.0)):
+        diff = distorted(time, h2_dbc)
+        write(tmp_path / f"thd_cm{index + 1}.dat", time, 0.4 + diff / 2, 0.4 - diff / 2)
+    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert result.returncode == 0
+    assert "thd_dbc = -58.0" in result.stdout
+
+
 # BAD INPUT
+
+def test_one_bad_file_of_several(tmp_path):
+    time = time_axis()
+    diff = differential(time)
+    good = write(tmp_path / "thd_cm1.dat", time, 0.4 + diff / 2, 0.4 - diff / 2)
+    bad = tmp_path / "thd_cm2.dat"
+    bad.write_text("1e-6 0.4 1e-6 0.4\n2e-6 0.41 2e-6 nope\n")
+    code, figures = run(good, bad)
+    assert code != 0 and not figures
+
+
+def test_no_file_in_run_folder(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert result.returncode != 0 and "thd_dbc" not in result.stdout
+
 
 def test_missing_file(tmp_path):
     code, figures = run(tmp_path / "absent.dat")
