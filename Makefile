@@ -3,7 +3,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 
-.PHONY: all netlists sim check test pending clean
+.PHONY: all netlists sim check test pending crossings clean
 
 all: rtl netlists
 
@@ -21,6 +21,15 @@ build/netlists/lg_trimdac.spice: scripts/gen_trimdac.py analog/lg_trimdac.spice
 sim: all
 	$(SIGNOFF) sim $(CONFIG) top --corner tt -j $(JOBS) --out build/sim
 	cat build/sim/spec/table.md
+
+# CROSSINGS OF THE RANGES
+# each block's shortest bench at every crossing that the locked corners leave out; outside CI
+CROSSING_BENCHES := ol stab load noise thd cmsweep trimrange startup cmp
+crossings: all
+	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS) \
+	  --corner $$(sed -n 's/^name = "\(.*_[0-9]*c\)"$$/\1/p' crossings/crossings.toml | paste -sd,) \
+	  --out build/crossings | tee build/crossings.log
+	$(PYTHON) scripts/results_table.py --config crossings/crossings.toml --by-corner build/crossings
 
 # SIGN-OFF
 test: all

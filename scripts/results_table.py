@@ -1,13 +1,41 @@
 #!/usr/bin/env python3
-"""Types out the README's results table from a signoff run's spec/values.csv."""
+"""Types out a results table from a signoff run's spec/values.csv."""
 
+import argparse
 import csv
 import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
 
+# CONFIGURATION
+
+def load_config(path):
+    """The configuration with its includes merged: corners and rows of every file, in order."""
+    config = tomllib.loads(Path(path).read_text())
+    merged = {"corner": [], "spec": []}
+    if "include" in config:
+        included = load_config(config["include"])
+        merged["corner"] += included["corner"]
+        merged["spec"] += included["spec"]
+    merged["corner"] += config.get("corner", [])
+    merged["spec"] += config.get("spec", [])
+    return merged
+
+
+def read_values(run_dir):
+    path = Path(run_dir) / "spec" / "values.csv"
+    if not path.is_file():
+        raise SystemExit(f"results_table: {path} is missing")
+    values, sources = {}, {}
+    with open(path) as handle:
+        for row in csv.DictReader(handle):
+            values.setdefault(row["row"], []).append((row["where"], float(row["value"])))
+            sources.setdefault(row["row"], set()).add(row.get("netlist") or "")
+    return values, sources
+
+
+# CELLS
 
 def limit_text(spec):
     parts = []
@@ -16,6 +44,10 @@ def limit_text(spec):
     if "max" in spec:
         parts.append(f"at most {spec['max']:g}")
     return " and ".join(parts) + (f" {spec['unit']}" if spec.get("unit") else "")
+
+
+def holds(spec, value):
+    return ("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
 
 
 def cell(values, corner):
@@ -30,26 +62,56 @@ def cell(values, corner):
 def status(spec, values):
     if not values:
         return "not measured"
-    met = all(("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
-              for _, value in values)
+    met = all(holds(spec, value) for _, value in values)
     return ("met" if met else "missed") + (" (stretch)" if spec.get("stretch") else "")
 
 
-def main(run_dir):
-    config = tomllib.loads(Path("signoff/launchgain.toml").read_text())
-    limits = tomllib.loads(Path(config["include"]).read_text())
-    values = {}
-    with open(Path(run_dir) / "spec" / "values.csv") as handle:
-        for row in csv.DictReader(handle):
-            values.setdefault(row["row"], []).append((row["where"], float(row["value"])))
+# TABLES
 
-    lines = ["| row | figure | limit | tt | ss_cold | ff_hot | status |", "|---|---|---|---|---|---|---|"]
-    for spec in limits["spec"] + config.get("spec", []):
+def by_row(config, values, sources):
+    corners = [corner["name"] for corner in config["corner"]]
+    lines = ["| row | figure | limit | " + " | ".join(corners) + " | from | status |",
+             "|---" * (len(corners) + 5) + "|"]
+    for spec in config["spec"]:
         found = values.get(spec["name"], [])
-        corners = " | ".join(cell(found, corner) for corner in CORNERS)
-        lines.append(f"| {spec['name']} | {spec['figure']} | {limit_text(spec)} | {corners} | {status(spec, found)} |")
+        cells = " | ".join(cell(found, corner) for corner in corners)
+        source = ", ".join(sorted(s for s in sources.get(spec["name"], ()) if s))
+        lines.append(f"| {spec['name']} | {spec['figure']} | {limit_text(spec)} | {cells} | {source} | "
+                     f"{status(spec, found)} |")
+    return lines
+
+
+def by_corner(config, values):
+    """One line a corner, one column a row that was measured; a miss is marked with an asterisk."""
+    corners = [corner["name"] for corner in config["corner"]]
+    specs = [spec for spec in config["spec"] if spec["name"] in values and not spec.get("stretch")]
+    lines = ["| corner | " + " | ".join(spec["name"] for spec in specs) + " |", "|---" * (len(specs) + 1) + "|"]
+    for corner in corners:
+        cells = []
+        for spec in specs:
+            found = [value for where, value in values[spec["name"]] if where == corner]
+            if not found:
+                cells.append("")
+                continue
+            cells.append(" ".join(f"{value:.4g}" + ("" if holds(spec, value) else "*") for value in found))
+        if any(cells):
+            lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run_dir", nargs="?", default="build/signoff/launchgain")
+    parser.add_argument("--config", default="signoff/launchgain.toml")
+    parser.add_argument("--by-corner", action="store_true", help="one line a corner")
+    args = parser.parse_args(argv)
+
+    config = load_config(args.config)
+    values, sources = read_values(args.run_dir)
+    lines = by_corner(config, values) if args.by_corner else by_row(config, values, sources)
     print("\n".join(lines))
+    return 0
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/launchgain")
+    sys.exit(main())
