@@ -6,12 +6,24 @@ import sys
 UNIT_W = 2.0       # one bias finger, 1.56 nA (the bias diode is 64 fingers for 100 nA)
 UNIT_L = 16
 SWITCH_L = 0.35
+SPLIT_BIT = 2      # bits below this are built from strings
+STRING_LENGTH = 7
+STRING_FINGERS = 4  # w=8, inside the bias diode's bin
 
 
-def mos(name, d, g, s, b, model, w, l, fingers=1):
+def mos(name, d, g, s, b, model, w, l, fingers=1, reason=""):
     area = round(0.29 * w, 3)
     perim = round(2 * (w + 0.29), 3)
-    return f"{name} {d} {g} {s} {b} sky130_fd_pr__{model} w={w:g} l={l:g}{f' nf={fingers}' if fingers > 1 else ''} as={area:g} ad={area:g} ps={perim:g} pd={perim:g}"
+    line = f"{name} {d} {g} {s} {b} sky130_fd_pr__{model} w={w:g} l={l:g}{f' nf={fingers}' if fingers > 1 else ''} as={area:g} ad={area:g} ps={perim:g} pd={perim:g}"
+    return f"{line} ; {reason}" if reason else line
+
+
+def string_unit(prefix, drain, inner):
+    """Seven four-finger devices in series from avdd to drain."""
+    nodes = ["avdd"] + [f"{inner}{index}" for index in range(1, STRING_LENGTH)] + [drain]
+    return [mos(f"{prefix}{index + 1}", nodes[index + 1], "vbp", nodes[index], "avdd", "pfet_01v8_lvt",
+                STRING_FINGERS * UNIT_W, UNIT_L, STRING_FINGERS, "one of seven in a unit string")
+            for index in range(STRING_LENGTH)]
 
 
 def switch_width(bit):
@@ -25,17 +37,26 @@ def main():
         f".subckt lg_trimdac avdd vss dvdd vbp {ports} tie_en o1p o1n",
         "",
         "* CURRENT UNITS",
-        "* A unit is one bias finger in series with two in parallel, 2/3 of a finger (1.04 nA); bit k has 2^k.",
+        "* A unit is one bias finger in series with two in parallel (2/3 of a finger); bit k has 2^k.",
         "* 1/2 gave too little span at ss_cold (37 mV against 40).",
     ]
-    for bit in range(7):
+    for bit in range(SPLIT_BIT, 7):
         fingers = 2 ** bit
-        lines.append(mos(f"Xmu{bit}a", f"m{bit}", "vbp", "avdd", "avdd", "pfet_01v8_lvt", UNIT_W * fingers, UNIT_L, fingers))
-        lines.append(mos(f"Xmu{bit}b", f"u{bit}", "vbp", f"m{bit}", "avdd", "pfet_01v8_lvt", 2 * UNIT_W * fingers, UNIT_L, 2 * fingers))
-    lines.append("* half LSB for the search: three bias fingers in series, 1/3 of a finger")
-    chain = ["avdd", "mh1", "mh2", "uh"]
-    for index in range(3):
-        lines.append(mos(f"Xmuh{index + 1}", chain[index + 1], "vbp", chain[index], "avdd", "pfet_01v8_lvt", UNIT_W, UNIT_L))
+        lines.append(mos(f"Xmu{bit}a", f"m{bit}", "vbp", "avdd", "avdd", "pfet_01v8_lvt", UNIT_W * fingers, UNIT_L, fingers,
+                         f"{fingers} bias fingers, top of {fingers} units"))
+        lines.append(mos(f"Xmu{bit}b", f"u{bit}", "vbp", f"m{bit}", "avdd", "pfet_01v8_lvt", 2 * UNIT_W * fingers, UNIT_L, 2 * fingers,
+                         f"{2 * fingers} bias fingers, bottom of {fingers} units"))
+    lines += [
+        "* Bits 0 and 1 and the search unit are strings of seven four-finger devices, one string a unit.",
+        "* The kit bins by total width, and a one- or two-finger device (w=2, w=4) falls below the w=7 bin",
+        "* of the bias diode, which made bit 0 1.54 units and bit 1 2.47. A string is 0.98 unit at 27 C",
+        "* (0.99 at 0 C, 0.97 at 70 C).",
+    ]
+    for bit in range(SPLIT_BIT):
+        for copy in range(2 ** bit):
+            lines += string_unit(f"Xmu{bit}{'abcd'[copy]}", f"u{bit}", f"s{bit}{'abcd'[copy]}")
+    lines.append("* search unit, half an LSB: one unit into o1n against the two units that a code step moves")
+    lines += string_unit("Xmuh", "uh", "sh")
     lines += [
         "",
         "* STEERING",
@@ -43,20 +64,21 @@ def main():
     ]
     for bit in range(7):
         width = switch_width(bit)
-        lines.append(mos(f"Xmsp{bit}", "o1p", f"codeb{bit}", f"u{bit}", "avdd", "pfet_01v8_lvt", width, SWITCH_L))
-        lines.append(mos(f"Xmsn{bit}", "o1n", f"code{bit}", f"u{bit}", "avdd", "pfet_01v8_lvt", width, SWITCH_L))
+        reason = "minimum" if width == 0.42 else f"scaled with {2 ** bit} units"
+        lines.append(mos(f"Xmsp{bit}", "o1p", f"codeb{bit}", f"u{bit}", "avdd", "pfet_01v8_lvt", width, SWITCH_L, reason=reason))
+        lines.append(mos(f"Xmsn{bit}", "o1n", f"code{bit}", f"u{bit}", "avdd", "pfet_01v8_lvt", width, SWITCH_L, reason=reason))
     lines += [
-        "* the half unit goes to o1n while tie_en is high and to ground otherwise",
-        mos("Xmshn", "o1n", "tieb", "uh", "avdd", "pfet_01v8_lvt", 0.42, SWITCH_L),
-        mos("Xmshd", "vss", "tie_en", "uh", "avdd", "pfet_01v8_lvt", 0.42, SWITCH_L),
+        "* the search unit goes to o1n while tie_en is high and to ground otherwise",
+        mos("Xmshn", "o1n", "tieb", "uh", "avdd", "pfet_01v8_lvt", 0.42, SWITCH_L, reason="minimum"),
+        mos("Xmshd", "vss", "tie_en", "uh", "avdd", "pfet_01v8_lvt", 0.42, SWITCH_L, reason="minimum"),
         "",
         "* DVDD INVERTERS",
     ]
     for bit in range(7):
-        lines.append(mos(f"Xmip{bit}", f"codeb{bit}", f"code{bit}", "dvdd", "dvdd", "pfet_01v8", 0.84, 0.15))
-        lines.append(mos(f"Xmin{bit}", f"codeb{bit}", f"code{bit}", "vss", "vss", "nfet_01v8", 0.42, 0.15))
-    lines.append(mos("Xmitp", "tieb", "tie_en", "dvdd", "dvdd", "pfet_01v8", 0.84, 0.15))
-    lines.append(mos("Xmitn", "tieb", "tie_en", "vss", "vss", "nfet_01v8", 0.42, 0.15))
+        lines.append(mos(f"Xmip{bit}", f"codeb{bit}", f"code{bit}", "dvdd", "dvdd", "pfet_01v8", 0.84, 0.15, reason="twice minimum, even edges"))
+        lines.append(mos(f"Xmin{bit}", f"codeb{bit}", f"code{bit}", "vss", "vss", "nfet_01v8", 0.42, 0.15, reason="minimum"))
+    lines.append(mos("Xmitp", "tieb", "tie_en", "dvdd", "dvdd", "pfet_01v8", 0.84, 0.15, reason="twice minimum, even edges"))
+    lines.append(mos("Xmitn", "tieb", "tie_en", "vss", "vss", "nfet_01v8", 0.42, 0.15, reason="minimum"))
     lines += ["", "* WIRE LOAD ESTIMATES"]
     for bit in range(7):
         lines.append(f"Cwu{bit} u{bit} vss {2 + bit}f")
