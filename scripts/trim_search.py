@@ -9,6 +9,10 @@ from pathlib import Path
 
 SUPPLIES = (0.72, 0.80, 0.88)
 TEMPERATURES = (0, 27, 70)
+EXTRA_COMMON_MODES = (0.2, 0.6)  # at 0 and 70 C only
+RAIL_MARGIN = 0.1
+O1_HEADROOM = (0.05, 0.6)
+COMMON_MODE_ERROR = 0.2
 
 DECK = """trim search as DC steps
 .include {header}
@@ -44,6 +48,7 @@ set num_threads=1
 foreach bit 6 5 4 3 2 1 0
   alter vc$bit dc={dvdd}
   op
+{record_search}
   let sign = v(outp) - v(outn)
   if sign < 0
     alter vc$bit dc=0
@@ -63,6 +68,7 @@ set trimcode = "$&code"
 alter vtie dc=0
 alter vfb dc={dvdd}
 op
+{record_final}
 let trimmed = (v(outp) - v(outn)) / 4
 echo "trim_result offset_final_v $&trimmed"
 {closed_loop_steps}
@@ -89,27 +95,103 @@ def apply_code_lines(expression, dvdd):
     return lines
 
 
+def record_lines(point):
+    """Control lines that echo the nets the window check needs, under the name of the point."""
+    nets = ("v(outp)", "v(outn)", "v(xota.o1p)", "v(xota.o1n)", "v(vcm)", "v(avdd)")
+    lines = [f"let window{index} = {net}" for index, net in enumerate(nets)]
+    lines.append(f'echo "trim_op {point} ' + " ".join(f"$&window{index}" for index in range(len(nets))) + '"')
+    return lines
+
+
+def point_name(temp, vdd, common_mode=None):
+    """Name of an offset point; its result is this name with _v."""
+    name = f"offset_{temp}c_{int(round(vdd * 100))}"
+    return f"{name}_cm{int(round(common_mode * 100))}" if common_mode is not None else name
+
+
+def offset_points():
+    """(temperature, supply, input common mode or None for AVDD/2) of every trimmed offset."""
+    points = []
+    for temp in TEMPERATURES:
+        for vdd in SUPPLIES:
+            points.append((temp, vdd, None))
+            if temp != 27:
+                points += [(temp, vdd, common_mode) for common_mode in EXTRA_COMMON_MODES]
+    return points
+
+
 def closed_loop_steps(dvdd):
     # Vectors made by let belong to the plot of the last analysis, so values that must outlive
     # an op are kept in shell variables with set.
     steps = []
 
     steps += apply_code_lines("64", dvdd)
-    steps += ["op", "let before = (v(outp) - v(outn)) / 4", 'echo "trim_result offset_before_v $&before"']
+    steps += ["op"] + record_lines("code_64")
+    steps += ["let before = (v(outp) - v(outn)) / 4", 'echo "trim_result offset_before_v $&before"']
 
     # mean step over the whole span, so one uneven carry does not distort the residual
     for code, tag in ((0, "below"), (127, "above")):
         steps += apply_code_lines(str(code), dvdd)
-        steps += [f'echo "trim_result code_{tag} $&wanted"', "op", "let point = (v(outp) - v(outn)) / 4",
-                  f'echo "trim_result offset_{tag}_v $&point"']
+        steps += [f'echo "trim_result code_{tag} $&wanted"', "op"] + record_lines(f"code_{code}")
+        steps += ["let point = (v(outp) - v(outn)) / 4", f'echo "trim_result offset_{tag}_v $&point"']
+
+    # local step, the quantum that the search rounds to
+    for expression, tag in (("$trimcode - 1", "down"), ("$trimcode + 1", "up")):
+        steps += apply_code_lines(expression, dvdd)
+        steps += [f'echo "trim_result code_{tag} $&wanted"', "op"] + record_lines(f"code_{tag}")
+        steps += ["let point = (v(outp) - v(outn)) / 4", f'echo "trim_result offset_{tag}_v $&point"']
 
     steps += apply_code_lines("$trimcode", dvdd)
-    for temp in TEMPERATURES:
-        for vdd in SUPPLIES:
-            steps += [f"option temp={temp}", f"alter vavdd dc={vdd}", f"alter vincm dc={vdd / 2}", "op",
-                      "let point = (v(outp) - v(outn)) / 4",
-                      f'echo "trim_result offset_{temp}c_{int(round(vdd * 100))}_v $&point"']
+    for temp, vdd, common_mode in offset_points():
+        name = point_name(temp, vdd, common_mode)
+        steps += [f"option temp={temp}", f"alter vavdd dc={vdd}", f"alter vincm dc={common_mode or vdd / 2}", "op"]
+        steps += record_lines(name)
+        steps += ["let point = (v(outp) - v(outn)) / 4", f'echo "trim_result {name}_v $&point"']
     return "\n".join(steps)
+
+
+def window_problem(outp, outn, o1p, o1n, vcm, avdd, open_loop=False):
+    """Why an operating point is not normal operation, or None.
+
+    Open-loop search steps may rail their outputs, so only o1 is checked there.
+    """
+    headroom = avdd - (o1p + o1n) / 2
+    if not O1_HEADROOM[0] <= headroom <= O1_HEADROOM[1]:
+        return f"o1 {headroom:.3f} V below AVDD"
+    if open_loop:
+        return None
+    if min(outp, outn) < RAIL_MARGIN or max(outp, outn) > avdd - RAIL_MARGIN:
+        return f"outputs at {outp:.3f} and {outn:.3f} V, within {RAIL_MARGIN} V of a rail"
+    common_mode_error = (outp + outn) / 2 - vcm
+    if abs(common_mode_error) > COMMON_MODE_ERROR:
+        return f"output common mode {common_mode_error:+.3f} V from vcm"
+    return None
+
+
+def operating_points(log):
+    """Nets of every recorded operating point, by point name; a garbled record raises ValueError."""
+    points = {}
+    for line in log.splitlines():
+        if line.startswith("trim_op"):
+            fields = line.split()
+            if len(fields) != 8:
+                raise ValueError(f"garbled operating point record: {line!r}")
+            points[fields[1]] = tuple(float(field) for field in fields[2:])
+    return points
+
+
+def check_window(points):
+    """The first point outside its window as a message, or None; every expected point must be there."""
+    expected = [f"search_bit{bit}" for bit in range(6, -1, -1)]
+    expected += ["final", "code_64", "code_0", "code_127", "code_down", "code_up"]
+    expected += [point_name(*point) for point in offset_points()]
+    for name in expected:
+        if name not in points:
+            return f"no operating point recorded for {name}"
+        problem = window_problem(*points[name], open_loop=name.startswith("search"))
+        if problem:
+            return f"{name}: {problem}"
+    return None
 
 
 def log_problem(log):
@@ -151,6 +233,8 @@ def main():
         header=header, netlist=netlist, root=root, vdd=vdd, dvdd=dvdd, half=vdd / 2, o1=vdd - 0.32,
         vs=vdd - 0.5, vg=vdd - 0.24, vbp=vdd - 0.36,
         code_sources=code_sources(), closed_loop_steps=closed_loop_steps(dvdd),
+        record_search="\n".join("  " + line for line in record_lines("search_bit$bit")),
+        record_final="\n".join(record_lines("final")),
     )
     deck_path = run_dir / "trim.sp"
     deck_path.write_text(deck)
@@ -162,6 +246,14 @@ def main():
         print(f"trim: ngspice failed (exit {result.returncode}): {problem}, see {run_dir / 'trim.log'}", file=sys.stderr)
         return 1
 
+    try:
+        problem = check_window(operating_points(result.stdout))
+    except ValueError as error:
+        problem = str(error)
+    if problem:
+        print(f"trim: operating point outside its window at {problem}, see {run_dir / 'trim.log'}", file=sys.stderr)
+        return 1
+
     values = {}
     for match in re.finditer(r"^trim_result (\S+) (\S+)\s*$", result.stdout, re.M):
         values[match.group(1)] = float(match.group(2))
@@ -169,9 +261,9 @@ def main():
 
 
 def report(values):
-    points = [f"offset_{temp}c_{int(round(vdd * 100))}_v" for temp in TEMPERATURES for vdd in SUPPLIES]
+    points = [f"{point_name(*point)}_v" for point in offset_points()]
     needed = ["trim_code", "offset_final_v", "offset_before_v", "code_below", "offset_below_v", "code_above",
-              "offset_above_v"] + points
+              "offset_above_v", "code_down", "offset_down_v", "code_up", "offset_up_v"] + points
     missing = [name for name in needed if name not in values]
     if missing:
         print(f"trim: no result for {', '.join(missing)}", file=sys.stderr)
@@ -179,12 +271,14 @@ def report(values):
 
     code_span = values["code_above"] - values["code_below"]
     lsb = abs(values["offset_below_v"] - values["offset_above_v"]) / code_span if code_span else 0.0
-    if lsb <= 0:
+    local_span = values["code_up"] - values["code_down"]
+    local_lsb = abs(values["offset_down_v"] - values["offset_up_v"]) / local_span if local_span else 0.0
+    if lsb <= 0 or local_lsb <= 0:
         print("trim: the DAC step measured zero", file=sys.stderr)
         return 1
 
     def worst_mv(temp):
-        return max(abs(values[f"offset_{temp}c_{int(round(vdd * 100))}_v"]) for vdd in SUPPLIES) * 1e3
+        return max(abs(values[f"{point_name(*point)}_v"]) for point in offset_points() if point[0] == temp) * 1e3
 
     print(f"trim_code = {int(values['trim_code'])}")
     print(f"offset_before_mv = {values['offset_before_v'] * 1e3:.4f}")
@@ -193,6 +287,8 @@ def report(values):
     print(f"offset_70c_mv = {worst_mv(70):.4f}")
     print(f"lsb_mv = {lsb * 1e3:.4f}")
     print(f"residual_lsb = {values['offset_final_v'] / lsb:.4f}")
+    print(f"local_lsb_mv = {local_lsb * 1e3:.4f}")
+    print(f"residual_local_lsb = {values['offset_final_v'] / local_lsb:.4f}")
     return 0
 
 
