@@ -3,7 +3,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 
-.PHONY: all netlists sim check test pending clean
+.PHONY: all netlists sim check test pending clean trim300 trim-powerup
 
 all: rtl netlists
 
@@ -21,6 +21,24 @@ build/netlists/lg_trimdac.spice: scripts/gen_trimdac.py analog/lg_trimdac.spice
 sim: all
 	$(SIGNOFF) sim $(CONFIG) top --corner tt -j $(JOBS) --out build/sim
 	cat build/sim/spec/table.md
+
+# TRIM YIELD
+# 300 fixed-seed samples at typical, outside CI; a sample that failed counts against the yield
+trim300: all
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 300 -j $(JOBS) --out build/trim300 > build/trim300.log 2>&1 \
+	  || { tail -n 20 build/trim300.log; echo "trim300: the bench failed on some samples"; }
+	$(PYTHON) scripts/trim_yield.py build/trim300/spec/values.csv signoff/launchgain.limits.toml 300
+
+# TRIM POINT FROM POWER-UP
+# make trim-powerup RUN=build/trim300/spec/trim/tt_sample_N CODE=63 TEMP=0 AVDD=0.72 INCM=0.36
+trim-powerup:
+	test -f $(RUN)/header.spice && test -f $(RUN)/cells.spice
+	mkdir -p build/trim_powerup
+	cp $(RUN)/header.spice $(RUN)/cells.spice build/trim_powerup/
+	printf '.param code=%s avdd=%s dvdd=%s incm=%s\n.temp %s\n' $(CODE) $(AVDD) $(or $(DVDD),1.8) $(INCM) $(TEMP) > build/trim_powerup/point.inc
+	cd tests/cases && $(NGSPICE) -b trim_powerup.sp > ../../build/trim_powerup/run.log 2>&1 || { tail -n 20 ../../build/trim_powerup/run.log; exit 1; }
+	! grep -E '^(Error|ERROR)' build/trim_powerup/run.log
+	grep -E '^[a-z_0-9]+ = ' build/trim_powerup/run.log
 
 # SIGN-OFF
 test: all
