@@ -1,9 +1,9 @@
 whole circuit with its search 0.1 LSB above a decision boundary
-* At tt without mismatch the open-loop output at the first trial (code 64 with the half-LSB unit on)
-* crosses zero for 0.543 nA injected into o1n, and the step to code 65 equals 1.22 nA there (DC
-* operating points of the same circuit). 0.665 nA puts that trial 0.1 LSB on the keep side, so a
-* search that starts each bit from balance keeps the MSB and ends at code 64, and one that loses the
-* close decision ends at 63.
-.param ioffset=0.665n
+* At tt without mismatch the open-loop output at the first trial (code 64 with the search unit on)
+* crosses zero for 0.087 nA injected into o1n, and the step to code 65 equals 2.345 nA there (DC
+* sweeps of the injected current in the trim bench's circuit). 0.321 nA puts that trial 0.1 LSB on the
+* keep side, so a search that starts each bit from balance keeps the MSB and ends at code 64, and one
+* that loses the close decision ends at 63.
+.param ioffset=0.321n
 .include $ROOT/benches/top_circuit.inc
 .end
