@@ -57,8 +57,9 @@ loop settled with the outputs 35 mV low. The sense diode is now a wide bulk-on-g
 
 The first DAC unit (one bias finger, 1.56 nA) gave 1.8 mV steps at the amplifier input and eleven of
 forty samples above 1 mV after trim. Half a finger gave 0.85 mV steps but a span of 37 mV at ss_cold
-against 40. The unit is now one finger in series with two in parallel (2/3 of a finger), and the
-half-LSB unit three fingers in series.
+against 40. The unit is now one finger in series with two in parallel (2/3 of a finger). Bits 0 and 1
+and the search unit are strings of smaller devices (see "The search rounded off centre because bits
+0 and 1 were too large").
 
 ### The DR10 case did not reach the search
 
@@ -94,13 +95,91 @@ With AVDD first, the second stage comes up before the CMFB sinks, the outputs go
 settle after 565 us at ss_cold against 500 us. The four times larger CMFB current and the longer
 inputs each added about 50 us. The row stays open.
 
-### The search rounds about 0.3 LSB off centre
+### The search rounded off centre because bits 0 and 1 were too large
 
-Over 40 samples the residual after the DC-step search runs from -0.28 to +0.89 LSB instead of
-+-0.5 LSB, and the worst trimmed offset at 27 C is 0.91 mV of the 1 mV allowed. The open-loop
-operating point that the search reads crosses zero about 0.3 LSB away from the closed-loop offset
-zero of the same circuit (DC operating points of both at tt, no mismatch). We have not yet found
-the asymmetry; the half-LSB unit and the DAC split at code 64 are the first suspects.
+Over 40 samples the residual after the DC-step search ran from -0.28 to +0.89 LSB, and the worst
+trimmed offset at 27 C was 0.91 mV of the 1 mV allowed. We measured each suspect at tt without
+mismatch.
+
+- The DAC alone, with o1p and o1n held at 0.469 V, gave 1.84, 2.95, 4.78, 9.56, 19.1, 38.2 and
+  76.5 nA for bits 0 to 6. Bits 2 to 6 are binary to four digits (1.195 nA a unit), but bit 0 was
+  1.54 units and bit 1 2.47. The kit bins the pfet model by the instance's total width (bins start
+  at 3, 5 and 7 um), and the devices of bits 0 and 1 narrower than 7 um (w=2 and 4) did not share
+  the bin of the 64-finger bias diode. Bits 0 and 1 together made 4.01 units, so every carry
+  into bit 2 or above was a step of almost nothing. Codes 63 and 64 gave the same output to 10 uV,
+  and the steps inside each group of four codes were 1.54, 0.93 and 1.54 units.
+- The half-LSB unit (three single fingers in series) gave 0.94 nA. A code step moves one unit off
+  one side and onto the other, so half a step is a whole unit into o1n, and the unit was 0.39 of
+  the mean step and 0.26 of the bit-0 step.
+- The open-loop output that the search reads crosses zero at the same code as the closed-loop
+  offset (63.5001 and 63.5001, by interpolation between DC operating points with the search unit
+  off), so the decision threshold adds no skew.
+- The split at code 64 was not a fault of the MSB. The missing step there came from the oversized
+  low bits.
+
+Bits 0 and 1 and the search unit are now strings of seven four-finger devices (w=8 each, inside the
+bias diode's bin), one string a unit and two strings for bit 1. A string carries 0.98 of a unit at
+27 C, 0.99 at 0 C and 0.97 at 70 C, across 0.72 to 0.88 V. The search unit is one string, steered
+into o1n while tie_en is high and to ground otherwise. At tt the steps near mid-scale are now 0.98
+to 1.06 of their mean, and the search unit moves the decision by 0.47 of a step.
+
+The symmetric circuit sits exactly between codes 63 and 64, so the nominal residual is half a step
+(0.59 mV at 27 C, code 63). With mismatch the residual is set by the step at the MSB carry, which
+ranges from 0.60 to 1.86 mV over 40 samples while the steps next to other codes stay between 0.93
+and 1.26 mV.
+The residual is therefore within half of the local step but can exceed half of the mean step when
+the code lands on either side of 63/64. The bench prints both (`residual_lsb` against the mean
+step over the whole span, `residual_local_lsb` against the steps to the neighbouring codes).
+
+The figures after the change are from `signoff sim signoff/launchgain.toml trim --corner tt
+--samples 40 -j 2` at commit 7e4c3b8.
+
+| figure over 40 samples at tt | before | after |
+|---|---|---|
+| residual, mean-step LSB | -0.28 to +0.89 | -0.48 to +0.66 |
+| residual, local-step LSB | | -0.51 to +0.59 |
+| worst trimmed offset at 27 C | 0.91 mV | 0.70 mV |
+| worst trimmed offset at 0 C | 0.92 mV | 1.17 mV |
+| worst trimmed offset at 70 C | 0.99 mV | 1.71 mV |
+
+The 0 and 70 C figures after the change also cover the input common modes 0.2 and 0.6 V (next
+section), which is why they rose. One sample of the 40 (27) gave no figures, for the reason given
+under "The trim bench stopped on a false operating point". The remaining width is the MSB carry's
+mismatch. Narrowing it needs more area in the DAC units or a segmented MSB, and has not been done.
+
+### Trimmed offset at the ends of the input common-mode range
+
+The source-bulk junctions of the bulk-driven inputs leak when hot, and Rin in parallel with Rf
+turns a mismatch of that leakage into offset. The trim bench therefore also takes the trimmed
+offset at input common modes of 0.2 and 0.6 V at 0 and 70 C, on every supply, and the 0 and 70 C
+figures are the worst of the nine points. At tt without mismatch the 70 C offset is 0.69 to
+0.80 mV at 0.2 and 0.6 V against 0.69 to 0.71 mV at AVDD/2, except 1.03 mV at 0.6 V on 0.72 V.
+
+### The trim bench stopped on a false operating point
+
+Every trimmed offset is now printed only from an operating point in normal operation: both
+outputs 0.1 V or more from the rails, o1 0.05 to 0.6 V below AVDD and the output common mode
+within 0.2 V of vcm, the same bound that the start-up and trim-range benches use. The open-loop
+search steps may rail their outputs, so only o1 is checked there. A point outside its window stops
+the bench with its name, and the sample gives no figures.
+
+In the 40-sample run sample 27 stopped at 70 C, 0.80 V, with the outputs at -0.001 and 0.732 V
+(an offset of -183 mV), while its neighbours at 0.72 and 0.88 V and at 0.2 and 0.6 V read -0.17 to
+-0.60 mV. That operating point has vcm at -0.68 V and o1p at 0.763 V. A resistor divider from AVDD
+cannot put vcm below ground, so the point is a false solution of the kit's res_xhigh_po model and
+not a state of the circuit. The same sample and point run as a transient from zero supplies
+(`make trim-powerup`, which runs the power-up case) ends with an offset of 0.0008 mV and no
+drift over the last 100 us.
+
+That transient, and the same case at tt without mismatch, end with the output common mode 0.19
+to 0.20 V below vcm (outputs near 0.21 V), while the DC operating points of the trim bench and the
+start-up bench sit 0.02 to 0.07 V above it. The output common mode therefore has two stable states.
+The start-up bench, which holds the inputs at 0.4 V from the start and raises DVDD 20 us after
+AVDD, reaches the upper one, and the power-up case, which ramps supplies and inputs together,
+reaches the lower one. We have not found what decides between them. A 4 uA common-mode pulse of
+20 us on both outputs, which takes them to 0.79 V, does not move the circuit out of the lower state
+at tt. The low state passes the 0.2 V bound at 27 C by 11 mV and misses it at 70 C by 1 mV. It belongs to the
+CMFB and second stage and stands as an open item.
 
 ## Headroom (DR3)
 
@@ -124,4 +203,6 @@ transistors) have not been run yet, and stand in the pending list.
 On this 8-core machine the whole `signoff run` (13 benches, three corners, 40 trim samples and
 5-sample rows) took 2 min 52 s with `-j 8`. The longest single bench run is the whole-circuit bench,
 about 30 s a corner or sample: 6.5 ms of transient with the FSM co-simulated in Icarus. The trim
-command bench takes about 15 s a sample.
+command bench took about 15 s a sample with 20 DC points. With the common-mode points and the
+neighbouring codes it has 38, and 40 samples took 18 min with `-j 2` while the machine was shared
+with three other runs, so `make trim300` needs about three hours at that rate.
