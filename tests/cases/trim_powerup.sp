@@ -36,6 +36,8 @@ Cloadn outn 0 10p
 set num_threads=1
 save outp outn vcm xota.o1p xota.o1n avdd
 tran 2u 2m 0 2u uic
+* equal 2 us steps, so the drift below spans exactly 100 us
+linearize outp outn vcm xota.o1p xota.o1n avdd
 let last = length(v(outp)) - 1
 let offset_mv = 1e3 * (v(outp)[last] - v(outn)[last]) / 4
 let cm_error_mv = 1e3 * ((v(outp)[last] + v(outn)[last]) / 2 - v(vcm)[last])
