@@ -1,9 +1,10 @@
 CONFIG  := signoff/launchgain.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+NGSPICE ?= ngspice
 JOBS    ?= $(shell nproc)
 
-.PHONY: all netlists sim check test pending crossings clean
+.PHONY: all netlists sim check test pending crossings clean trim300 trim-powerup
 
 all: rtl netlists
 
@@ -30,6 +31,24 @@ crossings: all
 	  --corner $$(sed -n 's/^name = "\(.*_[0-9]*c\)"$$/\1/p' crossings/crossings.toml | paste -sd,) \
 	  --out build/crossings | tee build/crossings.log
 	$(PYTHON) scripts/results_table.py --config crossings/crossings.toml --by-corner build/crossings
+
+# TRIM YIELD
+# 300 fixed-seed samples at typical, outside CI; a sample that failed counts against the yield
+trim300: all
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 300 -j $(JOBS) --out build/trim300 > build/trim300.log 2>&1 \
+	  || { tail -n 20 build/trim300.log; echo "trim300: the bench failed on some samples"; }
+	$(PYTHON) scripts/trim_yield.py build/trim300/spec/values.csv signoff/launchgain.limits.toml 300
+
+# TRIM POINT FROM POWER-UP
+# make trim-powerup RUN=build/trim300/spec/trim/tt_sample_N CODE=63 TEMP=0 AVDD=0.72 INCM=0.36
+trim-powerup:
+	test -f $(RUN)/header.spice && test -f $(RUN)/cells.spice
+	mkdir -p build/trim_powerup
+	cp $(RUN)/header.spice $(RUN)/cells.spice build/trim_powerup/
+	printf '.param code=%s avdd=%s dvdd=%s incm=%s\n.temp %s\n' $(CODE) $(AVDD) $(or $(DVDD),1.8) $(INCM) $(TEMP) > build/trim_powerup/point.inc
+	cd tests/cases && $(NGSPICE) -b trim_powerup.sp > ../../build/trim_powerup/run.log 2>&1 || { tail -n 20 ../../build/trim_powerup/run.log; exit 1; }
+	! grep -E '^(Error|ERROR)' build/trim_powerup/run.log
+	grep -E '^[a-z_0-9]+ = ' build/trim_powerup/run.log
 
 # SIGN-OFF
 test: all
