@@ -7,7 +7,7 @@ Xmn0 iref iref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.
 * PFET REFERENCE
 Xmn1 vbp iref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; copy of the 100 nA
 * 100 nA in 64 fingers of w=2 l=16; every vbp mirror uses the same finger, so ratios are finger counts
-Xmp0 vbp vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=128 l=16 nf=64 as=37.1 ad=37.1 ps=256.6 pd=256.6 ; 64 fingers of the w=2 l=16 unit, 1.56 nA each
+Xmp0 vbp vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=128 l=16 nf=64 as=19.14 ad=18.56 ps=151.14 pd=146.56 ; 64 fingers of the w=2 l=16 unit, 1.56 nA each
 
 * VBN FILTER
 * keeps pin noise and coupling off the nfet mirrors, about 80 kHz corner

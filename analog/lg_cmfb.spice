@@ -1,14 +1,14 @@
-.subckt lg_cmfb avdd vss vbn outp outn vcm vcmfb
+.subckt lg_cmfb avdd vss vbn vbp outp outn vcm vcmfb vbsink
 
 * DIFFERENTIAL-DIFFERENCE PAIRS
-* bulk-driven, gates on AVDD; the outp and outn devices feed the sense node, their vcm partners go to AVDD
-Xmc1 nx avdd ta outp sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 as=11.6 ad=11.6 ps=80.6 pd=80.6 ; W/L 20 for bulk gm at 0.2 uA
-Xmc2 avdd avdd ta vcm sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 as=11.6 ad=11.6 ps=80.6 pd=80.6 ; matches Xmc1
-Xmc3 nx avdd tb outn sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 as=11.6 ad=11.6 ps=80.6 pd=80.6 ; matches Xmc1
-Xmc4 avdd avdd tb vcm sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 as=11.6 ad=11.6 ps=80.6 pd=80.6 ; matches Xmc1
-* 0.4 uA a pair: at 0.1 uA the bulk-driven gm let the outputs settle 0.12 V low at ff_hot
-Xmta ta vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; four reference fingers, 0.4 uA
-Xmtb tb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; four reference fingers, 0.4 uA
+* bulk-driven, gates on AVDD; the outp and outn devices feed the sense diode, their vcm partners a matched
+* diode, so both halves of each pair see the same VDS and the pair splits evenly at balance
+Xmc1 vcmfb avdd ta outp sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; W/L 1, so ta sits low enough to leave the pair 0.08 V of VDS at ss and 0 C
+Xmc2 ny avdd ta vcm sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; matches Xmc1
+Xmc3 vcmfb avdd tb outn sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; matches Xmc1
+Xmc4 ny avdd tb vcm sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; matches Xmc1
+Xmta ta vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 ; two reference fingers, 0.2 uA
+Xmtb tb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 ; two reference fingers, 0.2 uA
 
 * P-WELL JUNCTIONS
 * ngspice 45 makes the kit's pw2dn area term singular in reverse bias, so each instance carries
@@ -17,19 +17,24 @@ Xdw1 outp avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=60
 Xdw3 outn avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=60
 Xdw2 vcm avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=80 ; shared well of mc2 and mc4
 
-* SENSE MIRROR
-* wide and bulk on gate: VSG near 0.2 V leaves the sense devices 0.14 V of VDS under gates on AVDD
-Xmx nx nx avdd nx sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=48 as=55.7 ad=55.7 ps=384.6 pd=384.6 ; VSG near 0.2 V at 0.4 uA
-Xmxo vcmfb nx avdd nx sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=48 as=55.7 ad=55.7 ps=384.6 pd=384.6 ; 1:1 into the vcmfb diode
+* SENSE DIODE
+* The bleeds of lg_input mirror this diode into o1p and o1n, so the loop corrects the output common
+* mode at o1, where the input current enters, and the stage-2 current stays set by the sinks.
+* Bulk on gate for VSG near 0.2 V, which leaves the sense devices 0.13 V of VDS under gates on AVDD.
+Xmx vcmfb vcmfb avdd vcmfb sky130_fd_pr__pfet_01v8_lvt w=256 l=8 nf=64 as=37.12 ad=38.28 ps=274.56 pd=283.14 ; 0.2 uA, the bleed finger
 
-* VCMFB DIODE
-* stage-2 sinks are 5x this device, so vcmfb is a low-impedance node and the loop has one slow pole at the outputs
-Xmcd vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 w=57.6 l=8 nf=4 as=16.7 ad=16.7 ps=116.4 pd=116.4 ; four fingers of the stage-2 sink, 0.4 uA
+Xmy ny ny avdd ny sky130_fd_pr__pfet_01v8_lvt w=256 l=8 nf=64 as=37.12 ad=38.28 ps=274.56 pd=283.14 ; matches Xmx
+
+* SINK BIAS
+* fixed, so the stage-2 current is 20x one bias diode finger at every corner
+Xmsb vbsink vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=128 l=16 nf=64 as=19.14 ad=18.56 ps=151.14 pd=146.56 ; 64 bias fingers, 0.1 uA
+Xmcd vbsink vbsink vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=8 as=4.18 ad=4.18 ps=29.38 pd=29.38 ; one finger of the stage-2 sink
 
 * WIRE LOAD ESTIMATES
-Cw1 nx vss 5f
-Cw2 vcmfb vss 10f
+Cw1 vcmfb vss 10f
+Cw2 vbsink vss 10f
 Cw3 ta vss 3f
+Cw5 ny vss 5f
 Cw4 tb vss 3f
 Cjw1 outp avdd 76f ; p-well area junction, 200 um^2
 Cjw3 outn avdd 76f ; p-well area junction, 200 um^2

@@ -1,14 +1,16 @@
-.subckt lg_stage2 avdd vss o1p o1n vcmfb eq outp outn
+.subckt lg_stage2 avdd vss o1p o1n vbsink eq outp outn
 
 * COMMON SOURCE
-* in the o1 n-wells with bulk on the gate, 60x the five-finger load diode for 2 uA a side
-Xm6p outp o1p avdd o1p sky130_fd_pr__pfet_01v8_lvt w=300 l=8 nf=300 as=87 ad=87 ps=600.6 pd=600.6 ; 300 fingers, 60x the load diode
-Xm6n outn o1n avdd o1n sky130_fd_pr__pfet_01v8_lvt w=300 l=8 nf=300 as=87 ad=87 ps=600.6 pd=600.6 ; 300 fingers, 60x the load diode
+* in the o1 n-wells with bulk on the gate, 120x the W/L of the load diode for 2 uA a side.
+* Drains are the outer strips, so the source junction that the load VSG forward-biases is the
+* 150 shared inner strips only, which keeps its current near 3 nA at ss and 70 C.
+Xm6p outp o1p avdd o1p sky130_fd_pr__pfet_01v8_lvt w=300 l=8 nf=300 as=43.5 ad=43.79 ps=387 pd=389.58 ; 300 fingers, 120x the load diode W/L
+Xm6n outn o1n avdd o1n sky130_fd_pr__pfet_01v8_lvt w=300 l=8 nf=300 as=43.5 ad=43.79 ps=387 pd=389.58 ; 300 fingers, 120x the load diode W/L
 
 * SINKS
-* 5x the CMFB diode; standard VT at L=8 has twice the Early voltage of lvt
-Xm7p outp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=288 l=8 nf=20 as=83.5 ad=83.5 ps=576.6 pd=576.6 ; 20 fingers, 2 uA at VGS near 0.5 V
-Xm7n outn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=288 l=8 nf=20 as=83.5 ad=83.5 ps=576.6 pd=576.6 ; 20 fingers, 2 uA at VGS near 0.5 V
+* 20x the fixed bias diode in lg_cmfb; standard VT at L=8 has twice the Early voltage of lvt
+Xm7p outp vbsink vss vss sky130_fd_pr__nfet_01v8 w=288 l=8 nf=20 as=45.94 ad=41.76 ps=323.18 pd=293.8 ; 20 fingers, 2 uA at VGS near 0.5 V
+Xm7n outn vbsink vss vss sky130_fd_pr__nfet_01v8 w=288 l=8 nf=20 as=45.94 ad=41.76 ps=323.18 pd=293.8 ; 20 fingers, 2 uA at VGS near 0.5 V
 
 * MILLER COMPENSATION
 * 2 pF for a 310 kHz OTA unity gain; 20 kOhm near 1/gm6 moves the zero off the right half plane

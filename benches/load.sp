@@ -37,19 +37,22 @@ Cload_n outn 0 10p
 xcomparator avdd 0 cmp_clk outp outn q qb lg_comparator
 
 * AC HOLDS
-* The loop sets the operating point, but the OTA inputs and vs are held for AC. Otherwise the
-* amplifier loop adds about gmb1 A2 beta (tens of uS) to the differential conductance at o1, and
+* The loop sets the operating point, but the OTA inputs, vs and vcmfb are held for AC. Otherwise
+* the amplifier loop adds about gmb1 A2 beta (tens of uS) to the differential conductance at o1,
 * the source-bias loop, which moves vs with the o1 common mode, removes the input devices' gds
-* from the common-mode conductance only.
+* from the common-mode conductance only, and the CMFB loop, which acts on the bleeds, adds its
+* own conductance to the common mode only.
 Chold_p vinp 0 1
 Chold_n vinn 0 1
 Chold_vs xota.xcore.xinput.vs 0 1
+Chold_cmfb xota.xcore.vcmfb 0 1
 
 * O1 INJECTION
 Iinject_p 0 xota.o1p dc 0 ac 0
 Iinject_n 0 xota.o1n dc 0 ac 0
 
-.nodeset v(outp)=0.4 v(outn)=0.4 v(vcm)=0.4 v(vinp)=0.4 v(vinn)=0.4 v(xota.o1p)=0.5 v(xota.o1n)=0.5
+.nodeset v(outp)=0.4 v(outn)=0.4 v(vcm)=0.4 v(vinp)=0.4 v(vinn)=0.4 v(xota.o1p)={vdd-0.3} v(xota.o1n)={vdd-0.3}
++ v(xota.xcore.vcmfb)={vdd-0.25} v(xota.xcore.vbsink)=0.47
 
 .include $ROOT/analog/lg_core.spice
 .include $ROOT/analog/lg_ota.spice
@@ -76,6 +79,13 @@ set op_good = $&op_good
 if $op_good = 0
   let op_failures = op_failures + 1
 end
+
+* O1 WELL JUNCTIONS
+* source junctions in the o1p well that the load VSG forward-biases, for the headroom table
+let junction_stage2 = @m.xota.xcore.xstage2.xm6p.msky130_fd_pr__pfet_01v8_lvt[ibs]
+let junction_loads = @m.xota.xcore.xinput.xmdp.msky130_fd_pr__pfet_01v8_lvt[ibs]
++ + @m.xota.xcore.xinput.xmxn.msky130_fd_pr__pfet_01v8_lvt[ibs]
+echo "o1p well source junctions: stage 2 $&junction_stage2 A, loads $&junction_loads A"
 
 * OUTPUT CONDUCTANCES
 * Each o1 node also carries the gds of its input device, its bleed and the cross device whose drain

@@ -56,7 +56,7 @@ Xnoise_rf_n outp xfeedback.sumn res_thermal_noise r={rf_noise}
 
 * The kit's poly bodies allow a false operating point, so the solve starts near the real one.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(vcm)={vdd/2} v(vinp)=0.4 v(vinn)=0.4
-+ v(xota.o1p)={vdd-0.3} v(xota.o1n)={vdd-0.3}
++ v(xota.o1p)={vdd-0.3} v(xota.o1n)={vdd-0.3} v(xota.xcore.vcmfb)={vdd-0.25} v(xota.xcore.vbsink)=0.47
 
 .control
 set num_threads=1

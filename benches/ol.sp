@@ -38,7 +38,8 @@ Cload_p outp 0 10p
 Cload_n outn 0 10p
 xcomparator avdd 0 cmp_clk outp outn q qb lg_comparator
 
-.nodeset v(outp)=0.4 v(outn)=0.4 v(vcm)=0.4 v(vinp)=0.4 v(vinn)=0.4 v(xota.o1p)=0.5 v(xota.o1n)=0.5
+.nodeset v(outp)=0.4 v(outn)=0.4 v(vcm)=0.4 v(vinp)=0.4 v(vinn)=0.4 v(xota.o1p)={vdd-0.3} v(xota.o1n)={vdd-0.3}
++ v(xota.xcore.vcmfb)={vdd-0.25} v(xota.xcore.vbsink)=0.47
 
 .include $ROOT/analog/lg_core.spice
 .include $ROOT/analog/lg_ota.spice

@@ -28,11 +28,11 @@ Rsource_p source_p inp 1k
 Rsource_n source_n inn 1k
 
 * OTA FROM ITS LEAF BLOCKS
-* Wired as lg_core and lg_ota, except that vcmfb is split between the CMFB output and the
-* stage-2 sinks so that the CMFB loop can be broken.
-xinput avdd 0 vbn vbp vinp vinn eq o1p o1n lg_input
-xstage2 avdd 0 o1p o1n vcmfb_stage eq outp outn lg_stage2
-xcmfb avdd 0 vbn outp outn vcm vcmfb_cmfb lg_cmfb
+* Wired as lg_core and lg_ota, except that vcmfb is split between the CMFB sense diode and the
+* bleed gates so that the CMFB loop can be broken.
+xinput avdd 0 vbn vbp vinp vinn eq o1p o1n vcmfb_stage lg_input
+xstage2 avdd 0 o1p o1n vbsink eq outp outn lg_stage2
+xcmfb avdd 0 vbn vbp outp outn vcm vcmfb_cmfb vbsink lg_cmfb
 xbias avdd 0 iref vbn vbp lg_bias
 xvcm avdd 0 vcm lg_vcm
 xdac avdd 0 dvdd vbp code0 code1 code2 code3 code4 code5 code6 tie_en o1p o1n lg_trimdac
@@ -45,7 +45,7 @@ xcomparator avdd 0 cmp_clk outp outn q qb lg_comparator
 
 * LOOP BREAKS
 * The differential injection sits between the loaded OTA outputs and the feedback network, whose
-* impedance is far above that of the outputs near crossover. The CMFB injection drives the stage-2
+* impedance is far above that of the outputs near crossover. The CMFB injection drives the bleed
 * gates from the low-impedance vcmfb diode. Each source is turned on for its own AC run.
 Vinject_p feedback_p outp dc 0 ac 0
 Vinject_n feedback_n outn dc 0 ac 0
@@ -55,7 +55,8 @@ Vinject_cm vcmfb_stage vcmfb_cmfb dc 0 ac 0
 * 10 nA into vs, about 1 % of the fixed sink
 Istep 0 xinput.vs dc 0 pwl(0 0 10u 0 10.01u 10n)
 
-.nodeset v(outp)=0.4 v(outn)=0.4 v(vcm)=0.4 v(vinp)=0.4 v(vinn)=0.4 v(o1p)=0.5 v(o1n)=0.5
+.nodeset v(outp)=0.4 v(outn)=0.4 v(vcm)=0.4 v(vinp)=0.4 v(vinn)=0.4 v(o1p)={vdd-0.3} v(o1n)={vdd-0.3}
++ v(vcmfb_cmfb)={vdd-0.25} v(vcmfb_stage)={vdd-0.25} v(vbsink)=0.47
 
 .control
 set num_threads=1
