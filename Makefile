@@ -1,21 +1,38 @@
 CONFIG  := signoff/launchgain.toml
+CORE    := signoff/launchgain_core.toml
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 
-.PHONY: all netlists sim check test pending clean
+.PHONY: all netlists layout picture sim check test pending clean
 
-all: rtl netlists
+all: rtl netlists layout
 
 include rtl/rtl.mk
 
 # GENERATED NETLISTS
-# the committed DAC netlist must be what its generator types out
-netlists: build/netlists/lg_trimdac.spice
+# the committed DAC and core netlists must be what their generators type out
+LEAVES := analog/lg_input.spice analog/lg_stage2.spice analog/lg_cmfb.spice
+
+netlists: build/netlists/lg_trimdac.spice build/netlists/lg_core.spice
 build/netlists/lg_trimdac.spice: scripts/gen_trimdac.py analog/lg_trimdac.spice
 	mkdir -p $(@D)
 	$(PYTHON) scripts/gen_trimdac.py > $@
 	diff -u analog/lg_trimdac.spice $@
+build/netlists/lg_core.spice: scripts/gen_core.py analog/lg_core.spice $(LEAVES)
+	mkdir -p $(@D)
+	$(PYTHON) scripts/gen_core.py > $@
+	diff -u analog/lg_core.spice $@
+
+# LAYOUT
+# PYTHON_EXE is a Python with the klayout module
+layout: build/layout/lg_core.gds
+build/layout/lg_core.gds: layout/lg_core.py analog/lg_core.spice $(LEAVES)
+	$(PYTHON_EXE) layout/lg_core.py $@
+
+picture: build/layout/lg_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/lg_core_layout.png
 
 # WHOLE CIRCUIT AT TYPICAL
 sim: all
@@ -30,6 +47,7 @@ test: all
 
 check: test rtl-smoke
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(SIGNOFF) run $(CORE) -j $(JOBS)
 	@$(MAKE) --no-print-directory pending
 
 pending:

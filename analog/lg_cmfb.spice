@@ -10,13 +10,6 @@ Xmc4 avdd avdd tb vcm sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 as=11.6 ad=11.6 
 Xmta ta vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; four reference fingers, 0.4 uA
 Xmtb tb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; four reference fingers, 0.4 uA
 
-* P-WELL JUNCTIONS
-* ngspice 45 makes the kit's pw2dn area term singular in reverse bias, so each instance carries
-* its drawn perimeter and the area's junction capacitance (0.38 fF/um^2) stands in the wire group
-Xdw1 outp avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=60
-Xdw3 outn avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=60
-Xdw2 vcm avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=80 ; shared well of mc2 and mc4
-
 * SENSE MIRROR
 * wide and bulk on gate: VSG near 0.2 V leaves the sense devices 0.14 V of VDS under gates on AVDD
 Xmx nx nx avdd nx sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=48 as=55.7 ad=55.7 ps=384.6 pd=384.6 ; VSG near 0.2 V at 0.4 uA
@@ -25,13 +18,4 @@ Xmxo vcmfb nx avdd nx sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=48 as=55.7 ad=55.
 * VCMFB DIODE
 * stage-2 sinks are 5x this device, so vcmfb is a low-impedance node and the loop has one slow pole at the outputs
 Xmcd vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 w=57.6 l=8 nf=4 as=16.7 ad=16.7 ps=116.4 pd=116.4 ; four fingers of the stage-2 sink, 0.4 uA
-
-* WIRE LOAD ESTIMATES
-Cw1 nx vss 5f
-Cw2 vcmfb vss 10f
-Cw3 ta vss 3f
-Cw4 tb vss 3f
-Cjw1 outp avdd 76f ; p-well area junction, 200 um^2
-Cjw3 outn avdd 76f ; p-well area junction, 200 um^2
-Cjw2 vcm avdd 150f ; p-well area junction, 400 um^2
 .ends

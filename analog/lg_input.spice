@@ -12,13 +12,6 @@ Xmrp vg vg vs vinp sky130_fd_pr__nfet_01v8_lvt w=100 l=4 nf=4 as=29 ad=29 ps=200
 Xmrn vg vg vs vinn sky130_fd_pr__nfet_01v8_lvt w=100 l=4 nf=4 as=29 ad=29 ps=200.6 pd=200.6 ; matches Xmrp
 Xmpr vg vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=256 l=16 nf=128 as=74.2 ad=74.2 ps=512.6 pd=512.6 ; 0.2 uA feed, 128 bias fingers
 
-* P-WELL JUNCTIONS
-* p-well to deep n-well of each input well (input and replica drawn inside), 2400 um^2 and 200 um
-* ngspice 45 makes the kit's pw2dn area term singular in reverse bias, so each instance carries
-* its drawn perimeter and the area's junction capacitance (0.38 fF/um^2) stands in the wire group
-Xdwp vinp avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=200
-Xdwn vinn avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=200
-
 * LOADS
 * o1p n-well: diode and the crossed device of the other side, bulks on o1p; fingers of w=1 l=8, r = 4/5
 Xmdp o1p o1p avdd o1p sky130_fd_pr__pfet_01v8_lvt w=5 l=8 nf=5 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; 33 nA at VSG near 0.29 V, which puts vs low enough for vg
@@ -53,14 +46,4 @@ XRsh1 vsh nsh vss sky130_fd_pr__res_xhigh_po_0p35 l=230.5
 XRsh2 nsh vs vss sky130_fd_pr__res_xhigh_po_0p35 l=230.5
 * sets the loop's dominant pole on vs
 XCvs vs vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-
-* WIRE LOAD ESTIMATES
-Cw1 o1p vss 10f
-Cw2 o1n vss 10f
-Cw3 vg vss 10f
-Cw4 vs vss 10f
-Cwell1 o1p vss 30f ; o1p n-well to substrate, estimate
-Cwell2 o1n vss 30f ; o1n n-well to substrate, estimate
-Cjwp vinp avdd 910f ; input p-well area junction, 2400 um^2
-Cjwn vinn avdd 910f ; input p-well area junction, 2400 um^2
 .ends

@@ -19,10 +19,4 @@ XCcn nzn outn sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * EQUALISER
 Xmeq outp eq outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; DVDD gate, discharges 10 pF in a few us
-
-* WIRE LOAD ESTIMATES
-Cw1 outp vss 20f
-Cw2 outn vss 20f
-Cw3 nzp vss 5f
-Cw4 nzn vss 5f
 .ends

@@ -28,7 +28,13 @@ Rsource_p source_p inp 1k
 Rsource_n source_n inn 1k
 
 * AMPLIFIER
-xota avdd 0 dvdd iref vinp vinn eq code0 code1 code2 code3 code4 code5 code6 tie_en vcm outp outn lg_ota
+* Wired as lg_ota. The core sits at the top of the deck, because signoff renames the inner nets of an
+* extracted cell only below an instance at the top.
+xcore avdd 0 vbn vbp vinp vinn eq vcm o1p o1n outp outn vcmfb vcmfb lg_core
+xpwells avdd vinp vinn outp outn vcm lg_pwells
+xbias avdd 0 iref vbn vbp lg_bias
+xvcm avdd 0 vcm lg_vcm
+xdac avdd 0 dvdd vbp code0 code1 code2 code3 code4 code5 code6 tie_en o1p o1n lg_trimdac
 xfeedback inp inn outp outn vinp vinn vcm fb_en tie_en 0 lg_feedback
 
 * LOADS
@@ -43,20 +49,20 @@ xcomparator avdd 0 cmp_clk outp outn q qb lg_comparator
 * from the common-mode conductance only.
 Chold_p vinp 0 1
 Chold_n vinn 0 1
-Chold_vs xota.xcore.xinput.vs 0 1
+Chold_vs xcore.xinput.vs 0 1
 
 * O1 INJECTION
-Iinject_p 0 xota.o1p dc 0 ac 0
-Iinject_n 0 xota.o1n dc 0 ac 0
+Iinject_p 0 o1p dc 0 ac 0
+Iinject_n 0 o1n dc 0 ac 0
 
-.nodeset v(outp)=0.4 v(outn)=0.4 v(vcm)=0.4 v(vinp)=0.4 v(vinn)=0.4 v(xota.o1p)=0.5 v(xota.o1n)=0.5
+.nodeset v(outp)=0.4 v(outn)=0.4 v(vcm)=0.4 v(vinp)=0.4 v(vinn)=0.4 v(o1p)=0.5 v(o1n)=0.5
 
 .include $ROOT/analog/lg_core.spice
 .include $ROOT/analog/lg_ota.spice
 
 .control
 set num_threads=1
-save avdd source_p outp outn vcm xota.o1p xota.o1n xota.xcore.xinput.vs
+save avdd source_p outp outn vcm o1p o1n xcore.xinput.vs
 
 * Vectors made before the first analysis stay visible from every later plot.
 let op_failures = 0
@@ -69,7 +75,7 @@ let differential_conductance = 0
 * to 0.6 V below AVDD, which rules out a false state of res_xhigh_po and a parked output.
 op
 let out_cm_error = abs((v(outp) + v(outn))/2 - v(vcm))
-let o1_headroom = v(avdd) - (v(xota.o1p) + v(xota.o1n))/2
+let o1_headroom = v(avdd) - (v(o1p) + v(o1n))/2
 let op_good = (min(v(outp), v(outn)) gt 0.1) & (max(v(outp), v(outn)) lt v(avdd) - 0.1) & (o1_headroom gt 0.05) & (o1_headroom lt 0.6)
 echo "input common mode $&v(source_p) V: output common mode off vcm by $&out_cm_error V, AVDD - o1 = $&o1_headroom V"
 set op_good = $&op_good
@@ -77,22 +83,30 @@ if $op_good = 0
   let op_failures = op_failures + 1
 end
 
+* NETLIST IN USE
+* An extracted core has its devices renumbered, so @m reaches them only in schematic runs. signoff
+* renames the net below, and the name tells which netlist runs.
+set probe = xcore.xinput.vs
+strcmp schematic_run "$probe" "xcore.xinput_vs"
+
 * OUTPUT CONDUCTANCES
 * Each o1 node also carries the gds of its input device, its bleed and the cross device whose drain
 * it is. The DAC units sit behind their steering switches and are left out.
-let gds_p = @m.xota.xcore.xinput.xmip.msky130_fd_pr__nfet_01v8_lvt[gds]
-+ + @m.xota.xcore.xinput.xmbp.msky130_fd_pr__pfet_01v8_lvt[gds]
-+ + @m.xota.xcore.xinput.xmxp.msky130_fd_pr__pfet_01v8_lvt[gds]
-let gds_n = @m.xota.xcore.xinput.xmin.msky130_fd_pr__nfet_01v8_lvt[gds]
-+ + @m.xota.xcore.xinput.xmbn.msky130_fd_pr__pfet_01v8_lvt[gds]
-+ + @m.xota.xcore.xinput.xmxn.msky130_fd_pr__pfet_01v8_lvt[gds]
-let output_conductance = (gds_p + gds_n)/2
-let cross_gm = @m.xota.xcore.xinput.xmxn.msky130_fd_pr__pfet_01v8_lvt[gm]
-+ + @m.xota.xcore.xinput.xmxn.msky130_fd_pr__pfet_01v8_lvt[gmbs]
-let diode_gm = @m.xota.xcore.xinput.xmdp.msky130_fd_pr__pfet_01v8_lvt[gm]
-+ + @m.xota.xcore.xinput.xmdp.msky130_fd_pr__pfet_01v8_lvt[gmbs]
-+ + @m.xota.xcore.xinput.xmdp.msky130_fd_pr__pfet_01v8_lvt[gds]
-let r_device = cross_gm / diode_gm
+if $schematic_run ne 0
+  let gds_p = @m.xcore.xinput.xmip.msky130_fd_pr__nfet_01v8_lvt[gds]
+  + + @m.xcore.xinput.xmbp.msky130_fd_pr__pfet_01v8_lvt[gds]
+  + + @m.xcore.xinput.xmxp.msky130_fd_pr__pfet_01v8_lvt[gds]
+  let gds_n = @m.xcore.xinput.xmin.msky130_fd_pr__nfet_01v8_lvt[gds]
+  + + @m.xcore.xinput.xmbn.msky130_fd_pr__pfet_01v8_lvt[gds]
+  + + @m.xcore.xinput.xmxn.msky130_fd_pr__pfet_01v8_lvt[gds]
+  let output_conductance = (gds_p + gds_n)/2
+  let cross_gm = @m.xcore.xinput.xmxn.msky130_fd_pr__pfet_01v8_lvt[gm]
+  + + @m.xcore.xinput.xmxn.msky130_fd_pr__pfet_01v8_lvt[gmbs]
+  let diode_gm = @m.xcore.xinput.xmdp.msky130_fd_pr__pfet_01v8_lvt[gm]
+  + + @m.xcore.xinput.xmdp.msky130_fd_pr__pfet_01v8_lvt[gmbs]
+  + + @m.xcore.xinput.xmdp.msky130_fd_pr__pfet_01v8_lvt[gds]
+  let r_device = cross_gm / diode_gm
+end
 
 * DIFFERENTIAL AND COMMON-MODE CONDUCTANCE AT O1
 * With gd the diode's conductance (gm + gmb + gds, bulk on its gate), gx the cross device's gm + gmb
@@ -103,35 +117,44 @@ let r_device = cross_gm / diode_gm
 alter @iinject_p[acmag] = 1
 alter @iinject_n[acmag] = -1
 ac lin 1 10 10
-let differential_conductance = real(2 / v(xota.o1p, xota.o1n))
+let differential_conductance = real(2 / v(o1p, o1n))
 alter @iinject_n[acmag] = 1
 ac lin 1 10 10
-let common_conductance = real(2 / (v(xota.o1p) + v(xota.o1n)))
+let common_conductance = real(2 / (v(o1p) + v(o1n)))
 let cross_conductance = (common_conductance - differential_conductance)/2
 let diode_and_output = (common_conductance + differential_conductance)/2
 let ratio_lumped = cross_conductance / diode_and_output
-let gm_ratio = cross_conductance / (diode_and_output - output_conductance)
-echo "o1 conductance: differential $&differential_conductance S, common mode $&common_conductance S, output $&output_conductance S"
-echo "cross to diode: $&gm_ratio with go removed, $&ratio_lumped with go lumped into the diode, $&r_device from the device gm"
-set gm_ratio = $&gm_ratio
+echo "o1 conductance: differential $&differential_conductance S, common mode $&common_conductance S"
+if $schematic_run ne 0
+  let gm_ratio = cross_conductance / (diode_and_output - output_conductance)
+  echo "output conductance $&output_conductance S"
+  echo "cross to diode: $&gm_ratio with go removed, $&ratio_lumped with go lumped into the diode, $&r_device from the device gm"
+  set gm_ratio = $&gm_ratio
+else
+  echo "cross to diode: $&ratio_lumped with go lumped into the diode"
+end
 
 * HEADROOM AT 0.55 V
 alter vinp dc = 0.55
 alter vinn dc = 0.55
 op
 let out_cm_error = abs((v(outp) + v(outn))/2 - v(vcm))
-let o1_headroom = v(avdd) - (v(xota.o1p) + v(xota.o1n))/2
+let o1_headroom = v(avdd) - (v(o1p) + v(o1n))/2
 let op_good = (min(v(outp), v(outn)) gt 0.1) & (max(v(outp), v(outn)) lt v(avdd) - 0.1) & (o1_headroom gt 0.05) & (o1_headroom lt 0.6)
 echo "input common mode $&v(source_p) V: output common mode off vcm by $&out_cm_error V, AVDD - o1 = $&o1_headroom V"
 set op_good = $&op_good
 if $op_good = 0
   let op_failures = op_failures + 1
 end
-let vsd_bleed_mv = 1e3 * min(v(avdd) - v(xota.o1p), v(avdd) - v(xota.o1n))
-let vds_input_mv = 1e3 * min(v(xota.o1p) - v(xota.xcore.xinput.vs), v(xota.o1n) - v(xota.xcore.xinput.vs))
+let vsd_bleed_mv = 1e3 * min(v(avdd) - v(o1p), v(avdd) - v(o1n))
+let vds_input_mv = 1e3 * min(v(o1p) - v(xcore.xinput.vs), v(o1n) - v(xcore.xinput.vs))
 
 if op_failures = 0
-  echo "gm_ratio = $gm_ratio"
+  if $schematic_run ne 0
+    echo "gm_ratio = $gm_ratio"
+  else
+    echo "gm_ratio is printed in schematic runs only: it needs the devices' gds, which @m cannot reach in the extraction"
+  end
   echo "vsd_bleed_mv = $&vsd_bleed_mv"
   echo "vds_input_mv = $&vds_input_mv"
 else

@@ -27,12 +27,12 @@ Vinn source_n 0 dc 0.4
 Rsource_p source_p inp 1k
 Rsource_n source_n inn 1k
 
-* OTA FROM ITS LEAF BLOCKS
-* Wired as lg_core and lg_ota, except that vcmfb is split between the CMFB output and the
-* stage-2 sinks so that the CMFB loop can be broken.
-xinput avdd 0 vbn vbp vinp vinn eq o1p o1n lg_input
-xstage2 avdd 0 o1p o1n vcmfb_stage eq outp outn lg_stage2
-xcmfb avdd 0 vbn outp outn vcm vcmfb_cmfb lg_cmfb
+* OTA FROM ITS BLOCKS
+* Wired as lg_ota, except that the CMFB output and the stage-2 sink gates, which lg_ota joins, stay
+* apart so that the CMFB loop can be broken. The core sits at the top of the deck, because signoff
+* renames the inner nets of an extracted cell only below an instance at the top.
+xcore avdd 0 vbn vbp vinp vinn eq vcm o1p o1n outp outn vcmfb_cmfb vcmfb_stage lg_core
+xpwells avdd vinp vinn outp outn vcm lg_pwells
 xbias avdd 0 iref vbn vbp lg_bias
 xvcm avdd 0 vcm lg_vcm
 xdac avdd 0 dvdd vbp code0 code1 code2 code3 code4 code5 code6 tie_en o1p o1n lg_trimdac
@@ -53,14 +53,17 @@ Vinject_cm vcmfb_stage vcmfb_cmfb dc 0 ac 0
 
 * SOURCE-BIAS LOOP STEP
 * 10 nA into vs, about 1 % of the fixed sink
-Istep 0 xinput.vs dc 0 pwl(0 0 10u 0 10.01u 10n)
+Istep 0 xcore.xinput.vs dc 0 pwl(0 0 10u 0 10.01u 10n)
 
 .nodeset v(outp)=0.4 v(outn)=0.4 v(vcm)=0.4 v(vinp)=0.4 v(vinn)=0.4 v(o1p)=0.5 v(o1n)=0.5
+
+.include $ROOT/analog/lg_core.spice
+.include $ROOT/analog/lg_ota.spice
 
 .control
 set num_threads=1
 option noinit
-save avdd outp outn vcm o1p o1n feedback_p feedback_n vcmfb_stage vcmfb_cmfb xinput.vs
+save avdd outp outn vcm o1p o1n feedback_p feedback_n vcmfb_stage vcmfb_cmfb xcore.xinput.vs
 
 let pm_dm_worst = 360
 let pm_cm_worst = 360
@@ -125,10 +128,10 @@ foreach common_mode 0.2 0.4 0.6
   * taken at zeta = 1 (76.3 deg), a floor rather than a measurement. The loop is not second order,
   * because the o1 and output common modes add a slow tail, so the figure is an estimate.
   tran 0.1u 160u
-  meas tran vs_start_$&index find v(xinput.vs) at=9.9u > /dev/null
-  meas tran vs_end_$&index find v(xinput.vs) at=160u > /dev/null
-  meas tran vs_max_$&index max v(xinput.vs) from=10u to=160u > /dev/null
-  meas tran vs_min_$&index min v(xinput.vs) from=10u to=160u > /dev/null
+  meas tran vs_start_$&index find v(xcore.xinput.vs) at=9.9u > /dev/null
+  meas tran vs_end_$&index find v(xcore.xinput.vs) at=160u > /dev/null
+  meas tran vs_max_$&index max v(xcore.xinput.vs) from=10u to=160u > /dev/null
+  meas tran vs_min_$&index min v(xcore.xinput.vs) from=10u to=160u > /dev/null
   let rise = vs_end_$&index - vs_start_$&index
   if rise gt 0
     let overshoot = (vs_max_$&index - vs_end_$&index) / rise

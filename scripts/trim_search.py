@@ -34,7 +34,7 @@ Xfeedback inp inn outp outn vinp vinn vcm fb tie 0 lg_feedback
 Cloadp outp 0 10p
 Cloadn outn 0 10p
 .nodeset v(vcm)={half} v(outp)={half} v(outn)={half} v(vinp)={half} v(vinn)={half} v(xota.o1p)={o1} v(xota.o1n)={o1}
-.nodeset v(xota.xcore.xinput.vs)={vs} v(xota.xcore.xinput.vg)={vg} v(xota.vbp)={vbp} v(xota.vbn)=0.4
+.nodeset v(xota.xcore.{inner}vs)={vs} v(xota.xcore.{inner}vg)={vg} v(xota.vbp)={vbp} v(xota.vbn)=0.4
 
 .control
 set num_threads=1
@@ -147,8 +147,10 @@ def main():
         return 2
 
     root = Path(__file__).resolve().parent.parent
+    # An extracted core is flat, with xinput/vs named xinput_vs.
+    inner = "xinput_" if re.search(r"\bxinput_vs\b", Path(netlist).read_text()) else "xinput."
     deck = DECK.format(
-        header=header, netlist=netlist, root=root, vdd=vdd, dvdd=dvdd, half=vdd / 2, o1=vdd - 0.32,
+        header=header, netlist=netlist, root=root, inner=inner, vdd=vdd, dvdd=dvdd, half=vdd / 2, o1=vdd - 0.32,
         vs=vdd - 0.5, vg=vdd - 0.24, vbp=vdd - 0.36,
         code_sources=code_sources(), closed_loop_steps=closed_loop_steps(dvdd),
     )

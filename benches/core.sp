@@ -1,0 +1,99 @@
+phase margin of the differential loop around the drawn core
+
+* SUPPLIES AND REFERENCE
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+Iref avdd iref dc 100n
+
+* CONTROL PINS
+* normal mode, trim code 64
+Vhigh high_source 0 {dvdd}
+Vlow low_source 0 0
+Rfb_en high_source fb_en 1k
+Rtie_en low_source tie_en 1k
+Req low_source eq 1k
+Rcmp_clk low_source cmp_clk 1k
+Rcode6 high_source code6 1k
+Rcode5 low_source code5 1k
+Rcode4 low_source code4 1k
+Rcode3 low_source code3 1k
+Rcode2 low_source code2 1k
+Rcode1 low_source code1 1k
+Rcode0 low_source code0 1k
+
+* INPUTS
+Vinp source_p 0 dc 0.4
+Vinn source_n 0 dc 0.4
+Rsource_p source_p inp 1k
+Rsource_n source_n inn 1k
+
+* AMPLIFIER, FEEDBACK AND LOADS
+xota avdd 0 dvdd iref vinp vinn eq code0 code1 code2 code3 code4 code5 code6 tie_en vcm outp outn lg_ota
+xfeedback inp inn feedback_p feedback_n vinp vinn vcm fb_en tie_en 0 lg_feedback
+Cload_p outp 0 10p
+Cload_n outn 0 10p
+xcomparator avdd 0 cmp_clk outp outn q qb lg_comparator
+
+* LOOP BREAK
+* As in the stability bench: the injection sits between the loaded outputs and the feedback
+* network, whose impedance is far above that of the outputs near crossover.
+Vinject_p feedback_p outp dc 0 ac 0.5
+Vinject_n feedback_n outn dc 0 ac -0.5
+
+.nodeset v(outp)=0.4 v(outn)=0.4 v(vcm)=0.4 v(vinp)=0.4 v(vinn)=0.4 v(xota.o1p)=0.5 v(xota.o1n)=0.5
+
+.include $ROOT/analog/lg_core.spice
+.include $ROOT/analog/lg_ota.spice
+.include $ROOT/analog/lg_bias.spice
+.include $ROOT/analog/lg_vcm.spice
+.include $ROOT/analog/lg_trimdac.spice
+.include $ROOT/analog/lg_feedback.spice
+.include $ROOT/analog/lg_comparator.spice
+
+.control
+set num_threads=1
+option noinit
+save avdd outp outn vcm xota.o1p xota.o1n feedback_p feedback_n
+
+let pm_dm_worst = 360
+let op_failures = 0
+let index = 0
+
+foreach common_mode 0.2 0.4 0.6
+  let index = index + 1
+  alter vinp dc = $common_mode
+  alter vinn dc = $common_mode
+
+  * OPERATING POINT CHECK
+  * Figures are printed only when both outputs are 0.1 V or more from the rails and o1 sits 0.05
+  * to 0.6 V below AVDD, which rules out a false state of res_xhigh_po and a parked output.
+  op
+  let out_cm_error = abs((v(outp) + v(outn))/2 - v(vcm))
+  let o1_headroom = v(avdd) - (v(xota.o1p) + v(xota.o1n))/2
+  let op_good = (min(v(outp), v(outn)) gt 0.1) & (max(v(outp), v(outn)) lt v(avdd) - 0.1) & (o1_headroom gt 0.05) & (o1_headroom lt 0.6)
+  echo "input common mode $common_mode V: output common mode off vcm by $&out_cm_error V, AVDD - o1 = $&o1_headroom V"
+  set op_good = $&op_good
+  if $op_good = 0
+    let op_failures = op_failures + 1
+  end
+
+  * DIFFERENTIAL LOOP
+  ac dec 40 10 100meg
+  let loop = -v(outp,outn) / v(feedback_p,feedback_n)
+  let loop_db = db(loop)
+  let loop_phase = 180/pi*cph(loop)
+  meas ac dm_crossing_$&index when loop_db=0 fall=1 > /dev/null
+  meas ac dm_phase_$&index find loop_phase when loop_db=0 fall=1 > /dev/null
+  let crossing = dm_crossing_$&index
+  let pm = 180 + dm_phase_$&index
+  echo "  differential loop crosses at $&crossing Hz, phase margin $&pm deg"
+  let pm_dm_worst = min(pm_dm_worst, pm)
+end
+
+if op_failures = 0
+  echo "pm_dm_deg = $&pm_dm_worst"
+else
+  echo "error: operating point outside its window at $&op_failures common modes, no figure printed"
+end
+.endc
+.end

@@ -69,9 +69,10 @@ Every figure below is from the schematic (no layout is drawn yet), simulated by 
 
 | command | what it does |
 |---|---|
-| `make` | builds everything from source: the FSM's co-simulation image (Icarus), a Yosys synthesis check of the RTL, and a check that the generated DAC netlist matches its generator |
+| `make` | builds everything from source: the FSM's co-simulation image (Icarus), a Yosys synthesis check of the RTL, checks that the generated DAC and core netlists match their generators, and the layout of lg_core (`build/layout/lg_core.gds`) |
+| `make picture` | renders the layout to `doc/lg_core_layout.png` |
 | `make sim` | runs the whole circuit at typical (power-up, trim search through comparator, level shifter and FSM, fuse, release, 1 kHz amplification) and prints its results table |
-| `make check` | the test command: unit tests of the measurement scripts, the FSM smoke test, then `signoff run` on `signoff/launchgain.toml`, then the open items |
+| `make check` | the test command: unit tests of the measurement scripts, the FSM smoke test, then `signoff run` on `signoff/launchgain.toml` and on `signoff/launchgain_core.toml` (the drawn core), then the open items |
 
 The sign-off tool `signoff` must be installed (it is on the project's machines, with ngspice 45,
 Icarus Verilog and Yosys). Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
@@ -108,10 +109,11 @@ means that everything that failed is listed in `signoff/pending`, which `make ch
 
 | folder | contents |
 |---|---|
-| analog/ | one leaf block a file; lg_core, lg_ota and lg_top are the levels above, included by the benches |
+| analog/ | one leaf block a file; lg_core (generated from its leaves), lg_ota and lg_top are the levels above, included by the benches |
+| layout/ | the klayout.db script that draws lg_core |
 | rtl/ | lg_trim_fsm.sv and its make fragment |
 | benches/ | one ngspice deck a figure family, the co-simulation top of the FSM and fuse register |
-| scripts/ | measurement code (THD, the trim search as DC steps) and the DAC netlist generator |
+| scripts/ | measurement code (THD, the trim search as DC steps), the DAC and core netlist generators, the layout picture |
 | signoff/ | the configuration, the copy of the locked limits, and the open items |
 | tests/ | tests of the measurement code; tests/cases holds the cases we wrote |
 | doc/ | design review and design notes |
