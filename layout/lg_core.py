@@ -44,6 +44,8 @@ BANDS = [
 # RULES (um)
 GRID = 0.005
 SD = 0.5                      # source/drain strip between gates
+DUMMY_STRIP = 0.34            # source/drain strip of a dummy
+DUMMY_GAP = 0.3               # diffusion gap between a row and its dummy
 RING = 0.35                   # tap ring width
 RING_GAP = 0.5                # diffusion to ring
 BUS, BUS_PITCH = 0.4, 0.8     # met2 buses above a band
@@ -216,32 +218,41 @@ def finger_rows(devices, entries, limit=None):
     return rows
 
 
-def with_dummies(regions, gates):
-    first, last = regions[0], regions[-1]
-    return [first, *regions, last], [(None, first, gates[0][2]), *gates, (None, last, gates[-1][2])]
-
-
 def finger_width(device):
     return round(device["w"] / device.get("nf", 1) / GRID) * GRID
 
 
 def draw_row(drawing, regions, gates, device, left, bottom):
-    """One diffusion row with dummies, its lower left diffusion corner at (left, bottom).
+    """One diffusion row between two dummies, its lower left corner at (left, bottom).
     Returns its contacts as columns, and its right edge and top (the gate heads)."""
-    model = device["model"]
+    model, bulk = device["model"], device["nets"][3]
     width = finger_width(device)
     strip = max(SD, 0.86 - min(length for _, _, length in gates))
-    regions, gates = with_dummies(regions, gates)
-    region_x, x = [], left
+    # Each dummy stands on its own diffusion with every terminal on the bulk. Magic gives a device
+    # whose source and drain share a node the whole node's junction area, so a dummy on a signal
+    # net would put that net's junctions on the wrong well.
+    dummy = [max(DUMMY_STRIP, 0.86 - gates[0][2]), max(DUMMY_STRIP, 0.86 - gates[-1][2])]
+    island = 2 * dummy[0] + gates[0][2]
+    start = left + island + DUMMY_GAP
+    region_x, x = [], start
     for n, net in enumerate(regions):
         region_x.append(x + strip / 2)
         x += strip + (gates[n][2] if n < len(gates) else 0)
-    right, top = x, bottom + width
-    drawing.box("diff", left, bottom, right, top)
+    end = x
+    right = end + DUMMY_GAP + 2 * dummy[1] + gates[-1][2]
+    top = bottom + width
+    drawing.box("diff", start, bottom, end, top)
+    drawing.box("diff", left, bottom, left + island, top)
+    drawing.box("diff", right - (2 * dummy[1] + gates[-1][2]), bottom, right, top)
+    strips = [(net, centre, strip) for net, centre in zip(regions, region_x)]
+    poly = [(start_x, length, net) for start_x, (_, net, length) in zip((centre + strip / 2 for centre in region_x), gates)]
+    for origin, length, side in ((left, gates[0][2], dummy[0]), (end + DUMMY_GAP, gates[-1][2], dummy[1])):
+        strips += [(bulk, origin + side / 2, side), (bulk, origin + side + length + side / 2, side)]
+        poly.append((origin + side, length, bulk))
     columns = []
 
     # source and drain strips
-    for net, centre in zip(regions, region_x):
+    for net, centre, _ in strips:
         low, high = drawing.cuts("licon", centre, bottom + 0.06, top - 0.06, 0.17, 0.34)
         drawing.box("li", centre - 0.165, low - 0.08, centre + 0.165, high + 0.08)
         low, high = drawing.cuts("mcon", centre, low, high, 0.17, 0.36)
@@ -249,17 +260,16 @@ def draw_row(drawing, regions, gates, device, left, bottom):
 
     # gates
     head = top + 0.35
-    for n, (one, net, length) in enumerate(gates):
-        start = region_x[n] + strip / 2
-        centre = start + length / 2
+    for origin, length, net in poly:
+        centre = origin + length / 2
         half = max(length / 2, 0.165)
-        drawing.box("poly", start, bottom - 0.13, start + length, head + 0.25)
+        drawing.box("poly", origin, bottom - 0.13, origin + length, head + 0.25)
         drawing.box("poly", centre - half, head - 0.08, centre + half, head + 0.25)
         drawing.cut("licon", centre, head + 0.085, 0.17)
         drawing.cut("mcon", centre, head + 0.085, 0.17)
         drawing.box("li", centre - 0.165, head - 0.08, centre + 0.165, head + 0.25)
         columns.append(Column(net, centre, head - 0.06, top=head + 0.23, gate=True))
-    drawing.box("npc", region_x[0] + strip / 2 - 0.1, head - 0.1, region_x[-1] - strip / 2 + 0.1, head + 0.27)
+    drawing.box("npc", left + dummy[0] - 0.1, head - 0.1, right - dummy[1] + 0.1, head + 0.27)
 
     # implants and threshold
     drawing.box("psdm" if model.startswith("pfet") else "nsdm", left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
