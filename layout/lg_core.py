@@ -354,10 +354,9 @@ def draw_mim(drawing, device, x0, y0):
     drawing.box("capm", left, low, left + width, low + length)
     drawing.box("met3", x0, y0, left + width + MIM_MARGIN, low + length + MIM_MARGIN)
     drawing.box("met4", left + 0.2, low + 0.2, left + width - 0.2, low + length - 0.2)
-    count = int((width - 1.0) / 1.5) + 1
-    for row in range(count):
-        for col in range(int((length - 1.0) / 1.5) + 1):
-            drawing.cut("via3", left + 0.6 + col * 1.5, low + 0.6 + row * 1.5, 0.2)
+    for row in range(int((length - 1.0) / 1.5) + 1):
+        for column in range(int((width - 1.0) / 1.5) + 1):
+            drawing.cut("via3", left + 0.6 + column * 1.5, low + 0.6 + row * 1.5, 0.2)
     columns = (Column(top_net, left + width - 1.5, low + length - 0.4, "met4"),
                Column(bottom_net, x0 + 1.0, low + length, "met3"))
     return columns, (x0, y0, left + width + MIM_MARGIN, low + length + MIM_MARGIN + 1.5)

@@ -8,13 +8,17 @@ named beside them.
 
 ### The kit's p-well junction made the operating point singular
 
-The first operating point put vcm at -50 mV and the amplifier inputs at -41 mV. With a resistor feeding
-it, a lone `sky130_fd_pr__model__parasitic__diode_pw2dn` in reverse bias gave "singular matrix" in
-ngspice 45 whenever its `area` was non-zero, while the perimeter term alone behaved. Each isolated
-p-well therefore carries the diode with its drawn perimeter and `area=0`, and the area's junction
-capacitance (0.38 fF/um^2, the kit's zero-bias value) stands as a fixed capacitor in the block's
-wire-load group. The area's reverse leakage is left out, which is a small current at these
-voltages. This is an open item (`pw2dn_area` in the pending list) until the kit model is usable.
+The first operating point put vcm at -50 mV and the amplifier inputs at -41 mV. With a resistor
+feeding it, a lone `sky130_fd_pr__model__parasitic__diode_pw2dn` in reverse bias gave "singular
+matrix" in ngspice 45 whenever its `area` was non-zero, while the perimeter term alone behaved. Each
+isolated p-well therefore carries the diode with its drawn perimeter and `area=0`, and the area's
+junction capacitance (0.38 fF/um^2, the kit's zero-bias value) stands as a fixed capacitor. Since
+the core is drawn, these stand-ins sit in `lg_pwells` beside the core in `lg_ota.spice`, with the
+drawn areas and perimeters, and the capacitor carries only the 0.26 fF/um^2 that Magic's 0.12
+fF/um^2 between p-well and deep n-well leaves out. Magic's SKY130 rules know no device for a p-well
+in a deep n-well, so the schematic that LVS reads holds no pw2dn. The area's reverse leakage is left
+out, which is a small current at these voltages. This is an open item (`pw2dn_area` in the pending
+list) until the kit model is usable.
 
 ### Mirror ratios were off by a third
 
@@ -101,6 +105,88 @@ Over 40 samples the residual after the DC-step search runs from -0.28 to +0.89 L
 operating point that the search reads crosses zero about 0.3 LSB away from the closed-loop offset
 zero of the same circuit (DC operating points of both at tt, no mismatch). We have not yet found
 the asymmetry; the half-LSB unit and the DAC split at code 64 are the first suspects.
+
+## Layout
+
+lg_core is drawn in one cell by `layout/lg_core.py`, a klayout.db script that `make` runs. It reads
+every W, L, nf, resistor length and MIM size from `lg_input`, `lg_stage2` and `lg_cmfb` when it
+runs, and places devices by instance name in the band table at its top, so a size change needs no
+edit and a new device needs one entry. The schematic that LVS and the benches read,
+`analog/lg_core.spice`, is typed out from the same leaves by `scripts/gen_core.py`. The CMFB output
+(`vcmfb_cmfb`) and the stage-2 sink gates (`vcmfb_stage`) are separate ports, which `lg_ota` joins,
+so that the stability bench can break the CMFB loop between them.
+
+The cell is 523 x 317 um. From the bottom up it holds these bands:
+
+| band | contents |
+|---|---|
+| capacitors | Ccp, Cvs and Ccn (cap_mim_m3_1), plates brought up in met3 and met4 |
+| resistors | Rsh1 and Rsh2 as sixteen segments of 28.8 um in series, Rzp and Rzn as two segments each, in one p-tap ring |
+| sinks | m7p, mcd and m7n interdigitated |
+| small nfets | msf, the vbn mirrors (mst, mta, mtb), the sense pair, the two equalisers |
+| input | one deep n-well on AVDD, four isolated p-wells in ABBA order (mip and mrp, min and mrn, min and mrn, mip and mrp), joined in metal |
+| CMFB pairs | one deep n-well, eight isolated p-wells in the order mc1 mc2 mc3 mc4 mc4 mc3 mc2 mc1 |
+| sense mirror | mx and mxo in their own n-well on nx |
+| o1p and o1n wells | each with its diode, the crossed device of the other side and its stage-2 device, interdigitated, six rows in one n-tap ring |
+| bias | the bleeds interdigitated in two stacks, mpr and mpsh in a third, one n-well on AVDD |
+
+Every row has a dummy at each end, and every row or stack has its own tap ring. A row carries its
+nets either on met2 buses above it or, in a stack, on met2 lines over its own diffusion, which keeps
+the o1 wells small. Each net that leaves its band runs on a met3 trunk along the left edge, where
+every port is labelled.
+
+The figures below are from `signoff run signoff/launchgain_core.toml --only drc,lvs,pex` and
+`signoff sim signoff/launchgain_core.toml core`, on the layout of commit a818673.
+
+| check | result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS, Magic and netgen | 40 devices and 14 ports match |
+| extraction, capacitance only | 15.3 pF of wiring, 5.0 pF of it between AVDD and ground |
+
+The extraction puts 0.84 pF between each o1 node and ground (mostly its n-well), 0.25 pF between o1p
+and o1n and 0.25 pF between each o1 node and its output, where the schematic had assumed 40 fF to
+ground. The phase margin of the differential loop (`core.pm_dm_deg`, at least 55 deg) drops by
+about 3 deg:
+
+| corner | schematic (deg) | extracted (deg) |
+|---|---|---|
+| tt | 68.9 | 65.8 |
+| ss_cold | 71.8 | 68.5 |
+| ff_hot | 66.1 | 63.5 |
+| ss_hot | 74.6 | 71.6 |
+
+The extracted core has 1,417 transistors, one for each finger and dummy, against 40 in the
+schematic, so a bench runs about twelve times longer on it (the core bench: 6 min for four corners
+against 36 s).
+
+### Layout failures and fixes
+
+- o1p and o1n were shorted. The first floor plan put the two o1 wells side by side, and the n-well
+  of one side, drawn as the box around its rows, reached rows of the other. The wells are now
+  stacked one above the other.
+- A MIM top plate was open: its via2 lay past the end of its met2 bus. The via now sits on the bus.
+- LVS found 116 poly contacts open, the dummies' gates, because the NPC strip stopped short of the
+  row ends. It now spans every gate head.
+- The o1 wells held 3.1 pF each to the substrate when every row had its own ring and buses
+  (26,000 um^2 a well). Rows are now stacked in one ring and carry their nets on met2 lines over the
+  diffusion (6,600 um^2, 0.84 pF).
+- o1p and o1n coupled by 0.70 pF through adjacent met2 lines in the bias rows. The source line now
+  lies between the drains of a matched pair, and the lines spread over the row (0.25 pF).
+- DRC in the stacks: via2 on 0.26 um lines lacked enclosure (lines are now 0.28 um), the lvtn of
+  adjacent rows was too close (one lvtn now covers a stack), and in a stack of twelve rows the middle
+  rows were more than 15 um from an n-tap (LU.3; a stack now holds at most 24 um of rows).
+- The extracted core showed 24 mV of input offset at ss_hot and 0.14 V of output common-mode error at
+  ss_cold, which the schematic did not. Magic gives a device whose source and drain share a node the
+  whole junction area of that node. The dummies sat on the rows' end regions, so one dummy in a vinn
+  well carried 417 um^2 of vs junction, and an equaliser dummy put 433 um^2 of each o1 junction on the
+  substrate. Each dummy now stands on its own diffusion with every terminal on its bulk, where such
+  an area does nothing.
+- signoff renames the inner nets of an extracted cell (`xcore.xinput.vs` to `xcore.xinput_vs`) only
+  below an instance at the top of a deck, not below `xota.xcore`. The load and stability benches now
+  place the core at the top, and the trim search picks the name that its netlist holds. The
+  extraction renumbers devices, so the load bench prints `gm_ratio`, which needs the devices' gds
+  through `@m`, in schematic runs only, and says so in extracted runs.
 
 ## Headroom (DR3)
 
