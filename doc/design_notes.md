@@ -211,3 +211,7 @@ On this 8-core machine the whole `signoff run` (13 benches, three corners, 40 tr
 5-sample rows) took 2 min 52 s with `-j 8`. The longest single bench run is the whole-circuit bench,
 about 30 s a corner or sample: 6.5 ms of transient with the FSM co-simulated in Icarus. The trim
 command bench takes about 15 s a sample.
+
+With the drawn core every bench of `signoff/launchgain.toml` simulates its extraction, 1,417
+transistors where the schematic has 40. At tt one sample of the trim search took 6 min 10 s, and the
+stability bench 6 min 23 s. The whole run has not been timed on the extraction yet.
