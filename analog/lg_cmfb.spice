@@ -10,13 +10,6 @@ Xmc4 ny avdd tb vcm sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 
 Xmta ta vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 ; two reference fingers, 0.2 uA
 Xmtb tb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 ; two reference fingers, 0.2 uA
 
-* P-WELL JUNCTIONS
-* ngspice 45 makes the kit's pw2dn area term singular in reverse bias, so each instance carries
-* its drawn perimeter and the area's junction capacitance (0.38 fF/um^2) stands in the wire group
-Xdw1 outp avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=60
-Xdw3 outn avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=60
-Xdw2 vcm avdd sky130_fd_pr__model__parasitic__diode_pw2dn area=0 perim=80 ; shared well of mc2 and mc4
-
 * SENSE DIODE
 * The bleeds of lg_input mirror this diode into o1p and o1n, so the loop corrects the output common
 * mode at o1, where the input current enters, and the stage-2 current stays set by the sinks.
@@ -29,14 +22,4 @@ Xmy ny ny avdd ny sky130_fd_pr__pfet_01v8_lvt w=256 l=8 nf=64 as=37.12 ad=38.28 
 * fixed, so the stage-2 current is 20x one bias diode finger at every corner
 Xmsb vbsink vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=128 l=16 nf=64 as=19.14 ad=18.56 ps=151.14 pd=146.56 ; 64 bias fingers, 0.1 uA
 Xmcd vbsink vbsink vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=8 as=4.18 ad=4.18 ps=29.38 pd=29.38 ; one finger of the stage-2 sink
-
-* WIRE LOAD ESTIMATES
-Cw1 vcmfb vss 10f
-Cw2 vbsink vss 10f
-Cw3 ta vss 3f
-Cw5 ny vss 5f
-Cw4 tb vss 3f
-Cjw1 outp avdd 76f ; p-well area junction, 200 um^2
-Cjw3 outn avdd 76f ; p-well area junction, 200 um^2
-Cjw2 vcm avdd 150f ; p-well area junction, 400 um^2
 .ends

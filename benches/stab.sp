@@ -27,12 +27,12 @@ Vinn source_n 0 dc 0.4
 Rsource_p source_p inp 1k
 Rsource_n source_n inn 1k
 
-* OTA FROM ITS LEAF BLOCKS
-* Wired as lg_core and lg_ota, except that vcmfb is split between the CMFB sense diode and the
-* bleed gates so that the CMFB loop can be broken.
-xinput avdd 0 vbn vbp vinp vinn eq o1p o1n vcmfb_stage lg_input
-xstage2 avdd 0 o1p o1n vbsink eq outp outn lg_stage2
-xcmfb avdd 0 vbn vbp outp outn vcm vcmfb_cmfb vbsink lg_cmfb
+* OTA FROM ITS BLOCKS
+* Wired as lg_ota, except that the CMFB sense diode and the bleed gates, which lg_ota joins, stay
+* apart so that the CMFB loop can be broken. The core sits at the top of the deck, because signoff
+* renames the inner nets of an extracted cell only below an instance at the top.
+xcore avdd 0 vbn vbp vinp vinn eq vcm o1p o1n outp outn vcmfb_cmfb vcmfb_bleed lg_core
+xpwells avdd vinp vinn outp outn vcm lg_pwells
 xbias avdd 0 iref vbn vbp lg_bias
 xvcm avdd 0 vcm lg_vcm
 xdac avdd 0 dvdd vbp code0 code1 code2 code3 code4 code5 code6 tie_en o1p o1n lg_trimdac
@@ -49,19 +49,22 @@ xcomparator avdd 0 cmp_clk outp outn q qb lg_comparator
 * gates from the low-impedance vcmfb diode. Each source is turned on for its own AC run.
 Vinject_p feedback_p outp dc 0 ac 0
 Vinject_n feedback_n outn dc 0 ac 0
-Vinject_cm vcmfb_stage vcmfb_cmfb dc 0 ac 0
+Vinject_cm vcmfb_bleed vcmfb_cmfb dc 0 ac 0
 
 * SOURCE-BIAS LOOP STEP
 * 10 nA into vs, about 1 % of the fixed sink
-Istep 0 xinput.vs dc 0 pwl(0 0 10u 0 10.01u 10n)
+Istep 0 xcore.xinput.vs dc 0 pwl(0 0 10u 0 10.01u 10n)
 
 .nodeset v(outp)=0.4 v(outn)=0.4 v(vcm)=0.4 v(vinp)=0.4 v(vinn)=0.4 v(o1p)={vdd-0.3} v(o1n)={vdd-0.3}
-+ v(vcmfb_cmfb)={vdd-0.25} v(vcmfb_stage)={vdd-0.25} v(vbsink)=0.47
++ v(vcmfb_cmfb)={vdd-0.25} v(vcmfb_bleed)={vdd-0.25}
+
+.include $ROOT/analog/lg_core.spice
+.include $ROOT/analog/lg_ota.spice
 
 .control
 set num_threads=1
 option noinit
-save avdd outp outn vcm o1p o1n feedback_p feedback_n vcmfb_stage vcmfb_cmfb xinput.vs
+save avdd outp outn vcm o1p o1n feedback_p feedback_n vcmfb_bleed vcmfb_cmfb xcore.xinput.vs
 
 let pm_dm_worst = 360
 let pm_cm_worst = 360
@@ -107,7 +110,7 @@ foreach common_mode 0.2 0.4 0.6
   alter @vinject_n[acmag] = 0
   alter @vinject_cm[acmag] = 1
   ac dec 40 10 100meg
-  let loop = -v(vcmfb_cmfb) / v(vcmfb_stage)
+  let loop = -v(vcmfb_cmfb) / v(vcmfb_bleed)
   let loop_db = db(loop)
   let loop_phase = 180/pi*cph(loop)
   meas ac cm_low_db_$&index find loop_db at=10 > /dev/null
@@ -126,10 +129,10 @@ foreach common_mode 0.2 0.4 0.6
   * taken at zeta = 1 (76.3 deg), a floor rather than a measurement. The loop is not second order,
   * because the o1 and output common modes add a slow tail, so the figure is an estimate.
   tran 0.1u 160u
-  meas tran vs_start_$&index find v(xinput.vs) at=9.9u > /dev/null
-  meas tran vs_end_$&index find v(xinput.vs) at=160u > /dev/null
-  meas tran vs_max_$&index max v(xinput.vs) from=10u to=160u > /dev/null
-  meas tran vs_min_$&index min v(xinput.vs) from=10u to=160u > /dev/null
+  meas tran vs_start_$&index find v(xcore.xinput.vs) at=9.9u > /dev/null
+  meas tran vs_end_$&index find v(xcore.xinput.vs) at=160u > /dev/null
+  meas tran vs_max_$&index max v(xcore.xinput.vs) from=10u to=160u > /dev/null
+  meas tran vs_min_$&index min v(xcore.xinput.vs) from=10u to=160u > /dev/null
   let rise = vs_end_$&index - vs_start_$&index
   if rise gt 0
     let overshoot = (vs_max_$&index - vs_end_$&index) / rise
