@@ -51,6 +51,7 @@ RING_GAP = 0.5                # diffusion to ring
 BUS, BUS_PITCH = 0.4, 0.8     # met2 buses above a band
 LINE, LINE_PITCH = 0.28, 0.42 # met2 lines over a stack row
 STACK_HEIGHT = 24.0           # every p-diffusion within 15 um of an n-tap (LU.3)
+STACK_GAP = 1.2               # gate heads to the next row's diffusion
 TRUNK, TRUNK_PITCH = 0.5, 1.0 # met3 trunks
 SEGMENT_GAP = 3.0
 BAND_GAP = 2.5
@@ -459,7 +460,7 @@ def draw_stack_row(drawing, devices, band, x0, y, stack, trunk_x, spans):
         draw_column(drawing, column, levels[column.net])
     draw_lines(drawing, columns, levels, LINE, trunk_x, spans)
     stack["right"] = max(stack["right"], right)
-    stack["bottom"] = bottom + width + 1.2
+    stack["bottom"] = bottom + width + STACK_GAP
     if band["index"] < band["count"] - 1:
         return y
     x1, y1 = stack["right"] + RING_GAP + RING, head_top + 0.3 + RING
@@ -487,7 +488,7 @@ def expand(devices):
         if "stack" in band:
             rows = finger_rows(devices, band["stack"], band["length"])
             width = finger_width(devices[band["stack"][0].partition(":")[0]])
-            most = max(1, int(STACK_HEIGHT / (width + 1.2)))
+            most = max(1, int(STACK_HEIGHT / (width + STACK_GAP)))
             for first in range(0, len(rows), most):
                 part = rows[first:first + most]
                 bands += [{"row": (band["stack"], row), "index": n, "count": len(part)} for n, row in enumerate(part)]

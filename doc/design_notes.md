@@ -116,7 +116,11 @@ edit and a new device needs one entry. The schematic that LVS and the benches re
 (`vcmfb_cmfb`) and the stage-2 sink gates (`vcmfb_stage`) are separate ports, which `lg_ota` joins,
 so that the stability bench can break the CMFB loop between them.
 
-The cell is 523 x 317 um. From the bottom up it holds these bands:
+The cell is 523 x 317 um. `make picture` renders it, without met2, to `doc/lg_core_layout.png`:
+
+![lg_core layout](lg_core_layout.png)
+
+From the bottom up it holds these bands:
 
 | band | contents |
 |---|---|
