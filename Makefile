@@ -6,9 +6,9 @@ SIGNOFF ?= signoff
 NGSPICE ?= ngspice
 JOBS    ?= $(shell nproc)
 
-.PHONY: all netlists layout picture sim check test pending crossings clean trim300 trim-powerup
+.PHONY: all netlists layout extracted picture sim check test pending crossings clean trim300 trim-powerup
 
-all: rtl netlists layout
+all: rtl netlists layout extracted
 
 include rtl/rtl.mk
 
@@ -31,6 +31,14 @@ build/netlists/lg_core.spice: scripts/gen_core.py analog/lg_core.spice $(LEAVES)
 layout: build/layout/lg_core.gds
 build/layout/lg_core.gds: layout/lg_core.py analog/lg_core.spice $(LEAVES)
 	$(PYTHON_EXE) layout/lg_core.py $@
+
+# EXTRACTION
+# Magic's netlist has one device a finger; the merged one, which every row simulates, one a
+# schematic instance, with all of Magic's capacitance
+extracted: build/layout/lg_core_extracted.spice
+build/layout/lg_core_extracted.spice: build/layout/lg_core.gds scripts/merge_fingers.py analog/lg_core.spice layout/extract.toml
+	$(SIGNOFF) extract layout/extract.toml lg_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/lg_core.spice analog/lg_core.spice $@
 
 picture: build/layout/lg_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/lg_core_layout.png
