@@ -86,39 +86,43 @@ if $op_good = 0
   let op_failures = op_failures + 1
 end
 
-* NETLIST IN USE
-* An extracted core has its devices renumbered, so @m reaches them only in schematic runs. signoff
-* renames the net below, and the name tells which netlist runs.
+* DEVICE NAMES
+* The merged extraction names each device after its schematic instance, with the hierarchy joined by
+* underscores, and signoff renames the inner net below the same way, so the net's name tells which
+* netlist runs.
 set probe = xcore.xinput.vs
 strcmp schematic_run "$probe" "xcore.xinput_vs"
+if $schematic_run ne 0
+  set input = xcore.xinput.x
+  set stage2 = xcore.xstage2.x
+else
+  set input = xcore.xxinput_x
+  set stage2 = xcore.xxstage2_x
+end
+set mip = m.{$input}mip.msky130_fd_pr__nfet_01v8_lvt
+set min = m.{$input}min.msky130_fd_pr__nfet_01v8_lvt
+set mbp = m.{$input}mbp.msky130_fd_pr__pfet_01v8_lvt
+set mbn = m.{$input}mbn.msky130_fd_pr__pfet_01v8_lvt
+set mxp = m.{$input}mxp.msky130_fd_pr__pfet_01v8_lvt
+set mxn = m.{$input}mxn.msky130_fd_pr__pfet_01v8_lvt
+set mdp = m.{$input}mdp.msky130_fd_pr__pfet_01v8_lvt
+set m6p = m.{$stage2}m6p.msky130_fd_pr__pfet_01v8_lvt
 
 * O1 WELL JUNCTIONS
 * source junctions in the o1p well that the load VSG forward-biases, for the headroom table
-if $schematic_run ne 0
-  let junction_stage2 = @m.xcore.xstage2.xm6p.msky130_fd_pr__pfet_01v8_lvt[ibs]
-  let junction_loads = @m.xcore.xinput.xmdp.msky130_fd_pr__pfet_01v8_lvt[ibs]
-  + + @m.xcore.xinput.xmxn.msky130_fd_pr__pfet_01v8_lvt[ibs]
-  echo "o1p well source junctions: stage 2 $&junction_stage2 A, loads $&junction_loads A"
-end
+let junction_stage2 = @{$m6p}[ibs]
+let junction_loads = @{$mdp}[ibs] + @{$mxn}[ibs]
+echo "o1p well source junctions: stage 2 $&junction_stage2 A, loads $&junction_loads A"
 
 * OUTPUT CONDUCTANCES
 * Each o1 node also carries the gds of its input device, its bleed and the cross device whose drain
 * it is. The DAC units sit behind their steering switches and are left out.
-if $schematic_run ne 0
-  let gds_p = @m.xcore.xinput.xmip.msky130_fd_pr__nfet_01v8_lvt[gds]
-  + + @m.xcore.xinput.xmbp.msky130_fd_pr__pfet_01v8_lvt[gds]
-  + + @m.xcore.xinput.xmxp.msky130_fd_pr__pfet_01v8_lvt[gds]
-  let gds_n = @m.xcore.xinput.xmin.msky130_fd_pr__nfet_01v8_lvt[gds]
-  + + @m.xcore.xinput.xmbn.msky130_fd_pr__pfet_01v8_lvt[gds]
-  + + @m.xcore.xinput.xmxn.msky130_fd_pr__pfet_01v8_lvt[gds]
-  let output_conductance = (gds_p + gds_n)/2
-  let cross_gm = @m.xcore.xinput.xmxn.msky130_fd_pr__pfet_01v8_lvt[gm]
-  + + @m.xcore.xinput.xmxn.msky130_fd_pr__pfet_01v8_lvt[gmbs]
-  let diode_gm = @m.xcore.xinput.xmdp.msky130_fd_pr__pfet_01v8_lvt[gm]
-  + + @m.xcore.xinput.xmdp.msky130_fd_pr__pfet_01v8_lvt[gmbs]
-  + + @m.xcore.xinput.xmdp.msky130_fd_pr__pfet_01v8_lvt[gds]
-  let r_device = cross_gm / diode_gm
-end
+let gds_p = @{$mip}[gds] + @{$mbp}[gds] + @{$mxp}[gds]
+let gds_n = @{$min}[gds] + @{$mbn}[gds] + @{$mxn}[gds]
+let output_conductance = (gds_p + gds_n)/2
+let cross_gm = @{$mxn}[gm] + @{$mxn}[gmbs]
+let diode_gm = @{$mdp}[gm] + @{$mdp}[gmbs] + @{$mdp}[gds]
+let r_device = cross_gm / diode_gm
 
 * DIFFERENTIAL AND COMMON-MODE CONDUCTANCE AT O1
 * With gd the diode's conductance (gm + gmb + gds, bulk on its gate), gx the cross device's gm + gmb
@@ -137,14 +141,10 @@ let cross_conductance = (common_conductance - differential_conductance)/2
 let diode_and_output = (common_conductance + differential_conductance)/2
 let ratio_lumped = cross_conductance / diode_and_output
 echo "o1 conductance: differential $&differential_conductance S, common mode $&common_conductance S"
-if $schematic_run ne 0
-  let gm_ratio = cross_conductance / (diode_and_output - output_conductance)
-  echo "output conductance $&output_conductance S"
-  echo "cross to diode: $&gm_ratio with go removed, $&ratio_lumped with go lumped into the diode, $&r_device from the device gm"
-  set gm_ratio = $&gm_ratio
-else
-  echo "cross to diode: $&ratio_lumped with go lumped into the diode"
-end
+let gm_ratio = cross_conductance / (diode_and_output - output_conductance)
+echo "output conductance $&output_conductance S"
+echo "cross to diode: $&gm_ratio with go removed, $&ratio_lumped with go lumped into the diode, $&r_device from the device gm"
+set gm_ratio = $&gm_ratio
 
 * HEADROOM AT 0.55 V
 alter vinp dc = 0.55
@@ -162,11 +162,7 @@ let vsd_bleed_mv = 1e3 * min(v(avdd) - v(o1p), v(avdd) - v(o1n))
 let vds_input_mv = 1e3 * min(v(o1p) - v(xcore.xinput.vs), v(o1n) - v(xcore.xinput.vs))
 
 if op_failures = 0
-  if $schematic_run ne 0
-    echo "gm_ratio = $gm_ratio"
-  else
-    echo "gm_ratio is printed in schematic runs only: it needs the devices' gds, which @m cannot reach in the extraction"
-  end
+  echo "gm_ratio = $gm_ratio"
   echo "vsd_bleed_mv = $&vsd_bleed_mv"
   echo "vds_input_mv = $&vds_input_mv"
 else
