@@ -21,8 +21,10 @@ LAYERS = {
 
 # PLACEMENT
 # Bands are stacked from the bottom up, each with its buses above it. A segment is one diffusion
-# row in its own guard ring; "name:k/n" takes k/n of a device's fingers. A stack is cut into rows of
-# at most that many um in one ring, each row with its lines over it.
+# row in its own guard ring; "name:k/n" takes k/n of a device's fingers, or of its width when it has
+# one finger. A stack is cut into rows of at most that many um in one ring, each row with its lines
+# over it. Where the first device of a row has its drains outermost (ad above as in the netlist), the
+# row ends in drain strips of that device, or in turns of the first two when they have equal fingers.
 BANDS = [
     {"mim": ["xstage2.xccp", "xinput.xcvs", "xstage2.xccn"]},
     {"res": [["xinput.xrsh1", "xinput.xrsh2"], ["xstage2.xrzp"], ["xstage2.xrzn"]]},
@@ -30,20 +32,21 @@ BANDS = [
     {"segments": [["xinput.xmsf"], ["xinput.xmst", "xcmfb.xmta", "xcmfb.xmtb"],
                   ["xinput.xma1", "xinput.xma2", "xinput.xmb1", "xinput.xmb2"],
                   ["xinput.xmeq"], ["xstage2.xmeq"]]},
-    {"isolated": [["xinput.xmip:1/2", "xinput.xmrp:1/2"], ["xinput.xmin:1/2", "xinput.xmrn:1/2"],
-                  ["xinput.xmin:1/2", "xinput.xmrn:1/2"], ["xinput.xmip:1/2", "xinput.xmrp:1/2"]]},
+    {"isolated": [["xinput.xmrp:1/2", "xinput.xmip:1/2"], ["xinput.xmrn:1/2", "xinput.xmin:1/2"],
+                  ["xinput.xmrn:1/2", "xinput.xmin:1/2"], ["xinput.xmrp:1/2", "xinput.xmip:1/2"]]},
     {"isolated": [["xcmfb.xmc1:1/2"], ["xcmfb.xmc2:1/2"], ["xcmfb.xmc3:1/2"], ["xcmfb.xmc4:1/2"],
                   ["xcmfb.xmc4:1/2"], ["xcmfb.xmc3:1/2"], ["xcmfb.xmc2:1/2"], ["xcmfb.xmc1:1/2"]]},
-    {"stack": ["xcmfb.xmx", "xcmfb.xmxo"], "length": 250},
-    {"stack": ["xinput.xmdp", "xinput.xmxn", "xstage2.xm6p"], "length": 440},
-    {"stack": ["xinput.xmdn", "xinput.xmxp", "xstage2.xm6n"], "length": 440},
+    {"stack": ["xcmfb.xmx"], "length": 280},
+    {"stack": ["xcmfb.xmy"], "length": 280},
+    {"stack": ["xstage2.xm6p", "xinput.xmdp", "xinput.xmxn"], "length": 440},
+    {"stack": ["xstage2.xm6n", "xinput.xmdn", "xinput.xmxp"], "length": 440},
     {"stack": ["xinput.xmbp", "xinput.xmbn"], "length": 440},
-    {"stack": ["xinput.xmpr", "xinput.xmpsh"], "length": 440},
+    {"stack": ["xinput.xmpr", "xinput.xmpsh", "xcmfb.xmsb"], "length": 440},
 ]
 
 # RULES (um)
 GRID = 0.005
-SD = 0.5                      # source/drain strip between gates
+SD = 0.29                     # source/drain strip between gates, as the netlists' as and ad
 DUMMY_STRIP = 0.34            # source/drain strip of a dummy
 DUMMY_GAP = 0.3               # diffusion gap between a row and its dummy
 RING = 0.35                   # tap ring width
@@ -101,7 +104,7 @@ def flat_devices():
             key = f"{instance}.{element}"
             devices[key] = {"name": key, "nets": [outer.get(net, f"{instance}.{net}") for net in inner],
                             "model": model.replace("sky130_fd_pr__", ""),
-                            **{word: float(value) for word, value in values.items() if word in ("w", "l", "nf")}}
+                            **{word: float(value) for word, value in values.items() if word in ("w", "l", "nf", "as", "ad")}}
     return core_ports, devices
 
 
@@ -165,9 +168,28 @@ def fingers_of(devices, entry):
     count = int(device.get("nf", 1))
     if share:
         part, whole = map(int, share.split("/"))
+        if count == 1:
+            return {**device, "w": device["w"] * part / whole}, 1
         assert count * part % whole == 0, f"{entry}: {count} fingers do not split into {whole}"
         count = count * part // whole
     return device, count
+
+
+def row_device(devices, entries):
+    return fingers_of(devices, entries[0])[0]
+
+
+def end_names(devices, entries):
+    """Devices whose drains end a row, in turn, or none where the row's sources may end it."""
+    first, count = fingers_of(devices, entries[0])
+    if first.get("ad", 0.0) <= first.get("as", 0.0):
+        return []
+    names = [first["name"]]
+    if len(entries) > 1:
+        second, other = fingers_of(devices, entries[1])
+        if other == count and second["name"] != first["name"]:
+            names.append(second["name"])
+    return names
 
 
 def units(devices, entries):
@@ -194,14 +216,19 @@ def finger_rows(devices, entries, limit=None):
     source = {one["nets"][2] for pair in pairs for one in pair} | {one["nets"][2] for one in lone}
     assert len(source) == 1, f"{entries}: one source net is needed in a row, found {source}"
     source = source.pop()
-    length = max(one["l"] for pair in pairs for one in pair) if pairs else max(one["l"] for one in lone)
-    pitch = length + SD
-    total = 2 * len(pairs) + len(lone)
-    count = 1 if not limit else max(math.ceil(total * pitch / limit), math.ceil(len(lone) / 2))
+    span = sum(one["l"] + SD for pair in pairs for one in pair) + sum(one["l"] + SD for one in lone)
+    count = 1 if not limit else max(math.ceil(span / limit), math.ceil(len(lone) / 2))
+    turns = end_names(devices, entries)
     rows = []
     for index in range(count):
         share = pairs[len(pairs) * index // count: len(pairs) * (index + 1) // count]
         ends = lone[2 * index: 2 * index + 2]
+        if turns and not ends:
+            name = turns[index % len(turns)]
+            split = next((pair for pair in share if pair[0]["name"] == pair[1]["name"] == name), None)
+            if split:
+                share.remove(split)
+                ends = list(split)
         regions, gates = [], []
         if ends:
             regions.append(ends[0]["nets"][0])
@@ -430,7 +457,7 @@ def draw_stack_row(drawing, devices, band, x0, y, stack, trunk_x, spans):
     """A row of a stack: rows share one tap ring and carry their own met2 lines over the
     diffusion, which keeps the well small. Returns the next band's bottom."""
     entries, (regions, gates) = band["row"]
-    device = devices[entries[0].partition(":")[0]]
+    device = row_device(devices, entries)
     width = finger_width(device)
     if band["index"] == 0:
         stack.clear()
@@ -487,10 +514,11 @@ def expand(devices):
     for band in BANDS:
         if "stack" in band:
             rows = finger_rows(devices, band["stack"], band["length"])
-            width = finger_width(devices[band["stack"][0].partition(":")[0]])
+            width = finger_width(row_device(devices, band["stack"]))
             most = max(1, int(STACK_HEIGHT / (width + STACK_GAP)))
-            for first in range(0, len(rows), most):
-                part = rows[first:first + most]
+            rings = math.ceil(len(rows) / most)
+            for ring in range(rings):
+                part = rows[len(rows) * ring // rings: len(rows) * (ring + 1) // rings]
                 bands += [{"row": (band["stack"], row), "index": n, "count": len(part)} for n, row in enumerate(part)]
         else:
             bands.append(band)
@@ -529,7 +557,7 @@ def draw_band(drawing, devices, band, x, y):
     x += offset
     for entries in band.get("segments") or band.get("isolated"):
         regions, gates = finger_rows(devices, entries)[0]
-        device = devices[entries[0].partition(":")[0]]
+        device = row_device(devices, entries)
         more, box = draw_fingers(drawing, regions, gates, device, x, y + offset)
         columns += more
         boxes.append(box)
