@@ -188,14 +188,15 @@ CMFB and second stage and stands as an open item.
 ## Layout
 
 lg_core is drawn in one cell by `layout/lg_core.py`, a klayout.db script that `make` runs. It reads
-every W, L, nf, resistor length and MIM size from `lg_input`, `lg_stage2` and `lg_cmfb` when it
-runs, and places devices by instance name in the band table at its top, so a size change needs no
+every W, L, nf, as, ad, resistor length and MIM size from `lg_input`, `lg_stage2` and `lg_cmfb` when
+it runs, and places devices by instance name in the band table at its top, so a size change needs no
 edit and a new device needs one entry. The schematic that LVS and the benches read,
-`analog/lg_core.spice`, is typed out from the same leaves by `scripts/gen_core.py`. The CMFB output
-(`vcmfb_cmfb`) and the stage-2 sink gates (`vcmfb_stage`) are separate ports, which `lg_ota` joins,
-so that the stability bench can break the CMFB loop between them.
+`analog/lg_core.spice`, is typed out from the same leaves by `scripts/gen_core.py`. The sense diode
+with its well (`vcmfb_cmfb`) and the bleed gates with their well (`vcmfb_bleed`) are separate ports,
+which `lg_ota` joins, so that the stability bench can break the CMFB loop between them. The stage-2
+sink bias `vbsink` stays inside the core.
 
-The cell is 523 x 317 um. `make picture` renders it, without met2, to `doc/lg_core_layout.png`:
+The cell is 486 x 324 um. `make picture` renders it, without met2, to `doc/lg_core_layout.png`:
 
 ![lg_core layout](lg_core_layout.png)
 
@@ -207,58 +208,80 @@ From the bottom up it holds these bands:
 | resistors | Rsh1 and Rsh2 as sixteen segments of 28.8 um in series, Rzp and Rzn as two segments each, in one p-tap ring |
 | sinks | m7p, mcd and m7n interdigitated |
 | small nfets | msf, the vbn mirrors (mst, mta, mtb), the sense pair, the two equalisers |
-| input | one deep n-well on AVDD, four isolated p-wells in ABBA order (mip and mrp, min and mrn, min and mrn, mip and mrp), joined in metal |
-| CMFB pairs | one deep n-well, eight isolated p-wells in the order mc1 mc2 mc3 mc4 mc4 mc3 mc2 mc1 |
-| sense mirror | mx and mxo in their own n-well on nx |
-| o1p and o1n wells | each with its diode, the crossed device of the other side and its stage-2 device, interdigitated, six rows in one n-tap ring |
-| bias | the bleeds interdigitated in two stacks, mpr and mpsh in a third, one n-well on AVDD |
+| input | one deep n-well on AVDD, four isolated p-wells in ABBA order (mrp and mip, mrn and min, mrn and min, mrp and mip), joined in metal |
+| CMFB pairs | one deep n-well, eight isolated p-wells in the order mc1 mc2 mc3 mc4 mc4 mc3 mc2 mc1, each holding half the width of one device |
+| sense diode | mx, two rows in its own n-well on `vcmfb_cmfb` |
+| matched diode | my, two rows in its own n-well on ny |
+| o1p and o1n wells | each with its diode, the crossed device of the other side and its stage-2 device, interdigitated, seven rows in one n-tap ring |
+| bleeds | mbp and mbn interdigitated, four rows in one n-well on `vcmfb_bleed` |
+| bias | mpr, mpsh and msb interdigitated, nine rows in two rings, one n-well on AVDD |
 
 Every row has a dummy at each end, and every row or stack has its own tap ring. A row carries its
 nets either on met2 buses above it or, in a stack, on met2 lines over its own diffusion, which keeps
 the o1 wells small. Each net that leaves its band runs on a met3 trunk along the left edge, where
 every port is labelled.
 
-The figures below are from `signoff run signoff/launchgain_core.toml --only drc,lvs,pex` and
-`signoff sim signoff/launchgain_core.toml core`, on the layout of commit a818673.
+The strips between gates are 0.29 um wide, as the leaves' as and ad assume. Where the first device of
+a row has more drain than source area in its leaf (the inputs and replicas, the loads, m6, the bleeds,
+mx and my), the row ends in drain strips and every source strip is shared by two fingers. In the
+input pieces the replica's two fingers take the outer strips (vg), so each piece reads vg, then four
+o1 drains between five vs strips, then vg. The extraction then gives exactly the leaves' source
+junctions on the wells that a forward bias threatens: 72.5 um^2 of vs in each input well, 45.0 um^2
+of AVDD in each o1 well and 106.7 um^2 of AVDD in the bleed well. The o1 stacks hold 300 and 9
+fingers, so one row of each ends in a source strip. The CMFB pairs are single fingers of w=4 in the
+leaf, and the script draws each as two fingers of w=2 in opposite wells of the common-centroid row,
+which LVS merges back into one device.
+
+The figures below come from the extracted layout of commit 16e5a0d, from
+`signoff run signoff/launchgain_core.toml --only drc,lvs,pex -j 2` and
+`signoff sim signoff/launchgain_core.toml core --corner tt,ss_cold,ff_hot,ss_hot -j 2`.
 
 | check | result |
 |---|---|
-| DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS, Magic and netgen | 40 devices and 14 ports match |
-| extraction, capacitance only | 15.3 pF of wiring, 5.0 pF of it between AVDD and ground |
+| DRC, the kit's KLayout deck on one thread and Magic's full rules | no violation |
+| LVS, Magic and netgen | 41 devices and 14 ports match |
+| extraction, capacitance only | 13.8 pF of wiring, 2.9 pF of it between AVDD and ground |
+| planted fault (`--only faults`) | crossed loads swapped between the o1 wells, caught by LVS |
 
-The extraction puts 0.84 pF between each o1 node and ground (mostly its n-well), 0.25 pF between o1p
-and o1n and 0.25 pF between each o1 node and its output, where the schematic had assumed 40 fF to
-ground. The phase margin of the differential loop (`core.pm_dm_deg`, at least 55 deg) drops by
-about 3 deg:
+The extraction puts 0.89 pF between each o1 node and ground (mostly its n-well), 0.14 pF between o1p
+and o1n, 0.29 pF between each o1 node and its own output, and 0.05 to 0.07 pF between each o1 node
+and the other output. The phase margin of the differential loop (`core.pm_dm_deg`, at least 55 deg)
+drops by about 2 deg from the schematic (`--schematic` in the same command):
 
 | corner | schematic (deg) | extracted (deg) |
 |---|---|---|
-| tt | 68.9 | 65.8 |
-| ss_cold | 71.8 | 68.5 |
-| ff_hot | 66.1 | 63.5 |
-| ss_hot | 74.6 | 71.6 |
+| tt | 67.7 | 65.3 |
+| ss_cold | 70.3 | 68.0 |
+| ff_hot | no value | 64.2 |
+| ss_hot | 73.9 | 72.1 |
 
-The extracted core has 1,417 transistors, one for each finger and dummy, against 40 in the
-schematic, so a bench runs about twelve times longer on it (the core bench: 6 min for four corners
-against 36 s).
+The schematic run at ff_hot gives no value, because ngspice reports an overflow in the body of a
+res_xhigh_po in `lg_feedback` (`xfeedback.xrfn16`) during gmin stepping. The extracted run at the
+same corner has no such error. At ss_hot and an input common mode of 0.6 V the loop crosses near
+16 kHz with 90 deg of margin in the extraction (21 kHz in the schematic), so the worst figure there
+comes from 0.4 V.
+
+The extracted core has 1,362 transistors, one for each finger and dummy. The core bench took 2 min
+14 s for the four corners with `-j 2`, against 12 s for the schematic.
 
 ### Layout failures and fixes
 
 - o1p and o1n were shorted. The first floor plan put the two o1 wells side by side, and the n-well
   of one side, drawn as the box around its rows, reached rows of the other. The wells are now
-  stacked one above the other.
+  stacked one above the other. Because each bulk net's n-well is that box, msb (bulk on AVDD) is
+  placed in the bias stack with mpr and mpsh.
 - A MIM top plate was open: its via2 lay past the end of its met2 bus. The via now sits on the bus.
 - LVS found 116 poly contacts open, the dummies' gates, because the NPC strip stopped short of the
   row ends. It now spans every gate head.
 - The o1 wells held 3.1 pF each to the substrate when every row had its own ring and buses
   (26,000 um^2 a well). Rows are now stacked in one ring and carry their nets on met2 lines over the
-  diffusion (6,600 um^2, 0.84 pF).
+  diffusion.
 - o1p and o1n coupled by 0.70 pF through adjacent met2 lines in the bias rows. The source line now
-  lies between the drains of a matched pair, and the lines spread over the row (0.25 pF).
+  lies between the drains of a matched pair, and the lines spread over the row.
 - DRC in the stacks: via2 on 0.26 um lines lacked enclosure (lines are now 0.28 um), the lvtn of
   adjacent rows was too close (one lvtn now covers a stack), and in a stack of twelve rows the middle
-  rows were more than 15 um from an n-tap (LU.3; a stack now holds at most 24 um of rows).
+  rows were more than 15 um from an n-tap (LU.3; a stack now holds at most 24 um of rows). A stack
+  that needs two rings now splits its rows evenly between them (the bias stack, four and five rows).
 - The extracted core showed 24 mV of input offset at ss_hot and 0.14 V of output common-mode error at
   ss_cold, which the schematic did not. Magic gives a device whose source and drain share a node the
   whole junction area of that node. The dummies sat on the rows' end regions, so one dummy in a vinn
@@ -270,6 +293,16 @@ against 36 s).
   place the core at the top, and the trim search picks the name that its netlist holds. The
   extraction renumbers devices, so the load bench prints `gm_ratio`, which needs the devices' gds
   through `@m`, in schematic runs only, and says so in extracted runs.
+- After the CMFB change the script stopped, because its band table still named the old sense mirror
+  (xmxo). mx and my now have a band each, since their wells are on different nets.
+- The new CMFB pairs have one finger each, which the "half of its fingers" entries could not split
+  across two wells. An entry on a single-finger device now takes that share of its width.
+- Stack rows began and ended in source strips, which gave the forward-biased source junctions
+  one extra strip per row, and the strips were 0.5 um wide, 1.7 times the area in the leaves. Rows of
+  devices whose leaf puts the drains outermost now end in drain strips, and the strips are 0.29 um.
+- The number of rows in a stack was taken from the longest L in it, which would have drawn each o1
+  well in fifteen rows and two rings once the loads went to L=20. It now comes from the length of
+  every finger (seven rows, one ring).
 
 ## Headroom (DR3)
 
@@ -298,5 +331,5 @@ neighbouring codes it has 38, and 40 samples took 18 min with `-j 2` while the m
 with three other runs, so `make trim300` needs about three hours at that rate.
 
 With the drawn core every bench of `signoff/launchgain.toml` simulates its extraction, 1,417
-transistors where the schematic has 40. At tt one sample of the trim search took 6 min 10 s, and the
+transistors where the schematic had 40 (the layout of commit a818673). At tt one sample of the trim search took 6 min 10 s, and the
 stability bench 6 min 23 s. The whole run has not been timed on the extraction yet.
