@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep each design failure met while building the first cut, with its cause and fix, and
+These notes keep each design failure met while building the circuit, with its cause and fix, and
 the margins that the design review asked for. Figures come from schematic simulations of the runs
 named beside them.
 
@@ -26,7 +26,9 @@ The second-stage device came out at 41 times the load diode instead of 60, becau
 models by finger width and a w=1 diode and a w=120 device fall in different bins. Every ratioed
 pair is now drawn as fingers of one width with `nf` (load diode 5, cross 4, second stage 300; bias
 fingers of w=2 l=16 for all vbp mirrors; w=4 l=4 for all vbn mirrors), which matched 60 repeated
-instances to the last digit.
+instances to the last digit. The load diode and cross device are now fingers of w=1 l=20 and
+l=19.5 against the second stage's w=1 l=8, so that ratio no longer sets a current. The
+common-mode loop sets the load current instead (see "The common-mode loop moved to the bleeds").
 
 ### The input stage rested with o1 at AVDD
 
@@ -36,7 +38,8 @@ further, so the inputs carried less than the bleeds and the DAC. The fix is a fi
 shared source that is larger than everything that can reach the source with the inputs off
 (bleeds, DAC, replica feed and shift current, 0.88 uA), and smaller than that plus the load current
 (1.0 uA), so that the sense pair still closes the loop. The window is only the load current wide,
-so the start-up cases run at every corner.
+so the start-up cases run at every corner. Since the bleeds became the common-mode control they
+have no fixed current, and the sink is sized instead to leave the sense pair near balance.
 
 ### vg ran out of headroom
 
@@ -55,7 +58,11 @@ moved to standard-VT nfets at L=8, whose Early voltage is twice that of lvt.
 
 The CMFB sense node sat 0.32 V under AVDD with its pairs' gates on AVDD, leaving 20 mV of VDS, and the
 loop settled with the outputs 35 mV low. The sense diode is now a wide bulk-on-gate pfet (VSG near
-0.2 V).
+0.2 V). The same squeeze came back when the diode started to drive the bleeds, because its VSG runs
+from 0.12 V at ff_hot to 0.34 V at ss_cold, which left the pairs 40 mV of VDS at ss_cold. The pairs
+are now W/L 1, so their tails sit 50 mV lower, and their vcm halves feed a matched diode (Xmy)
+instead of AVDD, so both halves of each pair see the same VDS. The unequal VDS had split a pair 95 to
+107 nA at balance.
 
 ### Trim step and span
 
