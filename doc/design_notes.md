@@ -106,6 +106,18 @@ With AVDD first, the second stage comes up before the CMFB sinks, the outputs go
 settle after 565 us at ss_cold against 500 us. The four times larger CMFB current and the longer
 inputs each added about 50 us. The row stays open.
 
+### Gain error over mismatch came from the feedback resistors
+
+On the drawn core, the whole-circuit bench read 0.39 to 1.08 % gain error over its five tt samples
+(`signoff run` at commit 0a9a531), against 0.35 % without mismatch. The open-loop gain of the same
+samples was 63.3 to 64.9 dB, which accounts for 0.3 to 0.35 %. The rest was the mismatch of the
+res_xhigh_po units: Rin and Rf alone, around an ideal amplifier, moved the gain by -0.58 to +0.15 %
+over five seeds. The 500 kOhm unit is now w=0.69 l=158.5 (4.6 times the area of w=0.35 l=67.82),
+which halves that spread. The same bench then reads 0.36 to 0.69 % (`signoff sim
+signoff/launchgain.toml top stab noise --corner tt --samples 5`), the differential phase margin
+drops from 65.3 to 64.4 deg and the dynamic range from 60.8 to 60.5 dB, through the larger
+resistor-to-substrate capacitance.
+
 ### The search rounded off centre because bits 0 and 1 were too large
 
 Over 40 samples the residual after the DC-step search ran from -0.28 to +0.89 LSB, and the worst
@@ -271,6 +283,39 @@ comes from 0.4 V.
 The extracted core has 1,362 transistors, one for each finger and dummy. The core bench took 2 min
 14 s for the four corners with `-j 2`, against 12 s for the schematic.
 
+### Merged extraction
+
+Every row simulates `build/layout/lg_core_extracted.spice`, which `make` builds in two steps:
+`signoff extract layout/extract.toml lg_core` writes Magic's netlist, and `scripts/merge_fingers.py`
+joins the fingers of each schematic instance into one device with the summed width, finger count and
+junction areas and perimeters, names it after that instance (`Xxinput_xmip`), drops the 98 dummies
+whose source, drain and bulk share one net, and keeps every capacitor and resistor segment as Magic
+wrote it. signoff takes it through the `extracted` key of the `lg_core` cell, checks it against the
+schematic in LVS, and compares its capacitance with Magic's.
+
+The two netlists are the same circuit to the kit's models, because signoff runs ngspice with
+`ngbehavior=hsa`, which picks the model bin from W/NF. In a plain ngspice session without that
+setting, w=8 nf=8 and eight w=1 devices differ by a factor of 2.6 in weak-inversion current. With it
+they agree, and the fingers' mismatch draws are replaced by one draw scaled to the whole area, as in
+the schematic. We compared both netlists at tt in the open-loop, stability and load benches on the
+layout of commit 16e5a0d (`signoff sim signoff/launchgain.toml ol stab load --corner tt`, once with
+each netlist copied to the `extracted` path):
+
+| figure | Magic's netlist | merged |
+|---|---|---|
+| stab.pm_dm_deg | 65.31 | 65.27 |
+| stab.pm_cm_deg | 58.93 | 58.89 |
+| ol.gain_db | 63.00 | 64.49 |
+| ol.gain_db with `gmin=1e-15` | 64.49 | 64.50 |
+| operating point, AVDD - o1 (mV) | 318.4 | 318.4 |
+
+The gain differs only through ngspice's gmin, the 1 pS that it puts across every junction of every
+device. Magic's netlist has 300 devices for each stage-2 device, whose drain junctions then join the
+output to o1 through 0.3 nS, a resistive Miller path that the stage-2 gain multiplies to about 40 nS
+at o1. Replacing the merged stage-2 devices alone by Magic's 300 fingers, one side at a time, moved
+the gain by 0.77 dB each, and no other group moved it by more than 0.003 dB. With gmin at 1e-15 S
+both netlists give 64.5 dB. A bench on the merged netlist runs in about the time of the schematic.
+
 ### Layout failures and fixes
 
 - o1p and o1n were shorted. The first floor plan put the two o1 wells side by side, and the n-well
@@ -297,9 +342,10 @@ The extracted core has 1,362 transistors, one for each finger and dummy. The cor
   an area does nothing.
 - signoff renames the inner nets of an extracted cell (`xcore.xinput.vs` to `xcore.xinput_vs`) only
   below an instance at the top of a deck, not below `xota.xcore`. The load and stability benches now
-  place the core at the top, and the trim search picks the name that its netlist holds. The
-  extraction renumbers devices, so the load bench prints `gm_ratio`, which needs the devices' gds
-  through `@m`, in schematic runs only, and says so in extracted runs.
+  place the core at the top, and the trim search picks the name that its netlist holds. Magic's
+  extraction numbers its devices, so `@m` could not reach them. The merged extraction below names
+  each device after its schematic instance, and the load bench reads `gm_ratio` and the o1 well
+  junctions from either netlist.
 - After the CMFB change the script stopped, because its band table still named the old sense mirror
   (xmxo). mx and my now have a band each, since their wells are on different nets.
 - The new CMFB pairs have one finger each, which the "half of its fingers" entries could not split
