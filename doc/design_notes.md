@@ -90,21 +90,48 @@ sits 0.1 LSB on the keep side of its boundary.
 - Control lines take no `.param` values, so times in the whole-circuit bench's measurements are
   typed beside the parameters they follow.
 
-### Open-loop gain short at ff_hot
+### Open-loop gain, r and THD when hot: the common-mode loop moved to the bleeds
 
-Three attempts are recorded for the 60 dB row. The first cut gave 46 dB at tt (A1 3.4). Moving the
-shift to 0.17 V, the inputs to L=2 and the sinks to standard VT at L=8 gave 58.3, 59.1 and 54.9 dB
-at tt, ss_cold and ff_hot. Inputs at L=4 give 60.4, 60.8 and 57.3 dB. At ff_hot the load current and
-the input gds both rise, so A1 drops. The row stays open. The next step is to raise r towards 0.83
-or to lower the load share of I1, both of which narrow the start-up window below.
+The first cut missed the 60 dB gain row at ff_hot (57.3 dB) and at ss, 0.72 V, 70 C (55.0 dB), r
+fell to 0.57 and THD to -57 dBc at the latter, and the outputs sat up to 138 mV off vcm. Three
+attempts on the gain had been recorded before (46 dB with A1 of 3.4, then 58.3, 59.1 and 54.9 dB
+with the shift at 0.17 V, inputs at L=2 and standard-VT sinks, then 60.4, 60.8 and 57.3 dB with
+inputs at L=4). The causes were these:
+
+- The load current was a fixed 15 % of I1, the difference of the input current and the bleeds. Its
+  diode conductance set A1, and it grew when hot.
+- The stage-2 pfet's source junction, 87 um^2 in each o1 well, is forward-biased by the load VSG.
+  At 70 C its current loaded o1 and read as a smaller r (RV2).
+- The CMFB drove the stage-2 sinks through bulk-driven pairs, whose loop gain of 21 to 44 dB left
+  the outputs off vcm (RV3).
+
+The fourth attempt changed the common-mode loop, which the review of the changed plan covers in the
+design review. The CMFB sense diode (mx, bulk on gate) now drives the bleeds of lg_input (92 of its
+64 fingers), so the loop sets the bleed current and the load gets what is left. The stage-2 sinks
+take a fixed bias (msb into mcd, 20 times 0.1 uA), so the stage-2 current no longer moves with the
+output common mode. With it:
+
+- The loads went to L=20 (cross devices L=19.5 for r near 0.8), which halves the load current at the
+  same VSG and with it the diode conductance that sets A1.
+- The input devices, the loads, m6 and the bleeds have their drains on the outer diffusion strips,
+  so the source junction that a forward bias threatens is the shared inner strips only: 45 um^2 of
+  AVDD in each o1 well instead of 87 um^2.
+- The CMFB pairs went to W/L 1 and feed a matched diode (my) from their vcm halves, for the reason
+  given under "CMFB sense devices in triode".
+
+On the extracted core (`signoff run` at commit 0a9a531) the gain is 64.5, 64.5, 60.6 and 62.1 dB
+at tt, ss_cold, ff_hot and ss_hot, r is 0.806, 0.806, 0.784 and 0.635, THD over the three input
+common modes is -79.8, -75.2, -81.2 and -64.7 dBc, and the output common mode is within 16.3 mV of
+vcm. The gain at ff_hot has 0.6 dB of margin and r at ss_hot 0.035, both set by the same junction
+current (next section), so neither has room for a larger stage-2 device.
 
 ### Start-up at ss_cold
 
-With AVDD first, the second stage comes up before the CMFB sinks, the outputs go to AVDD within
-40 us, the CMFB then pulls them to ground, and the inputs follow through Rf. The input stage starves
-(o1 rises to 60 mV under AVDD) for about 150 us before the fixed sink pulls it back, so the outputs
-settle after 565 us at ss_cold against 500 us. The four times larger CMFB current and the longer
-inputs each added about 50 us. The row stays open.
+With AVDD first, the second stage came up before the CMFB sinks, the outputs went to AVDD within
+40 us, the CMFB then pulled them to ground, and the inputs followed through Rf. The input stage
+starved for about 150 us, and the outputs settled after 565 us at ss_cold against 500 us. With the
+sinks on a fixed bias and the common-mode loop on the bleeds, the outputs settle after 392, 447,
+303 and 361 us at tt, ss_cold, ff_hot and ss_hot on the extracted core (same run).
 
 ### Gain error over mismatch came from the feedback resistors
 
@@ -357,22 +384,76 @@ both netlists give 64.5 dB. A bench on the merged netlist runs in about the time
   well in fifteen rows and two rings once the loads went to L=20. It now comes from the length of
   every finger (seven rows, one ring).
 
-## Headroom (DR3)
+## Headroom (DR3) and the o1 well bias window (RV2)
 
-AVDD minus o1 is the VSD of the bleed and DAC sources, and o1 minus the shared source is the VDS of
-the inputs. It must stay above 0.15 V and 4 UT respectively.
+AVDD minus o1 is the VSD of the bleed and DAC sources and the forward bias of every source junction
+in the o1 wells. o1 minus the shared source is the VDS of the inputs. The first must stay above
+0.15 V (five UT at 70 C), the second above 4 UT. Both bounds are taken at an input common mode of
+0.55 V, the worst case for the inputs. The junction currents are those of the source junctions in
+the o1p well at an input common mode of 0.4 V (the stage-2 device, and the diode and cross device
+together), which the load bench prints from the device models. They load o1 against a diode current
+of about 13 nA, and they are what lowers r when hot.
 
-Both are taken at an input common mode of 0.55 V, the worst case for the inputs, from the load
-bench of the signoff run named in the README (schematic).
+The four corners come from the load bench of `signoff run` at commit 0a9a531 on the extracted core.
+The crossings come from `make crossings` at commit 10f025c on the schematic (the same leaves, with
+wire estimates in place of the extraction), whose passives run against the transistors.
 
-| corner | AVDD - o1 (mV) | o1 - source (mV) | lower bound (mV) |
-|---|---|---|---|
-| tt, 0.80 V, 27 C | 326 | 165 | 150 and 103 |
-| ss_cold, 0.72 V, 0 C | 419 | 123 | 150 and 94 |
-| ff_hot, 0.88 V, 70 C | 198 | 150 | 150 and 118 |
+| corner or crossing | AVDD - o1 (mV) | o1 - source (mV) | stage-2 junction (nA) | load junctions (nA) | r |
+|---|---|---|---|---|---|
+| tt | 318 | 167 | 0.079 | 0.003 | 0.806 |
+| ss_cold | 414 | 128 | 0.096 | 0.004 | 0.806 |
+| ff_hot | 197 | 149 | 0.147 | 0.005 | 0.784 |
+| ss_hot | 316 | 168 | 2.88 | 0.086 | 0.635 |
+| tt, 0.72 V, 0 C | 356 | 148 | 0.016 | 0.001 | 0.812 |
+| tt, 0.72 V, 70 C | 256 | 156 | 0.63 | 0.028 | 0.761 |
+| tt, 0.88 V, 0 C | 358 | 174 | 0.017 | 0.001 | 0.812 |
+| tt, 0.88 V, 70 C | 258 | 170 | 0.66 | 0.030 | 0.762 |
+| ss, 0.72 V, 0 C | 414 | 103 | 0.094 | 0.005 | 0.806 |
+| ss, 0.72 V, 70 C | 316 | 139 | 2.83 | 0.125 | 0.636 |
+| ss, 0.88 V, 0 C | 417 | 163 | 0.102 | 0.005 | 0.803 |
+| ss, 0.88 V, 70 C | 318 | 158 | 3.00 | 0.133 | 0.636 |
+| ff, 0.72 V, 0 C | 296 | 173 | 0.003 | 0.001 | 0.814 |
+| ff, 0.72 V, 70 C | 195 | 167 | 0.137 | 0.006 | 0.783 |
+| ff, 0.88 V, 0 C | 299 | 186 | 0.003 | 0.001 | 0.814 |
+| ff, 0.88 V, 70 C | 197 | 180 | 0.145 | 0.007 | 0.784 |
 
-The crossings of the corners (slow and cold, fast and hot at low supply, passives against
-transistors) have not been run yet, and stand in the pending list.
+The window is narrowest at the two ends of the same axis. Fast and hot, the bleed VSD comes down to
+195 mV against 150. Slow and hot, AVDD - o1 is 316 to 318 mV, and the stage-2 junction passes 2.8 to
+3.0 nA into o1, which brings r to 0.636 against 0.6. A smaller stage-2 source area or a smaller
+load VSG would widen it.
+
+## Crossings of the ranges
+
+`make crossings` runs the shortest bench of each block once at every combination of process (tt,
+ss, ff), AVDD (0.72 and 0.88 V) and temperature (0 and 70 C). The passives run against the
+transistors (ss with res and cap low, ff with them high), and DVDD sits at the other end of its
+range from AVDD. The table below is from `make crossings` at commit 10f025c, on the schematic with
+`--schematic` (16 min with `-j 2`). Every locked row holds at every crossing. Our own row on the
+output common-mode error (at most 20 mV) is missed at four crossings, marked with an asterisk, and
+stands in the pending list.
+
+| corner | dc_gain | pm_closed_loop | pm_cmfb | gm_ratio | thd | dynamic_range | gain_vs_cm | trim_range | startup | comparator_decisions | comparator_time | startup_slow_ramp | startup_o1_high | overload_recovery | pm_source_loop | headroom_bleed | headroom_input | output_cm_error | comparator_decisions_dvdd_high | comparator_time_dvdd_high | comparator_decisions_dvdd_low | comparator_time_dvdd_low |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_072_0c | 64.57 | 66.39 | 58.39 | 0.8122 | -76.89 | 61.6 | 0.004264 | 46.83 | 384.4 | 0 | 2.862 | 1020 | 82.48 | 51.95 | 76.35 | 355.8 | 147.8 | 5.819 |  |  |  |  |
+| tt_072_70c | 62.59 | 69.54 | 56.14 | 0.7614 | -68 | 59.95 | 0.01191 | 57.85 | 314.7 | 0 | 0.5383 | 1035 | 91.55 | 53.53 | 76.35 | 255.7 | 156.1 | 21.31* |  |  |  |  |
+| tt_088_0c | 64.96 | 68.41 | 57.73 | 0.8117 | -87.59 | 61.35 | 0.004177 | 50.86 | 401.6 | 0 | 0.6048 | 1033 | 80.51 | 53.18 | 76.35 | 358.3 | 173.6 | 5.847 |  |  |  |  |
+| tt_088_70c | 62.73 | 69.24 | 56.44 | 0.762 | -82.34 | 59.69 | 0.004021 | 62.62 | 333 | 0 | 0.4458 | 1036 | 83.77 | 49.58 | 76.35 | 257.9 | 169.6 | 19.64 |  |  |  |  |
+| ss_072_0c | 61.57 | 60.48 | 62.88 | 0.8063 | -75.03 | 61.63 | 0.002706 | 47.08 | 426.5 | 0 | 4.445 | 1021 | 62.82 | 43.38 | 76.35 | 414.1 | 102.7 | 24.26* |  |  |  |  |
+| ss_072_70c | 60.26 | 64.02 | 54.45 | 0.6361 | -67.3 | 59.98 | 0.03515 | 56.89 | 355.2 | 0 | 0.6492 | 1037 | 92.28 | 53.99 | 76.35 | 316.1 | 139.3 | 7.576 |  |  |  |  |
+| ss_088_0c | 64.61 | 61.87 | 57.91 | 0.8033 | -88.36 | 61.45 | 0.004075 | 49.17 | 453.1 | 0 | 0.7053 | 1049 | 80.26 | 47.44 | 76.35 | 416.9 | 162.7 | 14.63 |  |  |  |  |
+| ss_088_70c | 60.33 | 63.82 | 55.11 | 0.6364 | -82.12 | 59.74 | 0.00479 | 60.78 | 382.6 | 0 | 0.4644 | 1045 | 86.61 | 51.03 | 76.35 | 318.4 | 158.4 | 8.127 |  |  |  |  |
+| ff_072_0c | 65.07 | 71.65 | 58.63 | 0.8136 | -75.67 | 61.67 | 0.004622 | 47.67 | 338.8 | 0 | 1.906 | 1023 | 87.7 | 60.06 | 76.35 | 296.3 | 173.4 | 19.05 |  |  |  |  |
+| ff_072_70c | 62.11 | 74.76 | 59.29 | 0.7829 | -66.71 | 60.06 | 0.004345 | 59.49 | 269.8 | 0 | 0.4711 | 1028 | 81.18 | 44.18 | 76.35 | 194.6 | 167.2 | 28.48* |  |  |  |  |
+| ff_088_0c | 64.98 | 73.75 | 59.29 | 0.8137 | -86.59 | 61.41 | 0.004388 | 52.45 | 353.5 | 0 | 0.5375 | 1026 | 79 | 54.57 | 76.35 | 298.8 | 185.7 | 15.9 |  |  |  |  |
+| ff_088_70c | 62.38 | 74.43 | 59.47 | 0.784 | -81.08 | 59.81 | 0.004231 | 64.55 | 281.4 | 0 | 0.4504 | 1028 | 72.74 | 41.83 | 76.35 | 196.7 | 180.2 | 24.89* |  |  |  |  |
+
+The output common-mode error is a loop-gain figure, not an offset. Over the input common-mode range
+it moves by 15 mV at ff, 0.72 V, 70 C (13.6 mV at 0.2 V to 28.5 mV at 0.6 V) and runs from -24 mV at
+ss, 0.72 V, 0 C to +28.5 mV at ff, 0.72 V, 70 C. Moving the bleed to sense ratio shifts every
+crossing by about 5 mV a finger (84 fingers put the fast and hot crossings 70 mV high), so no ratio
+brings all of them within 20 mV. The fix is a larger CMFB pair current with the sense diode scaled
+to match, which raises the loop gain and lowers the common-mode phase margin (54 to 63 deg at the
+crossings), and it has not been tried.
 
 ## Run times
 
