@@ -109,3 +109,171 @@ Second review
      - test_mode must be low through power-up and the tester must see trim_done low before it
        raises test_mode; the pin table and the trim procedure say so, and the benches follow it.
      - top bench sequence (test_mode rises 100 us after the supplies)
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and logs and run again on a clean clone, with the short benches at
+six crossings of the ranges. The figures of the second and fourth columns below are from that
+review. The results are from ``signoff run signoff/launchgain.toml`` at commit 0a9a531, which
+simulates the extracted core, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 24 26 16
+
+   * - id
+     - failing case
+     - fix
+     - result
+     - covered by
+   * - RV1
+     - Open-loop gain without margin: 60.4 dB at tt, 57.3 dB at ff_hot, 55.0 dB at ss, 0.72 V,
+       70 C and 59.1 dB in a tt mismatch sample; 1.13 % whole-circuit gain error in one sample.
+     - The common-mode loop moved from the stage-2 sinks to the bleeds, loads at L=20, drains on the
+       outer strips (design notes, "Open-loop gain, r and THD when hot"). Feedback resistors in units
+       of 4.6 times the area.
+     - 64.5, 64.5, 60.6 and 62.1 dB at tt, ss_cold, ff_hot and ss_hot; 63.3 to 64.9 dB over five
+       samples; 60.3 dB or more at every crossing. Gain error 0.36 to 0.69 % over five samples
+       (``signoff sim ... top --samples 5`` after the resistor change).
+     - dc_gain, dc_gain_mismatch, function_gain, function_gain_mismatch
+   * - RV2
+     - The stage-2 source junction in the o1 well (87 um² a side) loads o1 when hot: r 0.57, A1
+       13.8 dB, THD -57 dBc at ss, 0.72 V, 70 C.
+     - Drains on the outer strips, so the forward-biased source junction is 45 um² a side; the o1
+       well bias window tabulated at every corner and crossing in the design notes.
+     - r 0.635 at ss_hot and 0.636 at the slow and hot crossings, with 2.8 to 3.0 nA of junction current.
+       THD -64.7 dBc at ss_hot. The margin on r is 0.035.
+     - gm_ratio, dc_gain and thd at ss_hot; the design notes' headroom table
+   * - RV3
+     - Outputs 20 to 70 mV off vcm at tt and 138 mV at ff_hot.
+     - The CMFB now acts on the bleeds, its pairs feed matched diodes, and a row of our own bounds the
+       error at every input common mode.
+     - 13.7, 16.3, 10.7 and 14.7 mV at the four corners. 21 to 28.5 mV at four crossings, which
+       stand in the pending list: the error is set by the CMFB loop gain.
+     - output_cm_error; ``make crossings``
+   * - RV4
+     - OTA input current 31 nA at ss, 0.72 V, 70 C, input common mode 0.6 V; the bench printed the
+       pin current.
+     - cmsweep.iin_na is the OTA's own input current at 70 C; the trim bench takes the 0 and 70 C
+       offsets at input common modes 0.2 and 0.6 V too.
+     - 19.8 nA at ss_hot, 1.7 nA at tt.
+     - cmsweep.iin_na; trim.offset_0c_mv and trim.offset_70c_mv
+   * - RV5
+     - The search rounded 0.3 LSB off centre.
+     - Bits 0 and 1 were 1.54 and 2.47 units because the kit bins a device by its width; they and
+       the search unit are strings of the bias finger now, and the top three bits are
+       thermometer-coded (design notes).
+     - See the trim rows of the README table.
+     - trim.residual_lsb and trim.offset_27c_mv over 40 samples; ``make trim300``
+   * - RV6
+     - Start-up 565 us at ss_cold.
+     - The stage-2 sinks have a fixed bias, so the outputs no longer swing to AVDD and then to
+       ground while the CMFB comes up.
+     - 392, 447, 303 and 361 us; 453 us or less at every crossing.
+     - startup, startup_slow_ramp, startup_o1_high, overload_recovery
+   * - RV7
+     - DVDD never at the other end of its range from AVDD.
+     - Comparator rows at DVDD 1.95 V with AVDD 0.72 V and at DVDD 1.60 V with AVDD 0.88 V; the
+       crossings put DVDD opposite AVDD.
+     - No wrong decision, 4.45 us or less.
+     - comparator_decisions_dvdd_high, comparator_decisions_dvdd_low and their time rows
+   * - RV8
+     - DC steps settling 124 mV off, printed as offsets; three samples in 300 above 1 mV at 27 C.
+     - The trim bench prints an offset only from an operating point inside its window, and exits
+       naming the point otherwise; ``make trim300`` runs 300 samples outside CI, its yield in the
+       design notes.
+     - See the design notes, "Trim yield over 300 samples".
+     - trim over 40 samples; ``make trim300``
+   * - RV9
+     - THD taken at an input common mode of 0.4 V only.
+     - thd.thd_dbc is the worst of 0.2, 0.4 and 0.6 V.
+     - -79.8, -75.2, -81.2 and -64.7 dBc; -66.7 dBc or better at every crossing.
+     - thd, thd_stretch
+
+Review of the changed common-mode loop
+--------------------------------------
+
+Moving the CMFB from the stage-2 sinks to the bleeds changes the architecture, so the changed plan was
+reviewed like the first one. The reviewer had only the specification and the changed plan, worked the
+cases with the kit's models on single devices and by hand (no netlist of the OTA), and had to assume
+what the plan leaves open (device flavour, stage-2 length, junction areas). Each finding was then
+checked on the circuit. Results are from the run named in the previous section, and from the
+crossings in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - case
+     - failing case
+     - severity
+     - result on the circuit
+     - covered by
+   * - R3.1
+     - With pfet_01v8 in the o1 wells the stage-2 device needs 0.72 V of VSG for 2 uA, and with the
+       sinks fixed the loop would end with the outputs at ground.
+     - blocking
+     - Not held: every device in the o1 and bleed wells is pfet_01v8_lvt. The stage-2 device carries
+       the sink current at AVDD - o1 of 195 to 417 mV over the corners and crossings.
+     - load.vsd_bleed_mv; the design notes' headroom table
+   * - R3.2
+     - o1 follows AVDD minus the stage-2 VSG, so at ff_hot with a 0.24 V input the input gate would
+       need 0.88 V, above AVDD.
+     - blocking
+     - Not held at the specification's corners: at ff_hot and at the fast and hot crossings the
+       gain over input common modes 0.2 to 0.6 V moves by 0.003 to 0.005 dB and every operating
+       point is inside its window. The fs corner, where the reviewer found no working common mode,
+       is not a corner of the specification and was not run.
+     - cmsweep.gain_dev_db; the stability bench's operating points at 0.2 V
+   * - R3.3
+     - At ss_hot a 0.56 V input forward-biases its p-well by 0.375 V, about 50 nA a side, tripling
+       the noise gain.
+     - blocking
+     - Held in part: the OTA input current at 70 C is 19.8 nA at ss_hot. The dynamic range there is
+       59.9 dB against 56, and the 70 C offset over 40 samples is taken at 0.6 V.
+     - cmsweep.iin_na; noise.dr_db; trim.offset_70c_mv
+   * - R3.4
+     - The CMFB loop crosses over above the differential loop, and a pole at vcmfb puts its margin
+       between 45 and 54 deg.
+     - to check
+     - 58.9, 63.4, 58.0 and 59.4 deg on the extracted core; 54.5 deg or more at every crossing.
+     - pm_cmfb
+   * - R3.5
+     - The CMFB and the source-bias loop both act on the o1 common mode.
+     - to check
+     - Both loops are closed in every bench. The source-bias step shows no overshoot at any corner,
+       so the stab bench prints its floor of 76.3 deg, an estimate and not a measured margin. The
+       start-up and overload cases settle at every corner and crossing.
+     - pm_source_loop; startup rows
+   * - R3.6
+     - With o1 at AVDD and the source pulled up, I1 falls below the DAC mean and the state could hold.
+     - to check
+     - Not held: the start-up bench pulls both o1 nodes to AVDD and releases them, and the circuit
+       recovers in 56 to 123 us. The fixed source sink is larger than everything that reaches the
+       source with the inputs off (design notes, "The input stage rested with o1 at AVDD").
+     - startup_o1_high
+   * - R3.7
+     - The 92:64 bleed ratio leaves the outputs 33 to 48 mV below vcm; 84:64 would centre tt.
+     - to check
+     - Held in part: 10.7 to 16.3 mV at the corners, up to 28.5 mV at the crossings (pending). 84
+       fingers moved every crossing about 40 mV the wrong way, and the spread is a loop-gain effect
+       (design notes, "Crossings of the ranges").
+     - output_cm_error; ``make crossings``
+   * - R3.8
+     - A1 is set by the stage-2 ratio and falls to 9.9 at ss_hot.
+     - to check
+     - The open-loop gain is 60.6 dB or more at every corner and 60.3 dB or more at every crossing.
+     - dc_gain
+   * - R3.9
+     - Junction currents in the o1 wells bring r to 0.655 at ss_hot.
+     - to check
+     - Held: r is 0.635 at ss_hot, 0.035 above the limit (design notes, the o1 well bias window).
+     - gm_ratio
+   * - R3.10
+     - Bleed headroom and well; bleed mismatch adds about 1.2 mV sigma at the input; the plan text
+       still names a 60:1 mirror and a 3.9 uS gmb1.
+     - note
+     - Bleed VSD 195 mV or more. The trim range is 45.5 mV or more. The UGF stretch row is missed
+       (120 to 137 kHz against 300), which the reviewer's 2.97 uS gmb1 predicts.
+     - headroom_bleed; trim_range; ugf
