@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -13,14 +14,36 @@ from pathlib import Path
 def load_config(path):
     """The configuration with its includes merged: corners and rows of every file, in order."""
     config = tomllib.loads(Path(path).read_text())
-    merged = {"corner": [], "spec": []}
+    merged = {"corner": [], "spec": [], "bench": [], "cell": []}
     if "include" in config:
         included = load_config(config["include"])
-        merged["corner"] += included["corner"]
-        merged["spec"] += included["spec"]
-    merged["corner"] += config.get("corner", [])
-    merged["spec"] += config.get("spec", [])
+        for key in merged:
+            merged[key] += included[key]
+    for key in merged:
+        merged[key] += config.get(key, [])
     return merged
+
+
+def drawn_cells(config):
+    return {cell["name"] for cell in config["cell"] if cell.get("layout")}
+
+
+def bench_cells(config, bench_name, candidates):
+    """The drawn cells that a bench simulates: its cell list, or the levels its deck includes."""
+    for bench in config["bench"]:
+        if bench["name"] != bench_name:
+            continue
+        listed = bench.get("cell", [])
+        text = " ".join(listed if isinstance(listed, list) else [listed])
+        if "deck" in bench and Path(bench["deck"]).is_file():
+            deck = Path(bench["deck"]).read_text()
+            text += deck
+            for included in re.findall(r"^\.include \$ROOT/(\S+)", deck, re.M):
+                if Path(included).is_file() and not included.startswith("analog/"):
+                    text += Path(included).read_text()
+        levels = ("lg_ota", "lg_top")
+        return {cell for cell in candidates if cell in text or (cell == "lg_core" and any(level in text for level in levels))}
+    return set()
 
 
 def read_values(run_dir):
@@ -68,6 +91,15 @@ def status(spec, values):
 
 # TABLES
 
+def source_text(config, spec, sources):
+    """Extracted where the row's bench simulates a drawn cell, since signoff names a run with any
+    schematic block in it a schematic run."""
+    drawn = bench_cells(config, spec["figure"].split(".")[0], drawn_cells(config))
+    if drawn:
+        return "extracted " + ", ".join(sorted(drawn))
+    return ", ".join(sorted(s for s in sources.get(spec["name"], ()) if s))
+
+
 def by_row(config, values, sources):
     corners = [corner["name"] for corner in config["corner"]]
     lines = ["| row | figure | limit | " + " | ".join(corners) + " | from | status |",
@@ -75,7 +107,7 @@ def by_row(config, values, sources):
     for spec in config["spec"]:
         found = values.get(spec["name"], [])
         cells = " | ".join(cell(found, corner) for corner in corners)
-        source = ", ".join(sorted(s for s in sources.get(spec["name"], ()) if s))
+        source = source_text(config, spec, sources) if found else ""
         lines.append(f"| {spec['name']} | {spec['figure']} | {limit_text(spec)} | {cells} | {source} | "
                      f"{status(spec, found)} |")
     return lines

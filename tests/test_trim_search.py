@@ -237,7 +237,9 @@ def test_bench_refuses_a_point_outside_the_window(monkeypatch, tmp_path, capsys)
         stdout = "\n".join(log) + "\n"
 
     monkeypatch.setattr(trim_search.subprocess, "run", lambda *args, **kwargs: Finished())
-    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_DIR", str(tmp_path)),
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lg_core\n.ends\n")
+    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_DIR", str(tmp_path)),
                         ("SIGNOFF_VDD", "0.72"), ("SIGNOFF_DVDD", "1.6")):
         monkeypatch.setenv(name, value)
     assert trim_search.main() == 1
