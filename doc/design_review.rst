@@ -134,7 +134,7 @@ simulates the extracted core, unless a row names another run.
        outer strips (design notes, "Open-loop gain, r and THD when hot"). Feedback resistors in units
        of 4.6 times the area.
      - 64.5, 64.5, 60.6 and 62.1 dB at tt, ss_cold, ff_hot and ss_hot; 63.3 to 64.9 dB over five
-       samples; 60.3 dB or more at every crossing. Gain error 0.36 to 0.69 % over five samples
+       samples; 60.2 dB or more at every crossing. Gain error 0.36 to 0.69 % over five samples
        (``signoff sim ... top --samples 5`` after the resistor change).
      - dc_gain, dc_gain_mismatch, function_gain, function_gain_mismatch
    * - RV2
@@ -149,7 +149,7 @@ simulates the extracted core, unless a row names another run.
      - Outputs 20 to 70 mV off vcm at tt and 138 mV at ff_hot.
      - The CMFB now acts on the bleeds, its pairs feed matched diodes, and a row of our own bounds the
        error at every input common mode.
-     - 13.7, 16.3, 10.7 and 14.7 mV at the four corners. 21 to 28.5 mV at four crossings, which
+     - 13.7, 16.3, 10.7 and 14.8 mV at the four corners. 21.0 to 27.8 mV at four crossings, which
        stand in the pending list: the error is set by the CMFB loop gain.
      - output_cm_error; ``make crossings``
    * - RV4
@@ -170,7 +170,7 @@ simulates the extracted core, unless a row names another run.
      - Start-up 565 us at ss_cold.
      - The stage-2 sinks have a fixed bias, so the outputs no longer swing to AVDD and then to
        ground while the CMFB comes up.
-     - 392, 447, 303 and 361 us; 453 us or less at every crossing.
+     - 392, 447, 303 and 361 us; 479 us or less at every crossing.
      - startup, startup_slow_ramp, startup_o1_high, overload_recovery
    * - RV7
      - DVDD never at the other end of its range from AVDD.
@@ -188,7 +188,7 @@ simulates the extracted core, unless a row names another run.
    * - RV9
      - THD taken at an input common mode of 0.4 V only.
      - thd.thd_dbc is the worst of 0.2, 0.4 and 0.6 V.
-     - -79.8, -75.2, -81.2 and -64.7 dBc; -66.7 dBc or better at every crossing.
+     - -79.8, -75.2, -81.2 and -64.7 dBc; -66.1 dBc or better at every crossing.
      - thd, thd_stretch
 
 Review of the changed common-mode loop
@@ -237,7 +237,7 @@ crossings in the design notes.
      - The CMFB loop crosses over above the differential loop, and a pole at vcmfb puts its margin
        between 45 and 54 deg.
      - to check
-     - 58.9, 63.4, 58.0 and 59.4 deg on the extracted core; 54.5 deg or more at every crossing.
+     - 58.9, 63.4, 58.0 and 59.4 deg on the extracted core; 57.1 deg or more at every crossing.
      - pm_cmfb
    * - R3.5
      - The CMFB and the source-bias loop both act on the o1 common mode.
@@ -250,20 +250,20 @@ crossings in the design notes.
      - With o1 at AVDD and the source pulled up, I1 falls below the DAC mean and the state could hold.
      - to check
      - Not held: the start-up bench pulls both o1 nodes to AVDD and releases them, and the circuit
-       recovers in 56 to 123 us. The fixed source sink is larger than everything that reaches the
-       source with the inputs off (design notes, "The input stage rested with o1 at AVDD").
+       recovers in 56 to 123 us at the corners and 70 to 103 us at the crossings. The bleeds, which
+       the CMFB turns off while the outputs are low, no longer hold o1 up in that state.
      - startup_o1_high
    * - R3.7
      - The 92:64 bleed ratio leaves the outputs 33 to 48 mV below vcm; 84:64 would centre tt.
      - to check
-     - Held in part: 10.7 to 16.3 mV at the corners, up to 28.5 mV at the crossings (pending). 84
+     - Held in part: 10.7 to 16.3 mV at the corners, up to 27.8 mV at the crossings (pending). 84
        fingers moved every crossing about 40 mV the wrong way, and the spread is a loop-gain effect
        (design notes, "Crossings of the ranges").
      - output_cm_error; ``make crossings``
    * - R3.8
      - A1 is set by the stage-2 ratio and falls to 9.9 at ss_hot.
      - to check
-     - The open-loop gain is 60.6 dB or more at every corner and 60.3 dB or more at every crossing.
+     - The open-loop gain is 60.6 dB or more at every corner and 60.2 dB or more at every crossing.
      - dc_gain
    * - R3.9
      - Junction currents in the o1 wells bring r to 0.655 at ss_hot.

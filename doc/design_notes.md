@@ -394,9 +394,8 @@ the o1p well at an input common mode of 0.4 V (the stage-2 device, and the diode
 together), which the load bench prints from the device models. They load o1 against a diode current
 of about 13 nA, and they are what lowers r when hot.
 
-The four corners come from the load bench of `signoff run` at commit 0a9a531 on the extracted core.
-The crossings come from `make crossings` at commit 10f025c on the schematic (the same leaves, with
-wire estimates in place of the extraction), whose passives run against the transistors.
+The four corners come from the load bench of `signoff run` at commit 0a9a531, and the crossings from
+`make crossings` at commit 0d9b84b, both on the extracted core.
 
 | corner or crossing | AVDD - o1 (mV) | o1 - source (mV) | stage-2 junction (nA) | load junctions (nA) | r |
 |---|---|---|---|---|---|
@@ -404,21 +403,21 @@ wire estimates in place of the extraction), whose passives run against the trans
 | ss_cold | 414 | 128 | 0.096 | 0.004 | 0.806 |
 | ff_hot | 197 | 149 | 0.147 | 0.005 | 0.784 |
 | ss_hot | 316 | 168 | 2.88 | 0.086 | 0.635 |
-| tt, 0.72 V, 0 C | 356 | 148 | 0.016 | 0.001 | 0.812 |
-| tt, 0.72 V, 70 C | 256 | 156 | 0.63 | 0.028 | 0.761 |
-| tt, 0.88 V, 0 C | 358 | 174 | 0.017 | 0.001 | 0.812 |
-| tt, 0.88 V, 70 C | 258 | 170 | 0.66 | 0.030 | 0.762 |
-| ss, 0.72 V, 0 C | 414 | 103 | 0.094 | 0.005 | 0.806 |
-| ss, 0.72 V, 70 C | 316 | 139 | 2.83 | 0.125 | 0.636 |
-| ss, 0.88 V, 0 C | 417 | 163 | 0.102 | 0.005 | 0.803 |
-| ss, 0.88 V, 70 C | 318 | 158 | 3.00 | 0.133 | 0.636 |
+| tt, 0.72 V, 0 C | 356 | 147 | 0.016 | 0.001 | 0.812 |
+| tt, 0.72 V, 70 C | 256 | 156 | 0.64 | 0.019 | 0.761 |
+| tt, 0.88 V, 0 C | 358 | 173 | 0.017 | 0.001 | 0.812 |
+| tt, 0.88 V, 70 C | 258 | 169 | 0.67 | 0.020 | 0.762 |
+| ss, 0.72 V, 0 C | 414 | 102 | 0.095 | 0.004 | 0.806 |
+| ss, 0.72 V, 70 C | 316 | 139 | 2.87 | 0.086 | 0.636 |
+| ss, 0.88 V, 0 C | 417 | 162 | 0.104 | 0.004 | 0.803 |
+| ss, 0.88 V, 70 C | 318 | 158 | 3.04 | 0.090 | 0.636 |
 | ff, 0.72 V, 0 C | 296 | 173 | 0.003 | 0.001 | 0.814 |
-| ff, 0.72 V, 70 C | 195 | 167 | 0.137 | 0.006 | 0.783 |
-| ff, 0.88 V, 0 C | 299 | 186 | 0.003 | 0.001 | 0.814 |
-| ff, 0.88 V, 70 C | 197 | 180 | 0.145 | 0.007 | 0.784 |
+| ff, 0.72 V, 70 C | 195 | 167 | 0.139 | 0.005 | 0.783 |
+| ff, 0.88 V, 0 C | 299 | 185 | 0.003 | 0.001 | 0.814 |
+| ff, 0.88 V, 70 C | 197 | 180 | 0.147 | 0.005 | 0.784 |
 
 The window is narrowest at the two ends of the same axis. Fast and hot, the bleed VSD comes down to
-195 mV against 150. Slow and hot, AVDD - o1 is 316 to 318 mV, and the stage-2 junction passes 2.8 to
+195 mV against 150. Slow and hot, AVDD - o1 is 316 to 318 mV, and the stage-2 junction passes 2.9 to
 3.0 nA into o1, which brings r to 0.636 against 0.6. A smaller stage-2 source area or a smaller
 load VSG would widen it.
 
@@ -427,33 +426,36 @@ load VSG would widen it.
 `make crossings` runs the shortest bench of each block once at every combination of process (tt,
 ss, ff), AVDD (0.72 and 0.88 V) and temperature (0 and 70 C). The passives run against the
 transistors (ss with res and cap low, ff with them high), and DVDD sits at the other end of its
-range from AVDD. The table below is from `make crossings` at commit 10f025c, on the schematic with
-`--schematic` (16 min with `-j 2`). Every locked row holds at every crossing. Our own row on the
-output common-mode error (at most 20 mV) is missed at four crossings, marked with an asterisk, and
-stands in the pending list.
+range from AVDD. The table below is from `make crossings` at commit 0d9b84b on the extracted core
+(11 min with `-j 3`). Every locked row holds at every crossing. Our own row on the output
+common-mode error (at most 20 mV) is missed at four crossings, marked with an asterisk, and stands in
+the pending list. The differential phase margin is lowest slow and cold with the passives low
+(57.5 deg at 0.72 V).
 
 | corner | dc_gain | pm_closed_loop | pm_cmfb | gm_ratio | thd | dynamic_range | gain_vs_cm | trim_range | startup | comparator_decisions | comparator_time | startup_slow_ramp | startup_o1_high | overload_recovery | pm_source_loop | headroom_bleed | headroom_input | output_cm_error | comparator_decisions_dvdd_high | comparator_time_dvdd_high | comparator_decisions_dvdd_low | comparator_time_dvdd_low |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_072_0c | 64.57 | 66.39 | 58.39 | 0.8122 | -76.89 | 61.6 | 0.004264 | 46.83 | 384.4 | 0 | 2.862 | 1020 | 82.48 | 51.95 | 76.35 | 355.8 | 147.8 | 5.819 |  |  |  |  |
-| tt_072_70c | 62.59 | 69.54 | 56.14 | 0.7614 | -68 | 59.95 | 0.01191 | 57.85 | 314.7 | 0 | 0.5383 | 1035 | 91.55 | 53.53 | 76.35 | 255.7 | 156.1 | 21.31* |  |  |  |  |
-| tt_088_0c | 64.96 | 68.41 | 57.73 | 0.8117 | -87.59 | 61.35 | 0.004177 | 50.86 | 401.6 | 0 | 0.6048 | 1033 | 80.51 | 53.18 | 76.35 | 358.3 | 173.6 | 5.847 |  |  |  |  |
-| tt_088_70c | 62.73 | 69.24 | 56.44 | 0.762 | -82.34 | 59.69 | 0.004021 | 62.62 | 333 | 0 | 0.4458 | 1036 | 83.77 | 49.58 | 76.35 | 257.9 | 169.6 | 19.64 |  |  |  |  |
-| ss_072_0c | 61.57 | 60.48 | 62.88 | 0.8063 | -75.03 | 61.63 | 0.002706 | 47.08 | 426.5 | 0 | 4.445 | 1021 | 62.82 | 43.38 | 76.35 | 414.1 | 102.7 | 24.26* |  |  |  |  |
-| ss_072_70c | 60.26 | 64.02 | 54.45 | 0.6361 | -67.3 | 59.98 | 0.03515 | 56.89 | 355.2 | 0 | 0.6492 | 1037 | 92.28 | 53.99 | 76.35 | 316.1 | 139.3 | 7.576 |  |  |  |  |
-| ss_088_0c | 64.61 | 61.87 | 57.91 | 0.8033 | -88.36 | 61.45 | 0.004075 | 49.17 | 453.1 | 0 | 0.7053 | 1049 | 80.26 | 47.44 | 76.35 | 416.9 | 162.7 | 14.63 |  |  |  |  |
-| ss_088_70c | 60.33 | 63.82 | 55.11 | 0.6364 | -82.12 | 59.74 | 0.00479 | 60.78 | 382.6 | 0 | 0.4644 | 1045 | 86.61 | 51.03 | 76.35 | 318.4 | 158.4 | 8.127 |  |  |  |  |
-| ff_072_0c | 65.07 | 71.65 | 58.63 | 0.8136 | -75.67 | 61.67 | 0.004622 | 47.67 | 338.8 | 0 | 1.906 | 1023 | 87.7 | 60.06 | 76.35 | 296.3 | 173.4 | 19.05 |  |  |  |  |
-| ff_072_70c | 62.11 | 74.76 | 59.29 | 0.7829 | -66.71 | 60.06 | 0.004345 | 59.49 | 269.8 | 0 | 0.4711 | 1028 | 81.18 | 44.18 | 76.35 | 194.6 | 167.2 | 28.48* |  |  |  |  |
-| ff_088_0c | 64.98 | 73.75 | 59.29 | 0.8137 | -86.59 | 61.41 | 0.004388 | 52.45 | 353.5 | 0 | 0.5375 | 1026 | 79 | 54.57 | 76.35 | 298.8 | 185.7 | 15.9 |  |  |  |  |
-| ff_088_70c | 62.38 | 74.43 | 59.47 | 0.784 | -81.08 | 59.81 | 0.004231 | 64.55 | 281.4 | 0 | 0.4504 | 1028 | 72.74 | 41.83 | 76.35 | 196.7 | 180.2 | 24.89* |  |  |  |  |
+| tt_072_0c | 64.55 | 63.06 | 59.95 | 0.8122 | -75.75 | 61.32 | 0.004334 | 46.85 | 403 | 0 | 2.862 | 1024 | 92.36 | 59.68 | 76.35 | 355.8 | 147.4 | 5.671 |  |  |  |  |
+| tt_072_70c | 62.57 | 66.45 | 58.9 | 0.7614 | -67.5 | 59.69 | 0.01171 | 57.88 | 335.1 | 0 | 0.5383 | 1039 | 101.3 | 59.9 | 76.35 | 255.7 | 155.7 | 21* |  |  |  |  |
+| tt_088_0c | 64.95 | 65.1 | 59.96 | 0.8117 | -86.06 | 61.09 | 0.004241 | 50.88 | 426.2 | 0 | 0.6048 | 1039 | 91.24 | 60.12 | 76.35 | 358.3 | 173.1 | 5.863 |  |  |  |  |
+| tt_088_70c | 62.72 | 66.17 | 59.37 | 0.762 | -81.34 | 59.44 | 0.004128 | 62.66 | 359.2 | 0 | 0.4458 | 1042 | 92.93 | 54.39 | 76.35 | 257.9 | 169.1 | 19.34 |  |  |  |  |
+| ss_072_0c | 61.52 | 57.52 | 63.67 | 0.8062 | -74.14 | 61.36 | 0.002782 | 47.1 | 440.9 | 0 | 4.445 | 1024 | 69.69 | 51.05 | 76.35 | 414.2 | 102.3 | 22.7* |  |  |  |  |
+| ss_072_70c | 60.25 | 61.42 | 57.12 | 0.6359 | -67.11 | 59.73 | 0.03378 | 56.89 | 375.5 | 0 | 0.6492 | 1042 | 102.8 | 61.77 | 76.35 | 316.2 | 139 | 7.79 |  |  |  |  |
+| ss_088_0c | 64.6 | 58.84 | 59.36 | 0.8033 | -86.68 | 61.2 | 0.004158 | 49.19 | 479 | 0 | 0.7053 | 1060 | 91.28 | 54.68 | 76.35 | 416.9 | 162.3 | 13.59 |  |  |  |  |
+| ss_088_70c | 60.31 | 61.24 | 58.06 | 0.6364 | -81.27 | 59.5 | 0.004907 | 60.8 | 410.5 | 0 | 0.4644 | 1054 | 96.91 | 57.93 | 76.35 | 318.4 | 158 | 8.245 |  |  |  |  |
+| ff_072_0c | 65.05 | 68.4 | 60.75 | 0.8135 | -74.72 | 61.38 | 0.004665 | 47.71 | 355.8 | 0 | 1.906 | 1025 | 98.18 | 67.47 | 76.35 | 296.3 | 172.9 | 18.28 |  |  |  |  |
+| ff_072_70c | 62.1 | 71.55 | 61.34 | 0.7828 | -66.14 | 59.79 | 0.004438 | 59.53 | 288.8 | 0 | 0.4711 | 1032 | 88.76 | 55.79 | 76.35 | 194.6 | 166.6 | 27.75* |  |  |  |  |
+| ff_088_0c | 64.97 | 70.54 | 61.69 | 0.8137 | -85.26 | 61.13 | 0.004438 | 52.49 | 375.6 | 0 | 0.5375 | 1029 | 89.05 | 61 | 76.35 | 298.8 | 185.1 | 15.38 |  |  |  |  |
+| ff_088_70c | 62.37 | 71.27 | 61.68 | 0.784 | -80.29 | 59.55 | 0.004313 | 64.6 | 304.7 | 0 | 0.4504 | 1032 | 79.79 | 45.4 | 76.35 | 196.7 | 179.7 | 24.32* |  |  |  |  |
 
-The output common-mode error is a loop-gain figure, not an offset. Over the input common-mode range
-it moves by 15 mV at ff, 0.72 V, 70 C (13.6 mV at 0.2 V to 28.5 mV at 0.6 V) and runs from -24 mV at
-ss, 0.72 V, 0 C to +28.5 mV at ff, 0.72 V, 70 C. Moving the bleed to sense ratio shifts every
-crossing by about 5 mV a finger (84 fingers put the fast and hot crossings 70 mV high), so no ratio
-brings all of them within 20 mV. The fix is a larger CMFB pair current with the sense diode scaled
-to match, which raises the loop gain and lowers the common-mode phase margin (54 to 63 deg at the
-crossings), and it has not been tried.
+The output common-mode error is a loop-gain figure, not an offset. In the schematic run of the same
+crossings (commit 10f025c, `--schematic`) it moves by 15 mV over the input common-mode range at ff,
+0.72 V, 70 C (13.6 mV at 0.2 V to 28.5 mV at 0.6 V), and it runs from -24 mV at ss, 0.72 V, 0 C to
++28.5 mV at ff, 0.72 V, 70 C. Moving the bleed to sense ratio shifts every crossing by about 5 mV a
+finger (84 fingers put the fast and hot crossings 70 mV high in the same schematic run), so no ratio
+brings all of them within 20 mV. A larger CMFB current does not help either. In weak inversion the
+pair's gmb and the sense current grow together, and the bleed to sense ratio must shrink by the
+same factor, so the loop gain stays that of a bulk-driven pair. More loop gain needs a gain stage
+between the sense diode and the bleeds, which has not been tried.
 
 ## Run times
 
