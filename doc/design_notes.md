@@ -459,13 +459,10 @@ between the sense diode and the bleeds, which has not been tried.
 
 ## Run times
 
-On this 8-core machine the whole `signoff run` (13 benches, three corners, 40 trim samples and
-5-sample rows) took 2 min 52 s with `-j 8`. The longest single bench run is the whole-circuit bench,
-about 30 s a corner or sample: 6.5 ms of transient with the FSM co-simulated in Icarus. The trim
-command bench took about 15 s a sample with 20 DC points. With the common-mode points and the
-neighbouring codes it has 38, and 40 samples took 18 min with `-j 2` while the machine was shared
-with three other runs, so `make trim300` needs about three hours at that rate.
-
-With the drawn core every bench of `signoff/launchgain.toml` simulates its extraction, 1,417
-transistors where the schematic had 40 (the layout of commit a818673). At tt one sample of the trim search took 6 min 10 s, and the
-stability bench 6 min 23 s. The whole run has not been timed on the extraction yet.
+On this 8-core machine the whole `signoff run` of `signoff/launchgain.toml` on the merged extraction
+(13 benches, four corners, 40 trim samples and the 5-sample rows) took 16 min 46 s with `-j 3`
+(commit 0a9a531), while two other runs shared the machine. The longest single runs are the
+whole-circuit bench, 6.5 ms of transient with the FSM co-simulated in Icarus, and the trim command
+bench, 38 DC points a sample. `make crossings` took 11 min with `-j 3`. On Magic's netlist, with one
+device a finger, one sample of the trim search took 6 min 10 s and the stability bench 6 min 23 s
+(layout of commit a818673), which is why the rows run on the merged one.
