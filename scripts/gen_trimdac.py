@@ -7,18 +7,20 @@ UNIT_W = 2.0       # one bias finger, 1.56 nA (the bias diode is 64 fingers for 
 UNIT_L = 16
 SWITCH_L = 0.35
 
-# A unit is a stack of UNIT_STACK devices of UNIT_FINGERS fingers each, 2/3 of a finger. The first
-# cut was one finger over two (the same current in half the area), and its MSB carry step was
-# 1 +- 0.27 LSB. The three-high stack doubles the area and gives each device the same share.
+# A unit is 2/3 of a finger. One finger over two gave the MSB carry a standard deviation of
+# 0.27 LSB, and three equal devices of two fingers have twice the area and an even share of it.
 UNIT_STACK = 3
 UNIT_FINGERS = 2
 
-# The top SEGMENT_BITS bits are thermometer coded into segments of 2^(7 - SEGMENT_BITS) units, so
-# every carry above bit 3 sets one segment against at most 15 units instead of 64 against 63.
+# Thermometer-coded top bits, so that a carry above bit 3 sets a segment of 16 units against at
+# most 15 and not 64 against 63 (0.075 LSB standard deviation at the MSB carry against 0.158).
 SEGMENT_BITS = 3
 
 SPLIT_BIT = 2      # bits below this are built from strings
-STRING = (4, 4, 4, 4, 4, 5, 5)  # fingers of each device in a unit string, w=8 or more to stay in the bias diode's bin
+
+# Fingers of each device in a unit string, w=8 or more to stay in the bias diode's bin. Seven of
+# four fingers made 0.937 of the three-high unit and six made 1.076, so two devices have five.
+STRING = (4, 4, 4, 4, 4, 5, 5)
 
 
 def mos(name, d, g, s, b, model, w, l, fingers=1, reason=""):
@@ -111,17 +113,18 @@ def main():
         f".subckt lg_trimdac avdd vss dvdd vbp {ports} tie_en o1p o1n",
         "",
         "* CURRENT UNITS",
-        f"* A unit is {UNIT_STACK} devices of {UNIT_FINGERS} bias fingers in series (2/3 of a finger). A unit of one finger",
-        "* over two gave 1 +- 0.27 LSB at the MSB carry, and half a finger gave too little span at ss_cold.",
+        f"* A unit is {UNIT_STACK} devices of {UNIT_FINGERS} bias fingers in series (2/3 of a finger). Half a finger gave too",
+        "* little span at ss_cold, and one finger over two too much mismatch at the MSB carry.",
+        "* Bits 2 and 3 are binary, and the top three bits switch seven equal segments of 16 units.",
     ]
     for bit in range(SPLIT_BIT, len(binary_bits)):
         lines += unit_stack(str(bit), f"u{bit}", 2 ** bit, f"bit {bit}, {2 ** bit} units")
     for segment in segments:
         lines += unit_stack(f"s{segment}", f"us{segment}", segment_units, f"segment {segment}, {segment_units} units")
     lines += [
-        "* Bits 0 and 1 and the search unit are strings of seven four-finger devices, one string a unit.",
+        "* Bits 0 and 1 and the search unit are strings of w=8 and w=10 devices, one string a unit.",
         "* The kit bins by total width, and a one- or two-finger device (w=2, w=4) falls below the w=7 bin",
-        "* of the bias diode, which made bit 0 1.54 units and bit 1 2.47.",
+        "* of the bias diode, which made bit 0 1.54 units and bit 1 2.47. A string is 0.997 unit at 27 C.",
     ]
     for bit in range(SPLIT_BIT):
         for copy in range(2 ** bit):
@@ -158,8 +161,8 @@ def main():
     lines += [
         "",
         "* SEGMENT DECODER",
-        "* segb<k> is low while the top bits, read as a number, are k or more; the code is static, so every",
-        "* device is minimum width and the pfet stacks are not widened.",
+        "* segb<k> is low while code6 to code4, read as a number, are k or more. The code is static,",
+        "* so the gates are minimum size and their pfet stacks are not widened.",
     ]
     for segment in segments:
         lines += gate(f"d{segment}", f"segb{segment}", segment_pulldown(segment))
