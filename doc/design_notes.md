@@ -61,16 +61,20 @@ loop settled with the outputs 35 mV low. The sense diode is now a wide bulk-on-g
 
 The first DAC unit (one bias finger, 1.56 nA) gave 1.8 mV steps at the amplifier input and eleven of
 forty samples above 1 mV after trim. Half a finger gave 0.85 mV steps but a span of 37 mV at ss_cold
-against 40. The unit is now one finger in series with two in parallel (2/3 of a finger). Bits 0 and 1
-and the search unit are strings of smaller devices (see "The search rounded off centre because bits
-0 and 1 were too large").
+against 40. The unit is 2/3 of a finger. It was first one finger in series with two in parallel, and
+is now three devices of two fingers in series (see "The MSB carry step set the trimmed offset"). Bits
+0 and 1 and the search unit are strings of w=8 and w=10 devices (see "The search rounded off centre
+because bits 0 and 1 were too large").
 
 ### The DR10 case did not reach the search
 
 The first version of the case put its offset on the amplifier's input pins, which the search never
 sees because the feedback switches are open and the OTA inputs tied to vcm. The case now injects a
 current into o1n, calibrated from DC operating points of the same circuit so that the first trial
-sits 0.1 LSB on the keep side of its boundary.
+sits 0.1 LSB on the keep side of its boundary. With the segmented DAC of commit 17aacba the same
+sweeps give a crossing at 0.029 nA and a step of 2.502 nA, so the case's 0.321 nA now sits 0.117 LSB
+on the keep side, and it still ends at code 64 (`signoff sim signoff/launchgain.toml top_dr10
+--corner tt --samples 0 --schematic`).
 
 ### Bench traps
 
@@ -148,8 +152,135 @@ The figures after the change are from `signoff sim signoff/launchgain.toml trim 
 
 The 0 and 70 C figures after the change also cover the input common modes 0.2 and 0.6 V (next
 section), which is why they rose. One sample of the 40 (27) gave no figures, for the reason given
-under "The trim bench stopped on a false operating point". The remaining width is the MSB carry's
-mismatch. Narrowing it needs more area in the DAC units or a segmented MSB, and has not been done.
+under "The trim bench stopped on a false operating point". The remaining width was the MSB carry's
+mismatch, which the next section takes up.
+
+### The MSB carry step set the trimmed offset
+
+After the CMFB was moved to the bleeds and the loads were made longer, two of the 40 samples at tt
+missed the 1 mV row at 27 C (1.137 mV at sample 4 and 1.077 mV at sample 18), and the whole-circuit
+bench gave 1.089 mV at sample 4. Both samples ended at code 63, and their step from code 63 to 64
+was 1.77 and 1.65 mV, where every step next to a chosen code away from the MSB carry lay between
+0.94 and 1.05 mV. We measured the search threshold, the search unit and the carry.
+
+- A trial is kept when the offset at the trial code is above minus the search unit's shift. Over
+  the 40 samples the chosen code and the next one bracket that threshold between -0.58 and
+  -0.46 mV, so the search rounds half an ordinary step below the trial code. The code under a step
+  s is then kept with up to s minus 0.5 mV left, and a carry step above about 1.5 mV can leave more
+  than 1 mV.
+- The search unit is 0.98 of the mean unit with a standard deviation of 0.007 (DAC-only runs, below),
+  so its size and its mismatch are not the cause.
+- The step from 63 to 64 is 1.05 LSB with a standard deviation of 0.27 LSB in the same runs (0.36 to
+  1.57 LSB over 90 seeds), against 0.19 LSB for the carry into bit 5 and 0.12 LSB into bit 4. The
+  kit's pfet_01v8_lvt draws one threshold shift for each instance, 10.9 mV um over the square root
+  of its area, and a unit carries only 1.2 nA. From that spread a unit of one finger over two varies
+  by about 2.4 %, and the MSB carry sets 64 such units against 63.
+
+The DAC-only runs hold o1p and o1n at 0.484 V (their closed-loop level at 0.80 V), feed the DAC from
+lg_bias with 100 nA, and read the current into o1p at each code, at tt and 27 C with seeds 1 to 90.
+The deck is a scratch file and not part of the project. Its seeds draw other values than the trim
+bench's, because the circuits differ. The arrangements below were compared with it before the trim
+bench was run.
+
+| unit and top bits | unit gate area | step 63 to 64, standard deviation | step 63 to 64 over 90 seeds |
+|---|---|---|---|
+| one finger over two, binary (before) | 3 fingers | 0.27 LSB | 0.36 to 1.57 LSB |
+| three devices of two fingers, binary | 6 fingers | 0.16 LSB | 0.64 to 1.43 LSB |
+| the same, top two bits as three segments of 32 units | 6 fingers | 0.12 LSB | 0.75 to 1.33 LSB |
+| the same, top three bits as seven segments of 16 units | 6 fingers | 0.075 LSB | 0.85 to 1.24 LSB |
+
+Every unit is now three devices of two fingers in series, which carries the same 2/3 of a finger in
+twice the area and gives each device an equal share of the unit's mismatch. The top three bits drive
+seven equal segments of 16 units through a decoder on DVDD (seven static gates and their inverters,
+minimum size), so every carry above bit 3 sets one segment against at most 15 units. The pins and
+the code are unchanged, and the FSM and the benches were not touched. The gate area of the current
+sources went from 15,490 to 27,650 um^2.
+
+One attempt failed, and one arrangement was set aside.
+
+- The three-device stack carries 5 % more than one finger over two (1.257 nA a unit against 1.194 at
+  tt), so the old strings of seven four-finger devices made 0.937 of a new unit and gave every
+  carry a step 0.20 LSB long. Six such devices made 1.076 and a 0.23 LSB short step. Five of four
+  fingers and two of five make 0.997, and the step at every carry from bit 2 up is now 1.02 LSB at
+  tt without mismatch.
+- More area alone (the second row) still gave one seed in 90 a carry step of 1.43 LSB, about 1.5 mV
+  with the new step, which is all that a carry step may have. It was therefore not taken without
+  the segments, and was not run in the trim bench.
+
+At tt without mismatch the full circuit (the trim bench's circuit, closed loop, 27 C, 0.80 V) steps
+by 0.973 mV inside a group of four codes and by 0.996 mV from 63 to 64, against 0.912 and 0.980 mV
+with the old DAC. Over mismatch samples the step from 63 to 64 reads longer for the samples that end
+at 63, because a long step widens the range of offsets that end there.
+
+The first column is from the schematic `signoff run` of the netlists of commit 88c634a. This branch
+starts from f15e49e, whose core netlists differ, so the old DAC was also run on that base (the
+second column). The third is the new DAC at commit 17aacba. The trim rows come from `signoff sim
+signoff/launchgain.toml trim --corner tt --samples 40 -j 3 --schematic` (`-j 2` for the second
+column), the whole circuit from the same with `top --corner tt --samples 5`. The new DAC has more
+devices, so the kit's random draws fall differently and a sample number does not name the same
+mismatch before and after.
+
+| figure at tt | 88c634a | old DAC on f15e49e | 17aacba |
+|---|---|---|---|
+| worst trimmed offset at 27 C, 40 samples | 1.137 mV | 1.348 mV | 0.679 mV |
+| worst trimmed offset at 0 C, 40 samples | 1.705 mV | 1.528 mV | 1.128 mV |
+| worst trimmed offset at 70 C, 40 samples | 1.824 mV | 1.768 mV | 1.215 mV |
+| samples over 1 mV at 27 C | 2 | 1 | 0 |
+| residual, local-step LSB | -0.51 to +0.81 | -0.50 to +0.95 | -0.50 to +0.59 |
+| step from 63 to 64, samples ending at 63 or 64 | 0.73 to 1.77 mV | 0.74 to 1.79 mV | 1.03 to 1.36 mV |
+| mean step over the span | 1.01 to 1.09 mV | 1.02 to 1.10 mV | 1.06 to 1.15 mV |
+| whole circuit after its search, 5 samples | 0.246 to 1.089 mV | not run | 0.049 to 0.290 mV |
+
+The span, from `trimrange --corner tt,ss_cold,ff_hot,ss_hot --samples 0`, rose with the unit
+current.
+
+| trim span, no mismatch | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| 88c634a | 52.7 mV | 45.5 mV | 67.4 mV | 57.6 mV |
+| 17aacba | 55.1 mV | 47.9 mV | 69.8 mV | 59.8 mV |
+
+The other benches that hold the DAC moved little at the four corners (`load`, `ol`, `stab` and
+`power`, at commit e5c7036). The worst dc_gain is 60.62 dB and pm_closed_loop 65.96 deg at ff_hot,
+gm_ratio 0.635 at ss_hot, headroom_bleed 196.5 mV at ff_hot and power 4.779 uW at tt. In the
+5-sample whole-circuit run function_gain_mismatch reads 0.94 % at sample 2 against 1 %, where the
+88c634a run read 0.63 %. The DAC does not set the gain, and the draws of the other devices moved.
+
+### Trim yield over 300 samples
+
+The 300 fixed-seed samples of `make trim300` were run at commit e5c7036. The layout of lg_core does
+not build at that commit (layout/lg_core.py stops on the device xcmfb.xmxo), so the target stops
+before its run, and its command was run by hand on the schematic with `signoff sim
+signoff/launchgain.toml trim --corner tt --samples 300 -j 3 --schematic --out build/trim300`. It
+took 67 min on the shared machine.
+
+Four samples gave no figures, and signoff then writes no value for the rows, so
+scripts/trim_yield.py read none. We copied each sample's printed figures from its command.log into a
+values.csv of the same form and ran scripts/trim_yield.py on it. The four samples count as failures.
+
+| row | limit | samples within | yield | worst |
+|---|---|---|---|---|
+| offset_trimmed_0c | 5 mV | 296 of 300 | 98.7 % | 1.675 mV, sample 115 |
+| offset_trimmed_27c | 1 mV | 296 of 300 | 98.7 % | 0.769 mV, sample 115 |
+| offset_trimmed_70c | 5 mV | 296 of 300 | 98.7 % | 1.857 mV, sample 115 |
+
+Every sample that gave figures is within all three limits. The other four were stopped by the
+bench's own checks, and none of them by a large residual.
+
+- Sample 171 stopped at code 64, the code above its result (63), with o1 at 1.27 V, above AVDD. Its
+  trimmed points at code 63 are all in their windows and read at most 0.37 mV at 27 C.
+- Sample 194 stopped at 0 C and 0.80 V with outn at -0.46 V. Its other trimmed points read at most
+  0.36 mV.
+- Sample 248 stopped at its result (code 64) at 27 C and 0.80 V with o1p at 1.06 V. Its other
+  trimmed points read at most 0.61 mV.
+- Sample 271 stopped on "-inf out of range for abs" in the body expression of a res_xhigh_po during
+  gmin stepping, which then completed. The bench accepts that overflow only in its "out of range
+  for ^" form.
+
+Sample 171 from power-up (`make trim-powerup` with CODE=64, TEMP=27, AVDD=0.8, INCM=0.4) settles
+with o1 0.35 V below AVDD and the outputs at 0.31 V, 87 mV below vcm, so the point with o1 above AVDD
+is a false solution. That is the lower of the two common-mode states under "The trim bench stopped
+on a false operating point". The offset there is 1.14 mV at code 64 and 2.07 mV at code 63, where
+the bench's DC point at code 63, in the upper state, reads 0.36 mV.
 
 ### Trimmed offset at the ends of the input common-mode range
 
@@ -295,7 +426,8 @@ On this 8-core machine the whole `signoff run` (13 benches, three corners, 40 tr
 about 30 s a corner or sample: 6.5 ms of transient with the FSM co-simulated in Icarus. The trim
 command bench took about 15 s a sample with 20 DC points. With the common-mode points and the
 neighbouring codes it has 38, and 40 samples took 18 min with `-j 2` while the machine was shared
-with three other runs, so `make trim300` needs about three hours at that rate.
+with three other runs, so `make trim300` needs about three hours at that rate. With the segmented DAC
+the 300 samples took 67 min with `-j 3` on the schematic.
 
 With the drawn core every bench of `signoff/launchgain.toml` simulates its extraction, 1,417
 transistors where the schematic has 40. At tt one sample of the trim search took 6 min 10 s, and the
