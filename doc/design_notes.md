@@ -200,7 +200,7 @@ One attempt failed, and one arrangement was set aside.
 
 - The three-device stack carries 5 % more than one finger over two (1.257 nA a unit against 1.194 at
   tt), so the old strings of seven four-finger devices made 0.937 of a new unit and gave every
-  carry a step 0.20 LSB long. Six such devices made 1.076 and a 0.23 LSB short step. Five of four
+  carry a step 0.20 LSB too long. Six such devices made 1.076 and steps 0.23 LSB too short. Five of four
   fingers and two of five make 0.997, and the step at every carry from bit 2 up is now 1.02 LSB at
   tt without mismatch.
 - More area alone (the second row) still gave one seed in 90 a carry step of 1.43 LSB, about 1.5 mV
