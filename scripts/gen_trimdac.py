@@ -1,14 +1,26 @@
 #!/usr/bin/env python3
-"""Types out analog/lg_trimdac.spice: seven binary-weighted pfet units and their steering switches."""
+"""Types out analog/lg_trimdac.spice: the trim current DAC, its steering switches and its decoder."""
 
 import sys
 
 UNIT_W = 2.0       # one bias finger, 1.56 nA (the bias diode is 64 fingers for 100 nA)
 UNIT_L = 16
 SWITCH_L = 0.35
+
+# A unit is 2/3 of a finger. One finger over two gave the MSB carry a standard deviation of
+# 0.27 LSB, and three equal devices of two fingers have twice the area and an even share of it.
+UNIT_STACK = 3
+UNIT_FINGERS = 2
+
+# Thermometer-coded top bits, so that a carry above bit 3 sets a segment of 16 units against at
+# most 15 and not 64 against 63 (0.075 LSB standard deviation at the MSB carry against 0.158).
+SEGMENT_BITS = 3
+
 SPLIT_BIT = 2      # bits below this are built from strings
-STRING_LENGTH = 7
-STRING_FINGERS = 4  # w=8, inside the bias diode's bin
+
+# Fingers of each device in a unit string, w=8 or more to stay in the bias diode's bin. Seven of
+# four fingers made 0.937 of the three-high unit and six made 1.076, so two devices have five.
+STRING = (4, 4, 4, 4, 4, 5, 5)
 
 
 def mos(name, d, g, s, b, model, w, l, fingers=1, reason=""):
@@ -18,39 +30,101 @@ def mos(name, d, g, s, b, model, w, l, fingers=1, reason=""):
     return f"{line} ; {reason}" if reason else line
 
 
+def unit_stack(prefix, drain, units, reason):
+    """UNIT_STACK devices in series from avdd to drain, each with UNIT_FINGERS fingers for every unit."""
+    fingers = UNIT_FINGERS * units
+    nodes = ["avdd"] + [f"m{prefix}{index}" for index in range(1, UNIT_STACK)] + [drain]
+    return [mos(f"Xmu{prefix}{'abcdefgh'[index]}", nodes[index + 1], "vbp", nodes[index], "avdd", "pfet_01v8_lvt",
+                UNIT_W * fingers, UNIT_L, fingers, reason if index == 0 else "")
+            for index in range(UNIT_STACK)]
+
+
 def string_unit(prefix, drain, inner):
-    """Seven four-finger devices in series from avdd to drain."""
-    nodes = ["avdd"] + [f"{inner}{index}" for index in range(1, STRING_LENGTH)] + [drain]
+    """The devices of STRING in series from avdd to drain."""
+    nodes = ["avdd"] + [f"{inner}{index}" for index in range(1, len(STRING))] + [drain]
     return [mos(f"{prefix}{index + 1}", nodes[index + 1], "vbp", nodes[index], "avdd", "pfet_01v8_lvt",
-                STRING_FINGERS * UNIT_W, UNIT_L, STRING_FINGERS, "one of seven in a unit string")
-            for index in range(STRING_LENGTH)]
+                fingers * UNIT_W, UNIT_L, fingers)
+            for index, fingers in enumerate(STRING)]
 
 
-def switch_width(bit):
-    return max(0.42, 0.5 * 2 ** (bit - 1))
+def switch_width(units):
+    return max(0.42, 0.25 * units)
+
+
+def network(tree, top, bottom, kind, gate_name, counter):
+    """Devices of a series-parallel network between top and bottom; tree is a pin or ("s"|"p", [trees])."""
+    if isinstance(tree, str):
+        counter[0] += 1
+        name = f"Xm{kind}{gate_name}_{counter[0]}"
+        if kind == "n":
+            return [mos(name, top, tree, bottom, "vss", "nfet_01v8", 0.42, 0.15)]
+        return [mos(name, bottom, tree, top, "dvdd", "pfet_01v8", 0.84, 0.15)]
+    join, branches = tree
+    if join == "p":
+        return [line for branch in branches for line in network(branch, top, bottom, kind, gate_name, counter)]
+    lines = []
+    for index, branch in enumerate(branches):
+        lower = bottom if index == len(branches) - 1 else f"{kind}{gate_name}_{counter[0] + 1}"
+        lines += network(branch, top, lower, kind, gate_name, counter)
+        top = lower
+    return lines
+
+
+def dual(tree):
+    if isinstance(tree, str):
+        return tree
+    return ("p" if tree[0] == "s" else "s", [dual(branch) for branch in tree[1]])
+
+
+def gate(name, output, pulldown):
+    """Static CMOS gate on DVDD; pulldown is the nfet network that pulls output low."""
+    lines = network(pulldown, output, "vss", "n", name, [0])
+    lines += network(dual(pulldown), "dvdd", output, "p", name, [0])
+    return lines
+
+
+def segment_pulldown(level):
+    """Network that is on when the top bits, read as a number, are at least level."""
+    bits = [f"code{bit}" for bit in range(7 - SEGMENT_BITS, 7)]
+
+    def at_least(value, count):
+        if value > 2 ** count - 1:
+            return False
+        top = bits[count - 1]
+        if count == 1:
+            return top
+        half = 2 ** (count - 1)
+        if value > half:
+            rest = at_least(value - half, count - 1)
+            return ("s", [top, rest])
+        rest = at_least(value, count - 1)
+        return top if rest is False else ("p", [top, rest])
+
+    return at_least(level, SEGMENT_BITS)
 
 
 def main():
     ports = " ".join(f"code{bit}" for bit in range(7))
+    binary_bits = range(7 - SEGMENT_BITS)
+    segments = range(1, 2 ** SEGMENT_BITS)
+    segment_units = 2 ** (7 - SEGMENT_BITS)
     lines = [
         "* Generated by scripts/gen_trimdac.py; edit the script, not this file.",
         f".subckt lg_trimdac avdd vss dvdd vbp {ports} tie_en o1p o1n",
         "",
         "* CURRENT UNITS",
-        "* A unit is one bias finger in series with two in parallel (2/3 of a finger); bit k has 2^k.",
-        "* 1/2 gave too little span at ss_cold (37 mV against 40).",
+        f"* A unit is {UNIT_STACK} devices of {UNIT_FINGERS} bias fingers in series (2/3 of a finger). Half a finger gave too",
+        "* little span at ss_cold, and one finger over two too much mismatch at the MSB carry.",
+        "* Bits 2 and 3 are binary, and the top three bits switch seven equal segments of 16 units.",
     ]
-    for bit in range(SPLIT_BIT, 7):
-        fingers = 2 ** bit
-        lines.append(mos(f"Xmu{bit}a", f"m{bit}", "vbp", "avdd", "avdd", "pfet_01v8_lvt", UNIT_W * fingers, UNIT_L, fingers,
-                         f"{fingers} bias fingers, top of {fingers} units"))
-        lines.append(mos(f"Xmu{bit}b", f"u{bit}", "vbp", f"m{bit}", "avdd", "pfet_01v8_lvt", 2 * UNIT_W * fingers, UNIT_L, 2 * fingers,
-                         f"{2 * fingers} bias fingers, bottom of {fingers} units"))
+    for bit in range(SPLIT_BIT, len(binary_bits)):
+        lines += unit_stack(str(bit), f"u{bit}", 2 ** bit, f"bit {bit}, {2 ** bit} units")
+    for segment in segments:
+        lines += unit_stack(f"s{segment}", f"us{segment}", segment_units, f"segment {segment}, {segment_units} units")
     lines += [
-        "* Bits 0 and 1 and the search unit are strings of seven four-finger devices, one string a unit.",
+        "* Bits 0 and 1 and the search unit are strings of w=8 and w=10 devices, one string a unit.",
         "* The kit bins by total width, and a one- or two-finger device (w=2, w=4) falls below the w=7 bin",
-        "* of the bias diode, which made bit 0 1.54 units and bit 1 2.47. A string is 0.98 unit at 27 C",
-        "* (0.99 at 0 C, 0.97 at 70 C).",
+        "* of the bias diode, which made bit 0 1.54 units and bit 1 2.47. A string is 0.997 unit at 27 C.",
     ]
     for bit in range(SPLIT_BIT):
         for copy in range(2 ** bit):
@@ -62,11 +136,16 @@ def main():
         "* STEERING",
         "* a set bit sends its unit to o1p; lvt so a grounded gate at 0.72 V AVDD leaves the unit its VSD",
     ]
-    for bit in range(7):
-        width = switch_width(bit)
+    for bit in binary_bits:
+        width = switch_width(2 ** bit)
         reason = "minimum" if width == 0.42 else f"scaled with {2 ** bit} units"
         lines.append(mos(f"Xmsp{bit}", "o1p", f"codeb{bit}", f"u{bit}", "avdd", "pfet_01v8_lvt", width, SWITCH_L, reason=reason))
         lines.append(mos(f"Xmsn{bit}", "o1n", f"code{bit}", f"u{bit}", "avdd", "pfet_01v8_lvt", width, SWITCH_L, reason=reason))
+    width = switch_width(segment_units)
+    for segment in segments:
+        reason = f"scaled with {segment_units} units"
+        lines.append(mos(f"Xmsps{segment}", "o1p", f"segb{segment}", f"us{segment}", "avdd", "pfet_01v8_lvt", width, SWITCH_L, reason=reason))
+        lines.append(mos(f"Xmsns{segment}", "o1n", f"seg{segment}", f"us{segment}", "avdd", "pfet_01v8_lvt", width, SWITCH_L, reason=reason))
     lines += [
         "* the search unit goes to o1n while tie_en is high and to ground otherwise",
         mos("Xmshn", "o1n", "tieb", "uh", "avdd", "pfet_01v8_lvt", 0.42, SWITCH_L, reason="minimum"),
@@ -74,14 +153,26 @@ def main():
         "",
         "* DVDD INVERTERS",
     ]
-    for bit in range(7):
+    for bit in binary_bits:
         lines.append(mos(f"Xmip{bit}", f"codeb{bit}", f"code{bit}", "dvdd", "dvdd", "pfet_01v8", 0.84, 0.15, reason="twice minimum, even edges"))
         lines.append(mos(f"Xmin{bit}", f"codeb{bit}", f"code{bit}", "vss", "vss", "nfet_01v8", 0.42, 0.15, reason="minimum"))
     lines.append(mos("Xmitp", "tieb", "tie_en", "dvdd", "dvdd", "pfet_01v8", 0.84, 0.15, reason="twice minimum, even edges"))
     lines.append(mos("Xmitn", "tieb", "tie_en", "vss", "vss", "nfet_01v8", 0.42, 0.15, reason="minimum"))
+    lines += [
+        "",
+        "* SEGMENT DECODER",
+        "* segb<k> is low while code6 to code4, read as a number, are k or more. The code is static,",
+        "* so the gates are minimum size and their pfet stacks are not widened.",
+    ]
+    for segment in segments:
+        lines += gate(f"d{segment}", f"segb{segment}", segment_pulldown(segment))
+        lines.append(mos(f"Xmip{segment}s", f"seg{segment}", f"segb{segment}", "dvdd", "dvdd", "pfet_01v8", 0.84, 0.15))
+        lines.append(mos(f"Xmin{segment}s", f"seg{segment}", f"segb{segment}", "vss", "vss", "nfet_01v8", 0.42, 0.15))
     lines += ["", "* WIRE LOAD ESTIMATES"]
-    for bit in range(7):
+    for bit in binary_bits:
         lines.append(f"Cwu{bit} u{bit} vss {2 + bit}f")
+    for segment in segments:
+        lines.append(f"Cwus{segment} us{segment} vss {2 + 7 - SEGMENT_BITS}f")
     lines += ["Cwo1p o1p vss 15f", "Cwo1n o1n vss 15f", ".ends", ""]
     sys.stdout.write("\n".join(lines))
 
