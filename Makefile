@@ -65,13 +65,16 @@ trim300: all
 	$(PYTHON) scripts/trim_yield.py build/trim300/spec/values.csv signoff/launchgain.limits.toml 300
 
 # TRIM POINT FROM POWER-UP
+# ngspice runs with signoff's compatibility mode, which picks each model bin by W/NF; without it
+# the multi-finger devices fall into other bins and the circuit is not the one signed off
 # make trim-powerup RUN=build/trim300/spec/trim/tt_sample_N CODE=63 TEMP=0 AVDD=0.72 INCM=0.36
 trim-powerup:
 	test -f $(RUN)/header.spice && test -f $(RUN)/cells.spice
 	mkdir -p build/trim_powerup
 	cp $(RUN)/header.spice $(RUN)/cells.spice build/trim_powerup/
 	printf '.param code=%s avdd=%s dvdd=%s incm=%s\n.temp %s\n' $(CODE) $(AVDD) $(or $(DVDD),1.8) $(INCM) $(TEMP) > build/trim_powerup/point.inc
-	cd tests/cases && $(NGSPICE) -b trim_powerup.sp > ../../build/trim_powerup/run.log 2>&1 || { tail -n 20 ../../build/trim_powerup/run.log; exit 1; }
+	printf 'set ngbehavior=hsa\n' > build/trim_powerup/.spiceinit
+	cd build/trim_powerup && $(NGSPICE) -b ../../tests/cases/trim_powerup.sp > run.log 2>&1 || { tail -n 20 run.log; exit 1; }
 	! grep -E '^(Error|ERROR)' build/trim_powerup/run.log
 	grep -E '^[a-z_0-9]+ = ' build/trim_powerup/run.log
 

@@ -322,11 +322,11 @@ bench's own checks, and none of them by a large residual.
   gmin stepping, which then completed. The bench accepts that overflow only in its "out of range
   for ^" form.
 
-Sample 171 from power-up (`make trim-powerup` with CODE=64, TEMP=27, AVDD=0.8, INCM=0.4) settles
-with o1 0.35 V below AVDD and the outputs at 0.31 V, 87 mV below vcm, so the point with o1 above AVDD
-is a false solution. That is the lower of the two common-mode states under "The trim bench stopped
-on a false operating point". The offset there is 1.14 mV at code 64 and 2.07 mV at code 63, where
-the bench's DC point at code 63, in the upper state, reads 0.36 mV.
+Sample 171 from power-up (`make trim-powerup` with CODE=63, TEMP=27, AVDD=0.8, INCM=0.4, after the
+target was given signoff's compatibility mode, see "The trim bench stopped on a false operating
+point") settles with o1 0.317 V
+below AVDD and an offset of 0.356 mV, so the point with o1 above AVDD is a false solution of the
+DC step, not a state of the circuit.
 
 ### Trimmed offset at the ends of the input common-mode range
 
@@ -344,23 +344,23 @@ within 0.2 V of vcm, the same bound that the start-up and trim-range benches use
 search steps may rail their outputs, so only o1 is checked there. A point outside its window stops
 the bench with its name, and the sample gives no figures.
 
-In the 40-sample run sample 27 stopped at 70 C, 0.80 V, with the outputs at -0.001 and 0.732 V
-(an offset of -183 mV), while its neighbours at 0.72 and 0.88 V and at 0.2 and 0.6 V read -0.17 to
--0.60 mV. That operating point has vcm at -0.68 V and o1p at 0.763 V. A resistor divider from AVDD
+In the 40-sample run of commit 7e4c3b8, sample 27 stopped at 70 C, 0.80 V, with the outputs at
+-0.001 and 0.732 V, while its neighbours at 0.72 and 0.88 V and at 0.2 and 0.6 V read -0.17 to
+-0.60 mV. That operating point had vcm at -0.68 V and o1p at 0.763 V. A resistor divider from AVDD
 cannot put vcm below ground, so the point is a false solution of the kit's res_xhigh_po model and
-not a state of the circuit. The same sample and point run as a transient from zero supplies
-(`make trim-powerup`, which runs the power-up case) ends with an offset of 0.0008 mV and no
-drift over the last 100 us.
+not a state of the circuit. The same false solutions, with o1 above AVDD, stopped four of the 300
+samples below.
 
-That transient, and the same case at tt without mismatch, end with the output common mode 0.19
-to 0.20 V below vcm (outputs near 0.21 V), while the DC operating points of the trim bench and the
-start-up bench sit 0.02 to 0.07 V above it. The output common mode therefore has two stable states.
-The start-up bench, which holds the inputs at 0.4 V from the start and raises DVDD 20 us after
-AVDD, reaches the upper one, and the power-up case, which ramps supplies and inputs together,
-reaches the lower one. We have not found what decides between them. A 4 uA common-mode pulse of
-20 us on both outputs, which takes them to 0.79 V, does not move the circuit out of the lower state
-at tt. The low state passes the 0.2 V bound at 27 C by 11 mV and misses it at 70 C by 1 mV. It belongs to the
-CMFB and second stage and stands as an open item.
+`make trim-powerup` runs the same circuit from zero supplies at one point, as a transient, to show
+the state that the circuit reaches. Its first version ran ngspice without signoff's compatibility
+mode (`ngbehavior=hsa`), under which ngspice picks a model bin from the total width instead of W/NF,
+so every multi-finger device with narrow fingers was simulated in another bin. It then reported an
+output common mode 0.07 to 0.20 V below vcm and offsets that disagreed with the bench, which we had
+taken for a second stable state of the CMFB. With the mode set (the target now writes it), the
+extracted core at tt without mismatch settles at code 64 with the output common mode 3.9 mV above
+vcm and an offset of -0.59 mV, and sample 171 of the 300 (schematic, commit e5c7036) settles at
+code 63 with 0.356 mV of offset and the output common mode 12.7 mV below vcm, where the bench's DC
+point reads 0.36 mV. No second state has been seen since.
 
 ## Layout
 
