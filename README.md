@@ -69,14 +69,18 @@ Every figure below is from the schematic (no layout is drawn yet), simulated by 
 
 | command | what it does |
 |---|---|
-| `make` | builds everything from source: the FSM's co-simulation image (Icarus), a Yosys synthesis check of the RTL, checks that the generated DAC and core netlists match their generators, and the layout of lg_core (`build/layout/lg_core.gds`) |
+| `make` | builds everything from source: the FSM's co-simulation image (Icarus), a Yosys synthesis check of the RTL, checks that the generated DAC and core netlists match their generators, the layout of lg_core (`build/layout/lg_core.gds`) and its merged extraction (`build/layout/lg_core_extracted.spice`) |
 | `make picture` | renders the layout to `doc/lg_core_layout.png` |
 | `make sim` | runs the whole circuit at typical (power-up, trim search through comparator, level shifter and FSM, fuse, release, 1 kHz amplification) and prints its results table |
 | `make check` | the test command: unit tests of the measurement scripts, the FSM smoke test, then `signoff run` on `signoff/launchgain.toml` and on `signoff/launchgain_core.toml` (the drawn core), then the open items |
+| `make crossings` | outside CI: the short benches at the twelve crossings of process, AVDD and temperature, with the passives against the transistors and DVDD opposite AVDD |
+| `make trim300` | outside CI: the trim bench over 300 fixed-seed samples at tt, and its yield |
+| `make trim-powerup RUN=... CODE=... TEMP=... AVDD=... INCM=...` | one trim point of a sample run from zero supplies as a transient |
 
 The sign-off tool `signoff` must be installed (it is on the project's machines, with ngspice 45,
-Icarus Verilog and Yosys). Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
-means that everything that failed is listed in `signoff/pending`, which `make check` prints.
+Icarus Verilog, Yosys, Magic, netgen and KLayout). Only a run whose last line is SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which
+`make check` prints. `PYTHON_EXE` must name a Python with the klayout module.
 
 ## Pins
 
@@ -110,10 +114,11 @@ means that everything that failed is listed in `signoff/pending`, which `make ch
 | folder | contents |
 |---|---|
 | analog/ | one leaf block a file; lg_core (generated from its leaves), lg_ota and lg_top are the levels above, included by the benches |
-| layout/ | the klayout.db script that draws lg_core |
+| layout/ | the klayout.db script that draws lg_core, and the configuration that has Magic extract it |
 | rtl/ | lg_trim_fsm.sv and its make fragment |
 | benches/ | one ngspice deck a figure family, the co-simulation top of the FSM and fuse register |
-| scripts/ | measurement code (THD, the trim search as DC steps), the DAC and core netlist generators, the layout picture |
-| signoff/ | the configuration, the copy of the locked limits, and the open items |
-| tests/ | tests of the measurement code; tests/cases holds the cases we wrote |
+| scripts/ | measurement code (THD, the trim search as DC steps, the trim yield), the DAC and core netlist generators, the finger merge of the extraction, the results table, the layout picture |
+| signoff/ | the configurations of the whole circuit and of the drawn core, the copies of the locked limits, and the open items |
+| crossings/ | the configuration of the crossings of the ranges, which adds corners to the whole circuit's |
+| tests/ | tests of the measurement code; tests/cases holds the cases we wrote, tests/faults the planted faults |
 | doc/ | design review and design notes |

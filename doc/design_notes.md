@@ -137,6 +137,17 @@ starved for about 150 us, and the outputs settled after 565 us at ss_cold agains
 sinks on a fixed bias and the common-mode loop on the bleeds, the outputs settle after 392, 447,
 303 and 361 us at tt, ss_cold, ff_hot and ss_hot on the extracted core (same run).
 
+### The larger DAC slowed start-up
+
+With the segmented DAC of twice the unit area (next sections), the outputs settled after 507 us at
+tt and 605 us at ss_cold against 500 (`signoff run` at commit 71e4513, extracted core). The same
+run with the previous DAC read 392 and 447 us, and the feedback resistors made no difference. The
+DAC's gates, 27,650 um^2, sit on vbp, and at power-up only the current of the vbp diode charges
+them. That diode now carries 200 nA in 128 fingers instead of 100 nA in 64, which keeps its finger
+density and every vbp mirror ratio. Start-up then takes 339, 375, 273 and 300 us at tt, ss_cold,
+ff_hot and ss_hot (`signoff sim signoff/launchgain.toml startup power trimrange --corner
+tt,ss_cold,ff_hot,ss_hot`), and the power at tt rises from 4.78 to 4.86 uW.
+
 ### Gain error over mismatch came from the feedback resistors
 
 On the drawn core, the whole-circuit bench read 0.39 to 1.08 % gain error over its five tt samples
