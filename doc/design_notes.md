@@ -139,14 +139,14 @@ sinks on a fixed bias and the common-mode loop on the bleeds, the outputs settle
 
 ### The larger DAC slowed start-up
 
-With the segmented DAC of twice the unit area (next sections), the outputs settled after 507 us at
-tt and 605 us at ss_cold against 500 (`signoff run` at commit 71e4513, extracted core). The same
-run with the previous DAC read 392 and 447 us, and the feedback resistors made no difference. The
-DAC's gates, 27,650 um^2, sit on vbp, and at power-up only the current of the vbp diode charges
-them. That diode now carries 200 nA in 128 fingers instead of 100 nA in 64, which keeps its finger
-density and every vbp mirror ratio. Start-up then takes 339, 375, 273 and 300 us at tt, ss_cold,
-ff_hot and ss_hot (`signoff sim signoff/launchgain.toml startup power trimrange --corner
-tt,ss_cold,ff_hot,ss_hot`), and the power at tt rises from 4.78 to 4.86 uW.
+With the segmented DAC of twice the unit area (see "The MSB carry step set the trimmed offset"), the
+outputs settled after 507 us at tt and 605 us at ss_cold against 500 (`signoff run` at commit
+71e4513, extracted core). The same run with the previous DAC read 392 and 447 us, and the feedback
+resistors made no difference. The DAC's gates, 27,650 um^2, sit on vbp, and at power-up only the
+current of the vbp diode charges them. That diode now carries 200 nA in 128 fingers instead of 100
+nA in 64, which keeps its finger density and every vbp mirror ratio. Start-up then takes 339, 375,
+273 and 300 us at tt, ss_cold, ff_hot and ss_hot (`signoff sim signoff/launchgain.toml startup power
+trimrange --corner tt,ss_cold,ff_hot,ss_hot`), and the power at tt rises from 4.78 to 4.86 uW.
 
 ### Gain error over mismatch came from the feedback resistors
 
@@ -335,9 +335,8 @@ bench's own checks, and none of them by a large residual.
 
 Sample 171 from power-up (`make trim-powerup` with CODE=63, TEMP=27, AVDD=0.8, INCM=0.4, after the
 target was given signoff's compatibility mode, see "The trim bench stopped on a false operating
-point") settles with o1 0.317 V
-below AVDD and an offset of 0.356 mV, so the point with o1 above AVDD is a false solution of the
-DC step, not a state of the circuit.
+point") settles with o1 0.317 V below AVDD and an offset of 0.356 mV, so the point with o1 above
+AVDD is a false solution of the DC step, not a state of the circuit.
 
 ### Trimmed offset at the ends of the input common-mode range
 
