@@ -141,12 +141,13 @@ sinks on a fixed bias and the common-mode loop on the bleeds, the outputs settle
 
 With the segmented DAC of twice the unit area (see "The MSB carry step set the trimmed offset"), the
 outputs settled after 507 us at tt and 605 us at ss_cold against 500 (`signoff run` at commit
-71e4513, extracted core). The same run with the previous DAC read 392 and 447 us, and the feedback
-resistors made no difference. The DAC's gates, 27,650 um^2, sit on vbp, and at power-up only the
-current of the vbp diode charges them. That diode now carries 200 nA in 128 fingers instead of 100
-nA in 64, which keeps its finger density and every vbp mirror ratio. Start-up then takes 339, 375,
-273 and 300 us at tt, ss_cold, ff_hot and ss_hot (`signoff sim signoff/launchgain.toml startup power
-trimrange --corner tt,ss_cold,ff_hot,ss_hot`), and the power at tt rises from 4.78 to 4.86 uW.
+71e4513, extracted core). The start-up bench read 392 and 447 us with the previous DAC and the new
+feedback resistors (commit c0be42c), and 507 and 605 us with the new DAC and the previous resistors.
+The DAC's gates, 27,650 um^2, sit on vbp, and at power-up only the current of the vbp diode charges
+them. That diode now carries 200 nA in 128 fingers instead of 100 nA in 64, which keeps its finger
+density and every vbp mirror ratio. Start-up then takes 339, 375, 273 and 300 us at tt, ss_cold,
+ff_hot and ss_hot (`signoff sim signoff/launchgain.toml startup power trimrange --corner
+tt,ss_cold,ff_hot,ss_hot`), and the power at tt rises from 4.78 to 4.86 uW.
 
 ### Gain error over mismatch came from the feedback resistors
 
