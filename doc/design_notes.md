@@ -79,9 +79,9 @@ The first version of the case put its offset on the amplifier's input pins, whic
 sees because the feedback switches are open and the OTA inputs tied to vcm. The case now injects a
 current into o1n, calibrated from DC operating points of the same circuit so that the first trial
 sits 0.1 LSB on the keep side of its boundary. With the segmented DAC of commit 17aacba the same
-sweeps give a crossing at 0.029 nA and a step of 2.502 nA, so the case's 0.321 nA now sits 0.117 LSB
-on the keep side, and it still ends at code 64 (`signoff sim signoff/launchgain.toml top_dr10
---corner tt --samples 0 --schematic`).
+sweeps on the schematic gave a crossing at 0.029 nA and a step of 2.502 nA. On the extracted core
+with that DAC they give 0.146 nA and 2.317 nA, so the case now injects 0.378 nA, and it ends at
+code 64 (`signoff sim signoff/launchgain.toml top_dr10 --corner tt --samples 0`).
 
 ### Bench traps
 
@@ -372,6 +372,18 @@ extracted core at tt without mismatch settles at code 64 with the output common 
 vcm and an offset of -0.59 mV, and sample 171 of the 300 (schematic, commit e5c7036) settles at
 code 63 with 0.356 mV of offset and the output common mode 12.7 mV below vcm, where the bench's DC
 point reads 0.36 mV. No second state has been seen since.
+
+Two of the 40 samples of the final run still stop on such a solution, at one trimmed point each.
+Sample 3 at 70 C, 0.80 V and an input of 0.2 V ends with the shift resistor chain of the source-bias
+loop near 2 kV and o1 at 1.56 V, and sample 23 at 0 C, 0.72 V and 0.6 V ends with an input resistor
+near 1.9 kV and vcm at -0.8 V. The body of res_xhigh_po grows with the voltage across it, so its
+current saturates, and a chain of them can carry its current at any large voltage. We retried
+sample 3's point alone with more Newton iterations (itl1 of 1000), with gmin at 1e-10, with gmin
+stepping off (source stepping, then a transient operating point, which failed), and inside the
+bench as a 2 ms transient from zero node voltages with the supplies already up, which stopped at its
+first time point. None reached the true point, so the bench still refuses it, and the three trimmed
+offset rows stand in the pending list. The other 38 samples read at most 0.55, 0.71 and 0.86 mV at
+27, 0 and 70 C (`signoff sim signoff/launchgain.toml trim --corner tt --samples 40`).
 
 ## Layout
 
