@@ -115,8 +115,9 @@ Review of the first cut
 
 The first cut was read as netlists and logs and run again on a clean clone, with the short benches at
 six crossings of the ranges. The figures of the second and fourth columns below are from that
-review. The results are from ``signoff run signoff/launchgain.toml`` at commit 0a9a531, which
-simulates the extracted core, unless a row names another run.
+review. The results are from ``signoff run signoff/launchgain.toml`` at commit 4db36ed, which
+simulates the extracted core, and the crossings from ``make crossings`` at commit 0d9b84b, unless a
+row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -133,23 +134,23 @@ simulates the extracted core, unless a row names another run.
      - The common-mode loop moved from the stage-2 sinks to the bleeds, loads at L=20, drains on the
        outer strips (design notes, "Open-loop gain, r and THD when hot"). Feedback resistors in units
        of 4.6 times the area.
-     - 64.5, 64.5, 60.6 and 62.1 dB at tt, ss_cold, ff_hot and ss_hot; 63.3 to 64.9 dB over five
-       samples; 60.2 dB or more at every crossing. Gain error 0.36 to 0.69 % over five samples
-       (``signoff sim ... top --samples 5`` after the resistor change).
+     - 64.5, 64.3, 60.7 and 62.0 dB at tt, ss_cold, ff_hot and ss_hot; 63.6 to 64.8 dB over five
+       samples; 60.2 dB or more at every crossing. Gain error 0.34 to 0.56 % at the corners and
+       0.12 to 0.47 % over five samples.
      - dc_gain, dc_gain_mismatch, function_gain, function_gain_mismatch
    * - RV2
      - The stage-2 source junction in the o1 well (87 um² a side) loads o1 when hot: r 0.57, A1
        13.8 dB, THD -57 dBc at ss, 0.72 V, 70 C.
      - Drains on the outer strips, so the forward-biased source junction is 45 um² a side; the o1
        well bias window tabulated at every corner and crossing in the design notes.
-     - r 0.635 at ss_hot and 0.636 at the slow and hot crossings, with 2.8 to 3.0 nA of junction current.
-       THD -64.7 dBc at ss_hot. The margin on r is 0.035.
+     - r 0.634 at ss_hot and 0.636 at the slow and hot crossings, with 2.9 to 3.0 nA of junction
+       current. THD -65.1 dBc at ss_hot. The margin on r is 0.034.
      - gm_ratio, dc_gain and thd at ss_hot; the design notes' headroom table
    * - RV3
      - Outputs 20 to 70 mV off vcm at tt and 138 mV at ff_hot.
      - The CMFB now acts on the bleeds, its pairs feed matched diodes, and a row of our own bounds the
        error at every input common mode.
-     - 13.7, 16.3, 10.7 and 14.8 mV at the four corners. 21.0 to 27.8 mV at four crossings, which
+     - 9.6, 19.0, 15.4 and 13.2 mV at the four corners. 21.0 to 27.8 mV at four crossings, which
        stand in the pending list: the error is set by the CMFB loop gain.
      - output_cm_error; ``make crossings``
    * - RV4
@@ -157,20 +158,23 @@ simulates the extracted core, unless a row names another run.
        pin current.
      - cmsweep.iin_na is the OTA's own input current at 70 C; the trim bench takes the 0 and 70 C
        offsets at input common modes 0.2 and 0.6 V too.
-     - 19.8 nA at ss_hot, 1.7 nA at tt.
+     - 19.1 nA at ss_hot, 1.6 nA at tt.
      - cmsweep.iin_na; trim.offset_0c_mv and trim.offset_70c_mv
    * - RV5
      - The search rounded 0.3 LSB off centre.
      - Bits 0 and 1 were 1.54 and 2.47 units because the kit bins a device by its width; they and
        the search unit are strings of the bias finger now, and the top three bits are
        thermometer-coded (design notes).
-     - See the trim rows of the README table.
+     - At most 0.55 mV at 27 C over 38 of the 40 samples; the other two stop on false solutions of
+       the kit's res_xhigh_po and stand in the pending list.
      - trim.residual_lsb and trim.offset_27c_mv over 40 samples; ``make trim300``
    * - RV6
      - Start-up 565 us at ss_cold.
      - The stage-2 sinks have a fixed bias, so the outputs no longer swing to AVDD and then to
-       ground while the CMFB comes up.
-     - 392, 447, 303 and 361 us; 479 us or less at every crossing.
+       ground while the CMFB comes up. The vbp diode carries 200 nA, because it alone charges the
+       gates of the larger trim DAC.
+     - 339, 375, 273 and 300 us. The crossings, run before the vbp diode went to 200 nA, read 479 us
+       or less.
      - startup, startup_slow_ramp, startup_o1_high, overload_recovery
    * - RV7
      - DVDD never at the other end of its range from AVDD.
@@ -188,7 +192,7 @@ simulates the extracted core, unless a row names another run.
    * - RV9
      - THD taken at an input common mode of 0.4 V only.
      - thd.thd_dbc is the worst of 0.2, 0.4 and 0.6 V.
-     - -79.8, -75.2, -81.2 and -64.7 dBc; -66.1 dBc or better at every crossing.
+     - -79.9, -74.7, -81.2 and -65.1 dBc; -66.1 dBc or better at every crossing.
      - thd, thd_stretch
 
 Review of the changed common-mode loop
@@ -230,14 +234,14 @@ crossings in the design notes.
      - At ss_hot a 0.56 V input forward-biases its p-well by 0.375 V, about 50 nA a side, tripling
        the noise gain.
      - blocking
-     - Held in part: the OTA input current at 70 C is 19.8 nA at ss_hot. The dynamic range there is
-       59.9 dB against 56, and the 70 C offset over 40 samples is taken at 0.6 V.
+     - Held in part: the OTA input current at 70 C is 19.1 nA at ss_hot. The dynamic range there is
+       59.8 dB against 56, and the 70 C offset over 40 samples is taken at 0.6 V.
      - cmsweep.iin_na; noise.dr_db; trim.offset_70c_mv
    * - R3.4
      - The CMFB loop crosses over above the differential loop, and a pole at vcmfb puts its margin
        between 45 and 54 deg.
      - to check
-     - 58.9, 63.4, 58.0 and 59.4 deg on the extracted core; 57.1 deg or more at every crossing.
+     - 59.2, 63.5, 58.1 and 59.8 deg on the extracted core; 57.1 deg or more at every crossing.
      - pm_cmfb
    * - R3.5
      - The CMFB and the source-bias loop both act on the o1 common mode.
@@ -250,13 +254,13 @@ crossings in the design notes.
      - With o1 at AVDD and the source pulled up, I1 falls below the DAC mean and the state could hold.
      - to check
      - Not held: the start-up bench pulls both o1 nodes to AVDD and releases them, and the circuit
-       recovers in 56 to 123 us at the corners and 70 to 103 us at the crossings. The bleeds, which
+       recovers in 53 to 115 us at the corners and 70 to 103 us at the crossings. The bleeds, which
        the CMFB turns off while the outputs are low, no longer hold o1 up in that state.
      - startup_o1_high
    * - R3.7
      - The 92:64 bleed ratio leaves the outputs 33 to 48 mV below vcm; 84:64 would centre tt.
      - to check
-     - Held in part: 10.7 to 16.3 mV at the corners, up to 27.8 mV at the crossings (pending). 84
+     - Held in part: 9.6 to 19.0 mV at the corners, up to 27.8 mV at the crossings (pending). 84
        fingers moved every crossing about 40 mV the wrong way, and the spread is a loop-gain effect
        (design notes, "Crossings of the ranges").
      - output_cm_error; ``make crossings``
@@ -268,12 +272,12 @@ crossings in the design notes.
    * - R3.9
      - Junction currents in the o1 wells bring r to 0.655 at ss_hot.
      - to check
-     - Held: r is 0.635 at ss_hot, 0.035 above the limit (design notes, the o1 well bias window).
+     - Held: r is 0.634 at ss_hot, 0.034 above the limit (design notes, the o1 well bias window).
      - gm_ratio
    * - R3.10
      - Bleed headroom and well; bleed mismatch adds about 1.2 mV sigma at the input; the plan text
        still names a 60:1 mirror and a 3.9 uS gmb1.
      - note
-     - Bleed VSD 195 mV or more. The trim range is 45.5 mV or more. The UGF stretch row is missed
+     - Bleed VSD 195 mV or more. The trim range is 48.1 mV or more. The UGF stretch row is missed
        (120 to 137 kHz against 300), which the reviewer's 2.97 uS gmb1 predicts.
      - headroom_bleed; trim_range; ugf

@@ -123,19 +123,21 @@ output common mode. With it:
 - The CMFB pairs went to W/L 1 and feed a matched diode (my) from their vcm halves, for the reason
   given under "CMFB sense devices in triode".
 
-On the extracted core (`signoff run` at commit 0a9a531) the gain is 64.5, 64.5, 60.6 and 62.1 dB
-at tt, ss_cold, ff_hot and ss_hot, r is 0.806, 0.806, 0.784 and 0.635, THD over the three input
-common modes is -79.8, -75.2, -81.2 and -64.7 dBc, and the output common mode is within 16.3 mV of
-vcm. The gain at ff_hot has 0.6 dB of margin and r at ss_hot 0.035, both set by the same junction
-current (next section), so neither has room for a larger stage-2 device.
+On the extracted core (`signoff run` at commit 4db36ed) the gain is 64.5, 64.3, 60.7 and 62.0 dB
+at tt, ss_cold, ff_hot and ss_hot, r is 0.804, 0.806, 0.781 and 0.634, THD over the three input
+common modes is -79.9, -74.7, -81.2 and -65.1 dBc, and the output common mode is within 19.0 mV of
+vcm. The gain at ff_hot has 0.7 dB of margin and r at ss_hot 0.034, both set by the junction
+current of the o1 wells (see the headroom section), so neither has room for a larger stage-2
+device.
 
 ### Start-up at ss_cold
 
 With AVDD first, the second stage came up before the CMFB sinks, the outputs went to AVDD within
 40 us, the CMFB then pulled them to ground, and the inputs followed through Rf. The input stage
 starved for about 150 us, and the outputs settled after 565 us at ss_cold against 500 us. With the
-sinks on a fixed bias and the common-mode loop on the bleeds, the outputs settle after 392, 447,
-303 and 361 us at tt, ss_cold, ff_hot and ss_hot on the extracted core (same run).
+sinks on a fixed bias and the common-mode loop on the bleeds, the outputs settle after 339, 375, 273
+and 300 us at tt, ss_cold, ff_hot and ss_hot on the extracted core (same run), with the vbp diode of
+the next section.
 
 ### The larger DAC slowed start-up
 
