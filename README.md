@@ -24,46 +24,72 @@ is fused.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff run` of commit e2c4ad0 on 2026-12-24 (`make check`), at the corners tt (0.80 V, 27 C), ss_cold (ss, 0.72 V, 0 C) and ff_hot (ff, 0.88 V, 70 C). Rows with samples ran fixed-seed mismatch at tt. Rows that are not measured yet or missed are listed with their reasons in `signoff/pending`. The rows after flow_hold_slack are the project's own cases, and pm_source_loop is an estimate from the overshoot of a step. The table was typed out by `scripts/results_table.py` from that run.
+The figures below are from `signoff run signoff/launchgain.toml` of commit 4db36ed on 2026-12-25,
+at the corners tt (0.80 V, 27 C), ss_cold (ss, 0.72 V, 0 C), ff_hot (ff, 0.88 V, 70 C) and ss_hot
+(ss, 0.72 V, 70 C, passives high). Rows marked "extracted lg_core" simulate the drawn core from its
+extraction (Magic's capacitance, one device a schematic instance) with the other blocks as
+schematics; rows marked "schematic" simulate the comparator and level shifter, which are not drawn.
+Rows with samples ran fixed-seed mismatch at tt. Every row that is missed, not measured or not yet
+built is listed with its reason in `signoff/pending`; the three trimmed-offset rows read no value
+because two of their 40 samples stop on a false operating point of the kit's resistor model. The
+rows after flow_hold_slack are the project's own cases, and pm_source_loop is a floor estimate from
+the overshoot of a step. Since that run only the DR10 case's injected current changed (it still
+ends at code 64). The table was typed out by `scripts/results_table.py` from the run.
 
-| row | figure | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|---|
-| dc_gain | ol.gain_db | at least 60 dB | 60.44 | 60.77 | 57.3 | missed |
-| pm_closed_loop | stab.pm_dm_deg | at least 55 deg | 68.61 | 71.47 | 65.75 | met |
-| pm_cmfb | stab.pm_cm_deg | at least 45 deg | 80.13 | 87.12 | 85.81 | met |
-| gm_ratio | load.gm_ratio | at least 0.6 and at most 0.85 | 0.7874 | 0.784 | 0.7735 | met |
-| ugf | ol.ugf_khz | at least 300 kHz | 159.3 | 159.3 | 137.9 | missed (stretch) |
-| thd | thd.thd_dbc | at most -60 dBc | -73.22 | -65.43 | -73.7 | met |
-| thd_stretch | thd.thd_dbc | at most -70 dBc | -73.22 | -65.43 | -73.7 | missed (stretch) |
-| dynamic_range | noise.dr_db | at least 56 dB | 60.73 | 61.57 | 59.36 | met |
-| gain_vs_cm | cmsweep.gain_dev_db | at most 0.5 dB | 0.004765 | 0.007021 | 0.006373 | met |
-| power | power.power_uw | at most 12 uW | 5.8 |  |  | met |
-| trim_range | trimrange.range_mv | at least 40 mV | 52.32 | 45.02 | 68.26 | met |
-| offset_trimmed_27c | trim.offset_27c_mv | at most 1 mV | 0.0179 to 0.9122 (40 samples) |  |  | met |
-| offset_trimmed_0c | trim.offset_0c_mv | at most 5 mV | 0.0207 to 0.924 (40 samples) |  |  | met |
-| offset_trimmed_70c | trim.offset_70c_mv | at most 5 mV | 0.0077 to 0.9947 (40 samples) |  |  | met |
-| function_trim_typical | top.offset_after_trim_mv | at most 1 mV | 0.04144 to 0.1386 (5 samples) |  |  | met |
-| function_gain | top.gain_err_pct | at most 1 % | 0.5602 | 0.6282 | 0.7172 | met |
-| startup | startup.settle_us | at most 500 us | 442.4 | 564.9 | 346.7 | missed |
-| model_agreement | model.f3db_err_pct | at most 15 % |  |  |  | not measured |
-| logic_bench | logic.failures | at most 0 |  |  |  | not measured |
-| logic_reset | logic.unknown_outputs | at most 0 |  |  |  | not measured |
-| flow_violations | flow.violations | at most 0 |  |  |  | not measured |
-| flow_setup_slack | flow.setup_slack_ns | at least 0 ns |  |  |  | not measured |
-| flow_hold_slack | flow.hold_slack_ns | at least 0 ns |  |  |  | not measured |
-| dr10_close_decision | top_dr10.trim_code | at least 64 and at most 64 | 64 |  |  | met |
-| comparator_decisions | cmp.errors | at most 0 | 0 | 0 | 0 | met |
-| comparator_time | cmp.decide_us | at most 30 us | 0.6131 | 4.291 | 0.3745 | met |
-| startup_slow_ramp | startup.settle_slow_us | at most 1500 us | 1086 | 1137 | 1046 | met |
-| startup_o1_high | startup.settle_o1high_us | at most 500 us | 148 | 160.4 | 95.56 | met |
-| overload_recovery | startup.recover_us | at most 500 us | 115.3 | 137.1 | 40.44 | met |
-| dc_gain_mismatch | ol.gain_db | at least 60 dB | 59.12 to 60.87 (5 samples) |  |  | missed |
-| pm_closed_loop_mismatch | stab.pm_dm_deg | at least 55 deg | 68.01 to 69.49 (5 samples) |  |  | met |
-| gm_ratio_mismatch | load.gm_ratio | at least 0.6 and at most 0.85 | 0.7675 to 0.8235 (5 samples) |  |  | met |
-| pm_source_loop | stab.pm_source_loop_deg | at least 45 deg | 64.23 | 72.93 | 66.8 | met |
-| headroom_bleed | load.vsd_bleed_mv | at least 150 mV | 326 | 418.7 | 197.9 | met |
-| headroom_input | load.vds_input_mv | at least 94 mV | 165 | 123.5 | 149.8 | met |
+| row | figure | limit | tt | ss_cold | ff_hot | ss_hot | from | status |
+|---|---|---|---|---|---|---|---|---|
+| dc_gain | ol.gain_db | at least 60 dB | 64.48 | 64.29 | 60.66 | 62.04 | extracted lg_core | met |
+| pm_closed_loop | stab.pm_dm_deg | at least 55 deg | 64.37 | 67.03 | 63.14 | 70.69 | extracted lg_core | met |
+| pm_cmfb | stab.pm_cm_deg | at least 45 deg | 59.18 | 63.51 | 58.13 | 59.76 | extracted lg_core | met |
+| gm_ratio | load.gm_ratio | at least 0.6 and at most 0.85 | 0.8044 | 0.8056 | 0.781 | 0.6342 | extracted lg_core | met |
+| ugf | ol.ugf_khz | at least 300 kHz | 134.1 | 137 | 120.4 | 120.4 | extracted lg_core | missed (stretch) |
+| thd | thd.thd_dbc | at most -60 dBc | -79.93 | -74.72 | -81.16 | -65.14 | extracted lg_core | met |
+| thd_stretch | thd.thd_dbc | at most -70 dBc | -79.93 | -74.72 | -81.16 | -65.14 | extracted lg_core | missed (stretch) |
+| dynamic_range | noise.dr_db | at least 56 dB | 60.53 | 61.38 | 59.28 | 59.81 | extracted lg_core | met |
+| gain_vs_cm | cmsweep.gain_dev_db | at most 0.5 dB | 0.004131 | 0.004677 | 0.003104 | 0.05297 | extracted lg_core | met |
+| power | power.power_uw | at most 12 uW | 4.859 |  |  |  | extracted lg_core | met |
+| trim_range | trimrange.range_mv | at least 40 mV | 55.12 | 48.12 | 69.56 | 59.76 | extracted lg_core | met |
+| offset_trimmed_27c | trim.offset_27c_mv | at most 1 mV |  |  |  |  |  | not measured |
+| offset_trimmed_0c | trim.offset_0c_mv | at most 5 mV |  |  |  |  |  | not measured |
+| offset_trimmed_70c | trim.offset_70c_mv | at most 5 mV |  |  |  |  |  | not measured |
+| function_trim_typical | top.offset_after_trim_mv | at most 1 mV | 0.1423 to 0.6083 (5 samples) |  |  |  | extracted lg_core | met |
+| function_gain | top.gain_err_pct | at most 1 % | 0.3405 | 0.4027 | 0.4791 | 0.5578 | extracted lg_core | met |
+| startup | startup.settle_us | at most 500 us | 339.2 | 375.2 | 272.8 | 300.5 | extracted lg_core | met |
+| model_agreement | model.f3db_err_pct | at most 15 % |  |  |  |  |  | not measured |
+| logic_bench | logic.failures | at most 0 |  |  |  |  |  | not measured |
+| logic_reset | logic.unknown_outputs | at most 0 |  |  |  |  |  | not measured |
+| flow_violations | flow.violations | at most 0 |  |  |  |  |  | not measured |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns |  |  |  |  |  | not measured |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns |  |  |  |  |  | not measured |
+| dr10_close_decision | top_dr10.trim_code | at least 64 and at most 64 | 64 |  |  |  | extracted lg_core | met |
+| comparator_decisions | cmp.errors | at most 0 | 0 | 0 | 0 | 0 | schematic | met |
+| comparator_time | cmp.decide_us | at most 30 us | 0.6131 | 4.291 | 0.3745 | 0.7075 | schematic | met |
+| startup_slow_ramp | startup.settle_slow_us | at most 1500 us | 1028 | 1015 | 1017 | 1026 | extracted lg_core | met |
+| startup_o1_high | startup.settle_o1high_us | at most 500 us | 89.88 | 86.48 | 52.79 | 115.4 | extracted lg_core | met |
+| overload_recovery | startup.recover_us | at most 500 us | 62.61 | 63.1 | 45.6 | 77.9 | extracted lg_core | met |
+| dc_gain_mismatch | ol.gain_db | at least 60 dB | 63.59 to 64.82 (5 samples) |  |  |  | extracted lg_core | met |
+| pm_closed_loop_mismatch | stab.pm_dm_deg | at least 55 deg | 64.33 to 64.69 (5 samples) |  |  |  | extracted lg_core | met |
+| gm_ratio_mismatch | load.gm_ratio | at least 0.6 and at most 0.85 | 0.7877 to 0.8053 (5 samples) |  |  |  | extracted lg_core | met |
+| pm_source_loop | stab.pm_source_loop_deg | at least 45 deg | 76.35 | 76.35 | 76.35 | 76.35 | extracted lg_core | met |
+| headroom_bleed | load.vsd_bleed_mv | at least 150 mV | 318.1 | 414.7 | 196.2 | 316.7 | extracted lg_core | met |
+| headroom_input | load.vds_input_mv | at least 94 mV | 167 | 124.8 | 151.8 | 165.2 | extracted lg_core | met |
+| output_cm_error | cmsweep.out_cm_error_mv | at most 20 mV | 9.56 | 19.02 | 15.37 | 13.15 | extracted lg_core | met |
+| function_gain_mismatch | top.gain_err_pct | at most 1 % | 0.1183 to 0.4718 (5 samples) |  |  |  | extracted lg_core | met |
+| comparator_decisions_dvdd_high | cmp.errors | at most 0 |  |  |  |  | schematic | met |
+| comparator_time_dvdd_high | cmp.decide_us | at most 30 us |  |  |  |  | schematic | met |
+| comparator_decisions_dvdd_low | cmp.errors | at most 0 |  |  |  |  | schematic | met |
+| comparator_time_dvdd_low | cmp.decide_us | at most 30 us |  |  |  |  | schematic | met |
 
+The drawn core's own configuration, `signoff run signoff/launchgain_core.toml` of the same commit,
+ends SIGNOFF PASS: DRC (KLayout and Magic) and LVS clean, extraction, the planted layout fault caught
+by LVS, and core.pm_dm_deg of 64.4, 67.0, 63.1 and 70.7 deg at tt, ss_cold, ff_hot and ss_hot on the
+extraction (at least 55). The layout is 486 x 324 um:
+
+![lg_core layout](doc/lg_core_layout.png)
+
+Outside CI, `make crossings` ran the short benches at the twelve crossings of the ranges on the
+extracted core, and `make trim300` ran the trim bench over 300 samples on the schematic; both are
+recorded in `doc/design_notes.md`.
 
 ## Commands
 
