@@ -165,8 +165,8 @@ row names another run.
      - Bits 0 and 1 were 1.54 and 2.47 units because the kit bins a device by its width; they and
        the search unit are strings of the bias finger now, and the top three bits are
        thermometer-coded (design notes).
-     - At most 0.55 mV at 27 C over 38 of the 40 samples; the other two stop on false solutions of
-       the kit's res_xhigh_po and stand in the pending list.
+     - At most 0.63 mV at 27 C over the 40 samples. A point that lands on a false solution of the
+       kit's res_xhigh_po is taken again from a power-up transient (design notes).
      - trim.residual_lsb and trim.offset_27c_mv over 40 samples; ``make trim300``
    * - RV6
      - Start-up 565 us at ss_cold.
@@ -184,9 +184,9 @@ row names another run.
      - comparator_decisions_dvdd_high, comparator_decisions_dvdd_low and their time rows
    * - RV8
      - DC steps settling 124 mV off, printed as offsets; three samples in 300 above 1 mV at 27 C.
-     - The trim bench prints an offset only from an operating point inside its window, and exits
-       naming the point otherwise; ``make trim300`` runs 300 samples outside CI, its yield in the
-       design notes.
+     - The trim bench prints an offset only from an operating point inside its window, takes a
+       point outside it again from a power-up transient, and exits naming the point if that fails
+       too; ``make trim300`` runs 300 samples outside CI, its yield in the design notes.
      - See the design notes, "Trim yield over 300 samples".
      - trim over 40 samples; ``make trim300``
    * - RV9

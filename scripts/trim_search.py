@@ -21,10 +21,15 @@ DECK = """trim search as DC steps
 .include {root}/analog/lg_ota.spice
 
 * SUPPLIES AND PINS
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
-Iref avdd iref dc 100n
-Vincm incm 0 {half}
+* The sources hold their set values for op; a transient ramps them from zero, as at power-up.
+Vramp ramp 0 dc 1 pwl(0 0 10u 1)
+Vavdd avdd_set 0 {vdd}
+Bavdd avdd 0 v=v(avdd_set)*v(ramp)
+Vdvdd dvdd_set 0 {dvdd}
+Bdvdd dvdd 0 v=v(dvdd_set)*v(ramp)
+Iref avdd iref dc 100n pwl(0 0 10u 100n)
+Vincm incm_set 0 {half}
+Bincm incm 0 v=v(incm_set)*v(ramp)
 Rinp incm inp 1k
 Rinn incm inn 1k
 Vfb fb 0 0
@@ -47,9 +52,8 @@ set num_threads=1
 * the half-LSB unit is on through tie_en, inputs tied to vcm, feedback switched out
 foreach bit 6 5 4 3 2 1 0
   alter vc$bit dc={dvdd}
-  op
-{record_search}
-  let sign = v(outp) - v(outn)
+{solve_search}
+  let sign = vdiff
   if sign < 0
     alter vc$bit dc=0
   end
@@ -67,9 +71,8 @@ set trimcode = "$&code"
 * CLOSED LOOP
 alter vtie dc=0
 alter vfb dc={dvdd}
-op
-{record_final}
-let trimmed = (v(outp) - v(outn)) / 4
+{solve_final}
+let trimmed = vdiff / 4
 echo "trim_result offset_final_v $&trimmed"
 {closed_loop_steps}
 quit 0
@@ -95,12 +98,32 @@ def apply_code_lines(expression, dvdd):
     return lines
 
 
-def record_lines(point):
+def record_lines(point, at=""):
     """Control lines that echo the nets the window check needs, under the name of the point."""
     nets = ("v(outp)", "v(outn)", "v(xota.o1p)", "v(xota.o1n)", "v(vcm)", "v(avdd)")
-    lines = [f"let window{index} = {net}" for index, net in enumerate(nets)]
+    lines = [f"let window{index} = {net}{at}" for index, net in enumerate(nets)]
     lines.append(f'echo "trim_op {point} ' + " ".join(f"$&window{index}" for index in range(len(nets))) + '"')
     return lines
+
+
+def solve_lines(point, open_loop=False):
+    """An op, its record and vdiff, the differential output. Gmin stepping can end on a false
+    solution of the kit's res_xhigh_po (a resistor chain at hundreds of volts, o1 above AVDD), so a
+    point outside its window is taken again as the end of a 2 ms transient from zero supplies, the
+    state that the circuit reaches at power-up. The retry is logged, and the window check reads the
+    last record."""
+    low, high = O1_HEADROOM
+    outside = [f"(headroom lt {low})", f"(headroom gt {high})"]
+    if not open_loop:
+        outside += [f"(v(outp) lt {RAIL_MARGIN})", f"(v(outn) lt {RAIL_MARGIN})",
+                    f"(v(outp) gt v(avdd) - {RAIL_MARGIN})", f"(v(outn) gt v(avdd) - {RAIL_MARGIN})",
+                    f"(abs((v(outp) + v(outn)) / 2 - v(vcm)) gt {COMMON_MODE_ERROR})"]
+    return (["op", *record_lines(point), "let vdiff = v(outp) - v(outn)",
+             "let headroom = v(avdd) - (v(xota.o1p) + v(xota.o1n)) / 2",
+             "let retry = " + " | ".join(outside), "if retry > 0",
+             f'  echo "trim_retry {point} from a power-up transient"', "  tran 2u 2m 0 2u",
+             "  let last = length(v(outp)) - 1", *("  " + line for line in record_lines(point, "[last]")),
+             "  let vdiff = v(outp)[last] - v(outn)[last]", "end"])
 
 
 def point_name(temp, vdd, common_mode=None):
@@ -126,27 +149,27 @@ def closed_loop_steps(dvdd):
     steps = []
 
     steps += apply_code_lines("64", dvdd)
-    steps += ["op"] + record_lines("code_64")
-    steps += ["let before = (v(outp) - v(outn)) / 4", 'echo "trim_result offset_before_v $&before"']
+    steps += solve_lines("code_64")
+    steps += ["let before = vdiff / 4", 'echo "trim_result offset_before_v $&before"']
 
     # mean step over the whole span, so one uneven carry does not distort the residual
     for code, tag in ((0, "below"), (127, "above")):
         steps += apply_code_lines(str(code), dvdd)
-        steps += [f'echo "trim_result code_{tag} $&wanted"', "op"] + record_lines(f"code_{code}")
-        steps += ["let point = (v(outp) - v(outn)) / 4", f'echo "trim_result offset_{tag}_v $&point"']
+        steps += [f'echo "trim_result code_{tag} $&wanted"'] + solve_lines(f"code_{code}")
+        steps += ["let point = vdiff / 4", f'echo "trim_result offset_{tag}_v $&point"']
 
     # local step, the quantum that the search rounds to
     for expression, tag in (("$trimcode - 1", "down"), ("$trimcode + 1", "up")):
         steps += apply_code_lines(expression, dvdd)
-        steps += [f'echo "trim_result code_{tag} $&wanted"', "op"] + record_lines(f"code_{tag}")
-        steps += ["let point = (v(outp) - v(outn)) / 4", f'echo "trim_result offset_{tag}_v $&point"']
+        steps += [f'echo "trim_result code_{tag} $&wanted"'] + solve_lines(f"code_{tag}")
+        steps += ["let point = vdiff / 4", f'echo "trim_result offset_{tag}_v $&point"']
 
     steps += apply_code_lines("$trimcode", dvdd)
     for temp, vdd, common_mode in offset_points():
         name = point_name(temp, vdd, common_mode)
-        steps += [f"option temp={temp}", f"alter vavdd dc={vdd}", f"alter vincm dc={common_mode or vdd / 2}", "op"]
-        steps += record_lines(name)
-        steps += ["let point = (v(outp) - v(outn)) / 4", f'echo "trim_result {name}_v $&point"']
+        steps += [f"option temp={temp}", f"alter vavdd dc={vdd}", f"alter vincm dc={common_mode or vdd / 2}"]
+        steps += solve_lines(name)
+        steps += ["let point = vdiff / 4", f'echo "trim_result {name}_v $&point"']
     return "\n".join(steps)
 
 
@@ -235,8 +258,8 @@ def main():
         header=header, netlist=netlist, root=root, inner=inner, vdd=vdd, dvdd=dvdd, half=vdd / 2, o1=vdd - 0.32,
         vs=vdd - 0.5, vg=vdd - 0.24, vbp=vdd - 0.36, cmfb=vdd - 0.25,
         code_sources=code_sources(), closed_loop_steps=closed_loop_steps(dvdd),
-        record_search="\n".join("  " + line for line in record_lines("search_bit$bit")),
-        record_final="\n".join(record_lines("final")),
+        solve_search="\n".join("  " + line for line in solve_lines("search_bit$bit", open_loop=True)),
+        solve_final="\n".join(solve_lines("final")),
     )
     deck_path = run_dir / "trim.sp"
     deck_path.write_text(deck)

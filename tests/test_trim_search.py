@@ -245,3 +245,24 @@ def test_bench_refuses_a_point_outside_the_window(monkeypatch, tmp_path, capsys)
     assert trim_search.main() == 1
     captured = capsys.readouterr()
     assert bad in captured.err and "offset_0c_mv" not in captured.out
+
+
+def test_a_point_outside_its_window_is_solved_again_from_power_up():
+    lines = trim_search.solve_lines("offset_70c_80_cm20")
+    assert lines[0] == "op"
+    retry = lines[lines.index("if retry > 0"):]
+    assert any(line.strip().startswith("tran ") and "uic" not in line for line in retry)
+    assert any("trim_retry offset_70c_80_cm20" in line for line in retry)
+    assert any(line.strip().startswith('echo "trim_op offset_70c_80_cm20') for line in retry)
+    assert retry[-1] == "end"
+
+
+def test_the_open_loop_retry_checks_o1_only():
+    closed = next(line for line in trim_search.solve_lines("final") if line.startswith("let retry"))
+    search = next(line for line in trim_search.solve_lines("search_bit6", open_loop=True) if line.startswith("let retry"))
+    assert "v(outp) lt" in closed and "v(outp)" not in search and "headroom lt" in search
+
+
+def test_the_supplies_ramp_only_in_a_transient():
+    assert "Vramp ramp 0 dc 1 pwl(0 0 10u 1)" in trim_search.DECK
+    assert "Bavdd avdd 0 v=v(avdd_set)*v(ramp)" in trim_search.DECK

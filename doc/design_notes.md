@@ -375,17 +375,24 @@ vcm and an offset of -0.59 mV, and sample 171 of the 300 (schematic, commit e5c7
 code 63 with 0.356 mV of offset and the output common mode 12.7 mV below vcm, where the bench's DC
 point reads 0.36 mV. No second state has been seen since.
 
-Two of the 40 samples of the final run still stop on such a solution, at one trimmed point each.
-Sample 3 at 70 C, 0.80 V and an input of 0.2 V ends with the shift resistor chain of the source-bias
-loop near 2 kV and o1 at 1.56 V, and sample 23 at 0 C, 0.72 V and 0.6 V ends with an input resistor
-near 1.9 kV and vcm at -0.8 V. The body of res_xhigh_po grows with the voltage across it, so its
-current saturates, and a chain of them can carry its current at any large voltage. We retried
-sample 3's point alone with more Newton iterations (itl1 of 1000), with gmin at 1e-10, with gmin
-stepping off (source stepping, then a transient operating point, which failed), and inside the
-bench as a 2 ms transient from zero node voltages with the supplies already up, which stopped at its
-first time point. None reached the true point, so the bench still refuses it, and the three trimmed
-offset rows stand in the pending list. The other 38 samples read at most 0.55, 0.71 and 0.86 mV at
-27, 0 and 70 C (`signoff sim signoff/launchgain.toml trim --corner tt --samples 40`).
+Two of the 40 samples of a later run (commit 4db36ed) stopped on such a solution, at one trimmed
+point each. Sample 3 at 70 C, 0.80 V and an input of 0.2 V ended with the shift resistor chain of the
+source-bias loop near 2 kV and o1 at 1.56 V, and sample 23 at 0 C, 0.72 V and 0.6 V with an input
+resistor near 1.9 kV and vcm at -0.8 V. The body of res_xhigh_po grows with the voltage across it,
+so its current saturates, and a chain of them can carry its current at any large voltage. Retrying
+sample 3's point alone with more Newton iterations (itl1 of 1000), with gmin at 1e-10 or with gmin
+stepping off (source stepping, then a transient operating point) did not reach the true point, and
+neither did a 2 ms transient from zero node voltages with the supplies already up, which stopped at
+its first time point.
+
+The bench now takes such a point again as the end of a 2 ms transient in which the supplies, the
+reference current and the input common mode ramp up from zero in 10 us, the state that the circuit
+reaches at power-up (`solve_lines` in scripts/trim_search.py). The sources are a set value times a
+ramp that is 1 in an operating point, so every DC point is unchanged. A retry is logged as
+`trim_retry`, and the window check applies to its result. In the 40 samples (`signoff sim
+signoff/launchgain.toml trim --corner tt --samples 40`) only sample 3's point needed it, and it
+reads 0.643 mV, between its neighbours at 0.72 and 0.88 V (0.634 and 0.651 mV). Every sample then
+gives figures, at most 0.63, 0.71 and 0.86 mV at 27, 0 and 70 C.
 
 ## Layout
 
