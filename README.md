@@ -24,17 +24,16 @@ is fused.
 
 ## Results
 
-The figures below are from `signoff run signoff/launchgain.toml` of commit 4db36ed on 2026-12-25,
+The figures below are from `signoff run signoff/launchgain.toml` of commit 3874d91 on 2026-12-25,
 at the corners tt (0.80 V, 27 C), ss_cold (ss, 0.72 V, 0 C), ff_hot (ff, 0.88 V, 70 C) and ss_hot
 (ss, 0.72 V, 70 C, passives high). Rows marked "extracted lg_core" simulate the drawn core from its
 extraction (Magic's capacitance, one device a schematic instance) with the other blocks as
 schematics; rows marked "schematic" simulate the comparator and level shifter, which are not drawn.
-Rows with samples ran fixed-seed mismatch at tt. Every row that is missed, not measured or not yet
-built is listed with its reason in `signoff/pending`; the three trimmed-offset rows read no value
-because two of their 40 samples stop on a false operating point of the kit's resistor model. The
-rows after flow_hold_slack are the project's own cases, and pm_source_loop is a floor estimate from
-the overshoot of a step. Since that run only the DR10 case's injected current changed (it still
-ends at code 64). The table was typed out by `scripts/results_table.py` from the run.
+Rows with samples ran fixed-seed mismatch at tt. Every transistor row is met. The rows that are not
+measured belong to the model, the logic bench and the flow, which are not built yet and stand with
+their reasons in `signoff/pending`. The rows after flow_hold_slack are the project's own cases, and
+pm_source_loop is a floor estimate from the overshoot of a step. The table was typed out by
+`scripts/results_table.py` from the run.
 
 | row | figure | limit | tt | ss_cold | ff_hot | ss_hot | from | status |
 |---|---|---|---|---|---|---|---|---|
@@ -49,9 +48,9 @@ ends at code 64). The table was typed out by `scripts/results_table.py` from the
 | gain_vs_cm | cmsweep.gain_dev_db | at most 0.5 dB | 0.004131 | 0.004677 | 0.003104 | 0.05297 | extracted lg_core | met |
 | power | power.power_uw | at most 12 uW | 4.859 |  |  |  | extracted lg_core | met |
 | trim_range | trimrange.range_mv | at least 40 mV | 55.12 | 48.12 | 69.56 | 59.76 | extracted lg_core | met |
-| offset_trimmed_27c | trim.offset_27c_mv | at most 1 mV |  |  |  |  |  | not measured |
-| offset_trimmed_0c | trim.offset_0c_mv | at most 5 mV |  |  |  |  |  | not measured |
-| offset_trimmed_70c | trim.offset_70c_mv | at most 5 mV |  |  |  |  |  | not measured |
+| offset_trimmed_27c | trim.offset_27c_mv | at most 1 mV | 0.012 to 0.6306 (40 samples) |  |  |  | extracted lg_core | met |
+| offset_trimmed_0c | trim.offset_0c_mv | at most 5 mV | 0.0356 to 0.7146 (40 samples) |  |  |  | extracted lg_core | met |
+| offset_trimmed_70c | trim.offset_70c_mv | at most 5 mV | 0.0568 to 0.8615 (40 samples) |  |  |  | extracted lg_core | met |
 | function_trim_typical | top.offset_after_trim_mv | at most 1 mV | 0.1423 to 0.6083 (5 samples) |  |  |  | extracted lg_core | met |
 | function_gain | top.gain_err_pct | at most 1 % | 0.3405 | 0.4027 | 0.4791 | 0.5578 | extracted lg_core | met |
 | startup | startup.settle_us | at most 500 us | 339.2 | 375.2 | 272.8 | 300.5 | extracted lg_core | met |

@@ -324,7 +324,8 @@ values.csv of the same form and ran scripts/trim_yield.py on it. The four sample
 | offset_trimmed_70c | 5 mV | 296 of 300 | 98.7 % | 1.857 mV, sample 115 |
 
 Every sample that gave figures is within all three limits. The other four were stopped by the
-bench's own checks, and none of them by a large residual.
+bench's own checks, and none of them by a large residual. That run came before the bench took such
+points again from a power-up transient (see "The trim bench stopped on a false operating point").
 
 - Sample 171 stopped at code 64, the code above its result (63), with o1 at 1.27 V, above AVDD. Its
   trimmed points at code 63 are all in their windows and read at most 0.37 mV at 27 C.
