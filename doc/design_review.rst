@@ -187,7 +187,8 @@ row names another run.
      - The trim bench prints an offset only from an operating point inside its window, takes a
        point outside it again from a power-up transient, and exits naming the point if that fails
        too; ``make trim300`` runs 300 samples outside CI, its yield in the design notes.
-     - See the design notes, "Trim yield over 300 samples".
+     - 300 of 300 samples within every trimmed-offset limit on the extracted core, worst 0.78 mV at
+       27 C (design notes, "Trim yield over 300 samples").
      - trim over 40 samples; ``make trim300``
    * - RV9
      - THD taken at an input common mode of 0.4 V only.

@@ -87,8 +87,9 @@ extraction (at least 55). The layout is 486 x 324 um:
 ![lg_core layout](doc/lg_core_layout.png)
 
 Outside CI, `make crossings` ran the short benches at the twelve crossings of the ranges on the
-extracted core, and `make trim300` ran the trim bench over 300 samples on the schematic; both are
-recorded in `doc/design_notes.md`.
+extracted core, and `make trim300` ran the trim bench over 300 samples on the extracted core (300 of
+300 within every trimmed-offset limit, worst 0.78 mV at 27 C); both are recorded in
+`doc/design_notes.md`.
 
 ## Commands
 

@@ -342,6 +342,18 @@ target was given signoff's compatibility mode, see "The trim bench stopped on a 
 point") settles with o1 0.317 V below AVDD and an offset of 0.356 mV, so the point with o1 above
 AVDD is a false solution of the DC step, not a state of the circuit.
 
+On the extracted core with the power-up retry, `make trim300` at commit 91d6c0e (28 min with
+`-j 8`) gives every sample figures:
+
+| row | limit | samples within | yield | worst |
+|---|---|---|---|---|
+| offset_trimmed_0c | 5 mV | 300 of 300 | 100 % | 0.962 mV, sample 50 |
+| offset_trimmed_27c | 1 mV | 300 of 300 | 100 % | 0.783 mV, sample 59 |
+| offset_trimmed_70c | 5 mV | 300 of 300 | 100 % | 1.202 mV, sample 59 |
+
+Eight samples needed the retry at one point each (a search step, two closed-loop code steps and five
+trimmed points), and each retried point came back inside its window.
+
 ### Trimmed offset at the ends of the input common-mode range
 
 The source-bulk junctions of the bulk-driven inputs leak when hot, and Rin in parallel with Rf
