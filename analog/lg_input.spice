@@ -15,7 +15,7 @@ Xmpr vg vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=256 l=16 nf=128 as=37.7 ad=3
 
 * LOADS
 * o1p n-well: diode and the crossed device of the other side, bulks on o1p; fingers of w=1, l=20 and 19.5, r near 0.8.
-* L=20 halves the load current at the same VSG, which halves the diode conductance that sets A1.
+* L=20 instead of 8 cuts the load current at the same VSG, and with it the diode conductance that sets A1.
 Xmdp o1p o1p avdd o1p sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=5 as=0.87 ad=0.87 ps=7.74 pd=7.74 ; 17 nA at VSG near 0.32 V, which puts vs low enough for vg
 Xmxn o1n o1p avdd o1p sky130_fd_pr__pfet_01v8_lvt w=4 l=19.5 nf=4 as=0.58 ad=0.87 ps=5.16 pd=7.74 ; r = 0.8
 * o1n n-well

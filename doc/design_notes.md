@@ -115,7 +115,7 @@ design review. The CMFB sense diode (mx, bulk on gate) now drives the bleeds of 
 take a fixed bias (msb into mcd, 20 times 0.1 uA), so the stage-2 current no longer moves with the
 output common mode. With it:
 
-- The loads went to L=20 (cross devices L=19.5 for r near 0.8), which halves the load current at the
+- The loads went to L=20 (cross devices L=19.5 for r near 0.8), which cuts the load current at the
   same VSG and with it the diode conductance that sets A1.
 - The input devices, the loads, m6 and the bleeds have their drains on the outer diffusion strips,
   so the source junction that a forward bias threatens is the shared inner strips only: 45 um^2 of
