@@ -123,8 +123,7 @@ def main():
         lines += unit_stack(f"s{segment}", f"us{segment}", segment_units, f"segment {segment}, {segment_units} units")
     lines += [
         "* Bits 0 and 1 and the search unit are strings of w=8 and w=10 devices, one string a unit.",
-        "* The kit bins by total width, and a one- or two-finger device (w=2, w=4) falls below the w=7 bin",
-        "* of the bias diode, which made bit 0 1.54 units and bit 1 2.47. A string is 0.997 unit at 27 C.",
+        "* A string is 0.97 of a unit at 27 C (1.16 and 2.32 nA for bits 0 and 1 against 1.196 nA a unit).",
     ]
     for bit in range(SPLIT_BIT):
         for copy in range(2 ** bit):

@@ -215,6 +215,16 @@ section), which is why they rose. One sample of the 40 (27) gave no figures, for
 under "The trim bench stopped on a false operating point". The remaining width was the MSB carry's
 mismatch, which the next section takes up.
 
+### The DAC figures and the model bins
+
+The DAC-alone figures in this section and the next (1.54 and 2.47 units for the old bits 0 and 1,
+0.997 of a unit for the new strings, 1.257 nA a unit) were taken in ngspice sessions of our own.
+Under signoff's compatibility mode (`ngbehavior=hsa`), which every signed-off row uses, the model
+bin follows W/NF, so the old w=2 and w=4 devices shared the bias diode's bin, and those 1.54 and 2.47
+units cannot come from that mode. In it, the present DAC gives 1.196 nA a unit, and bits 0 and 1
+carry 1.16 and 2.32 nA, 0.97 of their weight (DC operating points at tt, o1p and o1n held at
+0.47 V). The trim rows and the 300-sample yield are judged in that mode.
+
 ### The MSB carry step set the trimmed offset
 
 After the CMFB was moved to the bleeds and the loads were made longer, two of the 40 samples at tt
