@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 NGSPICE ?= ngspice
 JOBS    ?= $(shell nproc)
 
-.PHONY: all netlists layout extracted picture sim check test pending crossings clean trim300 trim-powerup
+.PHONY: all netlists layout extracted picture sim check test pending crossings clean trim300 trim-powerup datasheet-sweep datasheet
 
 all: rtl netlists layout extracted
 
@@ -77,6 +77,18 @@ trim-powerup:
 	cd build/trim_powerup && $(NGSPICE) -b ../../tests/cases/trim_powerup.sp > run.log 2>&1 || { tail -n 20 run.log; exit 1; }
 	! grep -E '^(Error|ERROR)' build/trim_powerup/run.log
 	grep -E '^[a-z_0-9]+ = ' build/trim_powerup/run.log
+
+# DATASHEET
+# The THD sweep over output amplitude runs outside CI. The other curves come from the last whole
+# run of `make check`, whose benches write them into their run folders.
+THD_AMPLITUDES := 0.0125,0.025,0.0375,0.05,0.0625,0.075
+datasheet-sweep: all
+	$(SIGNOFF) sim $(CONFIG) thd --corner tt,ss_cold,ff_hot,ss_hot --samples 0 --at amplitude=$(THD_AMPLITUDES) \
+	  -j $(JOBS) --out build/datasheet > build/datasheet.log 2>&1 || { tail -n 20 build/datasheet.log; exit 1; }
+
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/launchgain --thd-sweep build/datasheet/spec/thd --out doc/plots
+	$(PYTHON) scripts/results_table.py --datasheet
 
 # SIGN-OFF
 test: all

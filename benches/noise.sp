@@ -80,6 +80,10 @@ end
 
 * NOISE
 noise v(outp,outn) Vsignal_p dec 20 10 20k
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.dat onoise_spectrum
 setplot noise2
 print onoise_total
 let vn_rms_total = onoise_total

@@ -46,7 +46,7 @@ xcomparator avdd 0 cmp_clk outp outn q qb lg_comparator
 
 .control
 set num_threads=1
-save avdd outp outn vinp vinn vcm xota.o1p xota.o1n
+save avdd inp inn outp outn vinp vinn vcm xota.o1p xota.o1n
 
 * OPERATING POINT CHECK
 * res_xhigh_po can settle in a false state, and a starved stage can park the outputs at a rail.
@@ -67,6 +67,13 @@ let gain = v(outp,outn) / v(vinp,vinn)
 let gain_mag_db = db(gain)
 meas ac gain_1hz_db find gain_mag_db at=1 > /dev/null
 meas ac ugf_hz when gain_mag_db=0 fall=1 > /dev/null
+
+* RESPONSE FOR THE DATASHEET
+let gain_phase_deg = 180 / pi * cph(gain)
+let closed_loop_db = db(v(outp,outn) / v(inp,inn))
+set wr_singlescale
+set wr_vecnames
+wrdata response.dat gain_mag_db gain_phase_deg closed_loop_db
 
 if $op_good
   let ugf_khz = ugf_hz / 1e3

@@ -111,6 +111,8 @@ foreach index 1 2 3 4 5
   end
   reset
   tran 0.5u $stop 0 1u
+  set wr_singlescale
+  wrdata startup_{$name}.dat v(avdd) v(outp) v(outn)
 
   * SETTLING
   * The settling time is the last time that the output common mode or the differential

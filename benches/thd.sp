@@ -25,9 +25,10 @@ Rcode0 0 code0 1k
 
 * INPUTS
 * 0.1 V peak differential, so 0.4 V peak at the output; the common mode is stepped in the control block
+.param amplitude=0.05
 Vcommon common 0 dc 0.4
-Vsignal_p source_p common dc 0 sin(0 0.05 1k)
-Vsignal_n source_n common dc 0 sin(0 -0.05 1k)
+Vsignal_p source_p common dc 0 sin(0 {amplitude} 1k)
+Vsignal_n source_n common dc 0 sin(0 {-amplitude} 1k)
 Rsource_p source_p inp 1k
 Rsource_n source_n inn 1k
 

@@ -131,16 +131,44 @@ def by_corner(config, values):
     return lines
 
 
+def datasheet(config, values, sources):
+    """Minimum, typical (tt without mismatch, or the median of the samples) and maximum of each
+    measured row over its corners and samples."""
+    lines = ["| parameter | row | min | typ | max | limit | from |", "|---" * 7 + "|"]
+    for spec in config["spec"]:
+        found = values.get(spec["name"], [])
+        if not found:
+            continue
+        numbers = [value for _, value in found]
+        nominal = [value for where, value in found if where == "tt"]
+        sampled = [value for where, value in found if "sample" in where]
+        typical = f"{nominal[0]:.4g}" if nominal else f"{sorted(sampled)[len(sampled) // 2]:.4g}" if sampled else ""
+        about = spec.get("about") or spec["name"].replace("_", " ")
+        if spec.get("stretch"):
+            about += " (stretch, gates nothing)"
+        where = f"{len(numbers)} samples" if any("sample" in where for where, _ in found) else \
+            f"{len(numbers)} corner" + ("s" if len(numbers) > 1 else "")
+        lines.append(f"| {about} | {spec['name']} | {min(numbers):.4g} | {typical} | {max(numbers):.4g} | "
+                     f"{limit_text(spec)} | {source_text(config, spec, sources)}, {where} |")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run_dir", nargs="?", default="build/signoff/launchgain")
     parser.add_argument("--config", default="signoff/launchgain.toml")
     parser.add_argument("--by-corner", action="store_true", help="one line a corner")
+    parser.add_argument("--datasheet", action="store_true", help="minimum, typical and maximum of each row")
     args = parser.parse_args(argv)
 
     config = load_config(args.config)
     values, sources = read_values(args.run_dir)
-    lines = by_corner(config, values) if args.by_corner else by_row(config, values, sources)
+    if args.datasheet:
+        lines = datasheet(config, values, sources)
+    elif args.by_corner:
+        lines = by_corner(config, values)
+    else:
+        lines = by_row(config, values, sources)
     print("\n".join(lines))
     return 0
 

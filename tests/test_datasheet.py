@@ -1,0 +1,64 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import datasheet_plots as plots  # noqa: E402
+import results_table  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "datasheet"
+
+
+# CURVE FILES
+
+def test_columns_by_name():
+    frequency, phase = plots.read_table(CASES / "response.dat", ["frequency", "gain_phase_deg"])
+    assert list(frequency) == [1.0, 10.0, 100.0]
+    assert list(phase) == [-1.0, -9.0, -89.0]
+
+
+def test_missing_column_fails():
+    with pytest.raises(plots.DataError, match="no column"):
+        plots.read_table(CASES / "response.dat", ["frequency", "onoise_spectrum"])
+
+
+def test_garbled_or_missing_file_fails():
+    with pytest.raises(plots.DataError):
+        plots.read_table(CASES / "response_garbled.dat", ["frequency"])
+    with pytest.raises(plots.DataError, match="no such file"):
+        plots.read_table(CASES / "absent.dat", ["frequency"])
+
+
+def test_common_mode_gains():
+    modes, gains = plots.cm_gains(CASES / "cmsweep.log")
+    assert list(modes) == [0.2, 0.4, 0.6]
+    assert list(gains) == [12.01, 12.02, 11.9]
+    with pytest.raises(plots.DataError):
+        plots.cm_gains(CASES / "response.dat")
+
+
+def test_thd_points_in_output_volts():
+    # 0.05 V peak on each input side is 0.8 Vpp differential at the output, at a gain of 4
+    amplitude, thd = plots.thd_points(CASES / "thd", "tt")
+    assert list(amplitude) == [0.4, 0.8]
+    assert list(thd) == [-85.25, -70.5]
+    with pytest.raises(plots.DataError):
+        plots.thd_points(CASES / "thd", "ss_cold")
+
+
+def test_missing_figure_fails():
+    with pytest.raises(plots.DataError, match="no figure"):
+        plots.figures(CASES / "cmsweep.log", ["thd_dbc"])
+
+
+# ELECTRICAL TABLE
+
+def test_table_minimum_typical_maximum():
+    config = {"spec": [{"name": "gain", "figure": "ol.gain_db", "min": 60, "unit": "dB", "about": "DC gain"}],
+              "bench": [], "cell": [], "corner": []}
+    for order in ([("tt", 64.0), ("ss_cold", 61.0), ("ff_hot", 66.0)], [("ff_hot", 66.0), ("ss_cold", 61.0), ("tt", 64.0)]):
+        lines = results_table.datasheet(config, {"gain": order}, {"gain": {"schematic"}})
+        assert lines[2] == "| DC gain | gain | 61 | 64 | 66 | at least 60 dB | schematic, 3 corners |"
