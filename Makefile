@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 NGSPICE ?= ngspice
 JOBS    ?= $(shell nproc)
 
-.PHONY: all netlists layout extracted picture sim check test pending crossings clean trim300 trim-powerup
+.PHONY: all netlists layout extracted picture sim check test pending crossings clean trim300 trim-powerup flow
 
 all: rtl netlists layout extracted
 
@@ -77,6 +77,11 @@ trim-powerup:
 	cd build/trim_powerup && $(NGSPICE) -b ../../tests/cases/trim_powerup.sp > run.log 2>&1 || { tail -n 20 run.log; exit 1; }
 	! grep -E '^(Error|ERROR)' build/trim_powerup/run.log
 	grep -E '^[a-z_0-9]+ = ' build/trim_powerup/run.log
+
+# DIGITAL FLOW
+# the trim FSM through OpenROAD-flow-scripts to a routed block, at its slow and fast Liberty corners
+flow:
+	bash scripts/flow.sh
 
 # SIGN-OFF
 test: all
