@@ -4,8 +4,8 @@ export PROJECT_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
 export DESIGN_NAME = lg_trim_fsm
 export PLATFORM    = sky130hd
 
-# The stock reader (read_verilog -sv) is not used. The flow's slang front end calls the read_slang
-# command that is built into this Yosys, so no plugin is loaded.
+# The flow's slang front end reads the FSM with read_slang, the reader of the RTL synthesis check.
+# read_slang is built into this Yosys, and the flow calls it without loading a plugin (no -m slang).
 export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/lg_trim_fsm.sv
 export SYNTH_HDL_FRONTEND = slang
 
@@ -20,20 +20,20 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# FLOORPLAN AND PLACEMENT
+# FLOORPLAN
 export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.60
 
 # CLOCK TREE AND REPAIR
 # Port delays count from the mean clock arrival, which exists only once the tree is built. The
 # stock repair after CTS is skipped and run again by the hook, after the SDC is read anew.
-export CTS_CLUSTER_SIZE       = 10
+export CTS_CLUSTER_SIZE       = 10  # the SDC's max fanout
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(PROJECT_ROOT)/flow/post_cts.tcl
 export HOLD_SLACK_MARGIN      = 0.1
 export SETUP_SLACK_MARGIN     = 0
 
 # ROUTING
+# iteration counts bound the router and the antenna repair, no time limit
 export DETAILED_ROUTE_END_ITERATION = 64
 export MAX_REPAIR_ANTENNAS_ITER_DRT = 5
 export OR_SEED                      = 1

@@ -24,6 +24,7 @@ set_input_delay  {*}$outside -min 0 $inputs
 set_output_delay {*}$outside -max [expr {0.3 * $period}] [all_outputs]
 set_output_delay {*}$outside -min 0 [all_outputs]
 
-# test_mode clears the reset synchroniser, whose first stage samples a constant, so its release
-# needs no removal check. Recovery stays timed against the input budget.
+# test_mode only clears the reset synchroniser. Its release may fall anywhere in the cycle, because
+# the second stage still captures 0 and the first is resampled, so its removal check is dropped.
+# Recovery stays timed against the input budget.
 set_false_path -hold -from [get_ports test_mode]
