@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 NGSPICE ?= ngspice
 JOBS    ?= $(shell nproc)
 
-.PHONY: all netlists layout extracted picture sim check test pending crossings clean trim300 trim-powerup datasheet-sweep datasheet
+.PHONY: all netlists layout extracted picture sim check test pending crossings clean trim300 trim-powerup datasheet-sweep datasheet flow
 
 all: rtl netlists layout extracted
 
@@ -89,6 +89,11 @@ datasheet-sweep: all
 datasheet:
 	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/launchgain --thd-sweep build/datasheet/spec/thd --out doc/plots
 	$(PYTHON) scripts/results_table.py --datasheet
+
+# DIGITAL FLOW
+# the trim FSM through OpenROAD-flow-scripts to a routed block, at its slow and fast Liberty corners
+flow:
+	bash scripts/flow.sh
 
 # SIGN-OFF
 test: all
