@@ -82,9 +82,14 @@ trim-powerup:
 # The THD sweep over output amplitude runs outside CI. The other curves come from the last whole
 # run of `make check`, whose benches write them into their run folders.
 THD_AMPLITUDES := 0.0125,0.025,0.0375,0.05,0.0625,0.075
+# The largest amplitudes go past full scale and miss the THD rows on purpose, so the sweep's exit
+# status is not used; every point must still be measured.
 datasheet-sweep: all
-	$(SIGNOFF) sim $(CONFIG) thd --corner tt,ss_cold,ff_hot,ss_hot --samples 0 --at amplitude=$(THD_AMPLITUDES) \
-	  -j $(JOBS) --out build/datasheet > build/datasheet.log 2>&1 || { tail -n 20 build/datasheet.log; exit 1; }
+	-$(SIGNOFF) sim $(CONFIG) thd --corner tt,ss_cold,ff_hot,ss_hot --samples 0 --at amplitude=$(THD_AMPLITUDES) \
+	  -j $(JOBS) --out build/datasheet > build/datasheet.log 2>&1
+	grep -q '^Not a sign-off' build/datasheet.log || { tail -n 20 build/datasheet.log; exit 1; }
+	! grep -E 'not measured|runs gave no value' build/datasheet.log
+	test $$(grep -c '^thd .*thd_dbc=' build/datasheet.log) -eq 24
 
 datasheet:
 	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/launchgain --thd-sweep build/datasheet/spec/thd --out doc/plots
