@@ -641,7 +641,23 @@ finger (84 fingers put the fast and hot crossings 70 mV high in the same schemat
 brings all of them within 20 mV. A larger CMFB current does not help either. In weak inversion the
 pair's gmb and the sense current grow together, and the bleed to sense ratio must shrink by the
 same factor, so the loop gain stays that of a bulk-driven pair. More loop gain needs a gain stage
-between the sense diode and the bleeds, which has not been tried.
+between the sense diode and the bleeds.
+
+We ran the cmsweep bench again at the twelve crossings on the circuit of commit b10f44d (segmented
+DAC, 200 nA vbp diode, extracted core), outside CI with `signoff sim crossings/crossings.toml cmsweep
+--samples 0`. Two crossings still miss: 26.2 mV at ss, 0.72 V, 0 C and 22.2 mV at ff, 0.72 V, 70 C.
+The other ten lie between 5.96 and 18.6 mV.
+
+The third attempt gave the CMFB a gain stage of the simplest kind: the sense device Xmx became a
+mirror of the matched diode Xmy (gate and bulk on ny), so that vcmfb is a high-impedance node
+loaded by the pair instead of a diode. In the schematic at tt the operating point then sits 0.08 mV
+off vcm (9.6 mV before) and the CMFB loop gain is 112 dB at 10 Hz. That operating point is not
+stable. A transient from it, with a 20 nA common-mode current step at 100 us, grows from 33 uV to a
+relaxation oscillation between -0.40 and +0.34 V of output common mode with a period of about 300
+us, so the loop needs its own compensation, and the stability bench cannot break the loop at vcmfb
+any more, since the node is no longer driven from a low impedance. A compensated CMFB amplifier
+changes the drawn core and has not been designed. The row stays open at its best figures, 26.2 and
+22.2 mV, with the three attempts above (bleed to sense ratio, CMFB current, uncompensated gain stage).
 
 ## Run times
 
