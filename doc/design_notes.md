@@ -20,6 +20,15 @@ in a deep n-well, so the schematic that LVS reads holds no pw2dn. The area's rev
 out, which is a small current at these voltages. This is an open item (`pw2dn_area` in the pending
 list) until the kit model is usable.
 
+We tried the area term twice more on the circuit of commit b10f44d, with `signoff sim` of the ol and
+cmsweep benches at tt and ss_hot, the two input wells only. With `area=3100` (the drawn um^2) the
+operating point now converges, but the OTA input current at 70 C becomes 367 nA at tt and 315 nA at
+ss_hot (1.6 and 19 nA without the area term), and the open-loop gain falls to 59.0 and 54.0 dB. The
+model's js of 1.47e-17 A/um^2 gives 46 fA for this area, and even a hundredfold rise at 70 C leaves
+it far below a nanoampere, so the current is not the junction's. With `area=3.1e-9` (the same area
+in m^2) every figure equals that without the area term, which shows that the model expects um^2.
+The stand-in stays.
+
 ### Mirror ratios were off by a third
 
 The second-stage device came out at 41 times the load diode instead of 60, because the kit bins its
