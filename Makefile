@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 NGSPICE ?= ngspice
 JOBS    ?= $(shell nproc)
 
-.PHONY: all netlists layout extracted picture sim check test pending crossings clean trim300 trim-powerup
+.PHONY: all netlists layout extracted picture sim check test pending crossings clean trim300 trim-powerup logic model-trim300
 
 all: rtl netlists layout extracted
 
@@ -77,6 +77,21 @@ trim-powerup:
 	cd build/trim_powerup && $(NGSPICE) -b ../../tests/cases/trim_powerup.sp > run.log 2>&1 || { tail -n 20 run.log; exit 1; }
 	! grep -E '^(Error|ERROR)' build/trim_powerup/run.log
 	grep -E '^[a-z_0-9]+ = ' build/trim_powerup/run.log
+
+# LOGIC BENCH
+# the trim search on the amplifier model, and the reset test on the RTL and the gate netlist
+logic:
+	bash scripts/logic_bench.sh
+
+# TRIM SEARCH ON THE MODEL
+# 300 fixed-seed offsets through the FSM and the model's default DAC, outside CI
+model-trim300:
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -s lg_trim300_tb -o build/logic/trim300.vvp \
+	  benches/logic/lg_trim300_tb.sv rtl/lg_trim_fsm.sv rtl/lg_amp_model.sv
+	timeout 3600 vvp -n build/logic/trim300.vvp > build/logic/trim300.log 2>&1 || { tail -n 20 build/logic/trim300.log; exit 1; }
+	grep -E '^(drawn offsets|codes from)' build/logic/trim300.log
+	grep -E '^(within_1mv|worst_residual_mv) = ' build/logic/trim300.log
 
 # SIGN-OFF
 test: all
