@@ -160,7 +160,8 @@ module lg_trim_fsm_tb;
           kept[bit_index + 1] = decision;
         expect_bit("eq", eq, phase == 0, $sformatf("bit %0d, clock %0d of 16", bit_index, phase + 1));
         expect_bit("cmp_clk", cmp_clk, phase == 15, $sformatf("bit %0d, clock %0d of 16", bit_index, phase + 1));
-        expect_code("code", code, kept | (7'd1 << bit_index), $sformatf("trial of bit %0d on the decisions above it", bit_index));
+        expect_code("code", code, kept | (7'd1 << bit_index),
+                    $sformatf("trial of bit %0d on the decisions above it", bit_index));
         if (phase == 15)
           decision = cmp;
       end else begin
