@@ -6,7 +6,8 @@ SIGNOFF ?= signoff
 NGSPICE ?= ngspice
 JOBS    ?= $(shell nproc)
 
-.PHONY: all netlists layout extracted picture sim check test pending crossings clean trim300 trim-powerup datasheet-sweep datasheet flow
+.PHONY: all netlists layout extracted picture sim check test pending crossings clean trim300 trim-powerup datasheet-sweep datasheet flow \
+  logic model-trim300
 
 all: rtl netlists layout extracted
 
@@ -99,6 +100,21 @@ datasheet:
 # the trim FSM through OpenROAD-flow-scripts to a routed block, at its slow and fast Liberty corners
 flow:
 	bash scripts/flow.sh
+
+# LOGIC BENCH
+# the trim search on the amplifier model, and the reset test on the RTL and the gate netlist
+logic:
+	bash scripts/logic_bench.sh
+
+# TRIM SEARCH ON THE MODEL
+# 300 fixed-seed offsets through the FSM and the model's default DAC, outside CI
+model-trim300:
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -s lg_trim300_tb -o build/logic/trim300.vvp \
+	  benches/logic/lg_trim300_tb.sv rtl/lg_trim_fsm.sv rtl/lg_amp_model.sv
+	timeout 3600 vvp -n build/logic/trim300.vvp > build/logic/trim300.log 2>&1 || { tail -n 20 build/logic/trim300.log; exit 1; }
+	grep -E '^(drawn offsets|codes from)' build/logic/trim300.log
+	grep -E '^(within_1mv|worst_residual_mv) = ' build/logic/trim300.log
 
 # SIGN-OFF
 test: all
