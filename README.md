@@ -102,6 +102,9 @@ extracted core, and `make trim300` ran the trim bench over 300 samples on the ex
 | `make crossings` | outside CI: the short benches at the twelve crossings of process, AVDD and temperature, with the passives against the transistors and DVDD opposite AVDD |
 | `make trim300` | outside CI: the trim bench over 300 fixed-seed samples at tt, and its yield |
 | `make trim-powerup RUN=... CODE=... TEMP=... AVDD=... INCM=...` | one trim point of a sample run from zero supplies as a transient |
+| `make flow` | lg_trim_fsm through the kit's OpenROAD-flow-scripts on sky130hd to a routed block (also the `flow` bench) |
+| `make datasheet-sweep` | outside CI: THD against output amplitude at the four corners, for the datasheet |
+| `make datasheet` | types out the datasheet's curves into `doc/plots/` from the last whole run and the THD sweep, and prints its electrical table (needs matplotlib) |
 
 The sign-off tool `signoff` must be installed (it is on the project's machines, with ngspice 45,
 Icarus Verilog, Yosys, Magic, netgen and KLayout). Only a run whose last line is SIGNOFF PASS is
