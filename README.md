@@ -133,7 +133,7 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff
    test_mode must be taken low again.
 3. Raise test_mode with clk32k running. The FSM opens the feedback network, ties the OTA inputs to
    vcm one clock later, and tests one bit every 16 clocks from the MSB.
-4. Wait for trim_done to rise, about 116 clocks (3.5 ms) after test_mode.
+4. Wait for trim_done to rise, 117 clocks (3.57 ms) after test_mode.
 5. Read trim_code and fuse it while test_mode is still high.
 6. Lower test_mode. The FSM resets at once, closes the feedback network, and the DAC takes the
    fused code.
