@@ -6,7 +6,8 @@ SIGNOFF ?= signoff
 NGSPICE ?= ngspice
 JOBS    ?= $(shell nproc)
 
-.PHONY: all netlists layout extracted picture sim check test pending crossings clean trim300 trim-powerup
+.PHONY: all netlists layout extracted picture sim check test pending crossings clean trim300 trim-powerup \
+        model-gain-amplitude model-spectrum
 
 all: rtl netlists layout extracted
 
@@ -77,6 +78,19 @@ trim-powerup:
 	cd build/trim_powerup && $(NGSPICE) -b ../../tests/cases/trim_powerup.sp > run.log 2>&1 || { tail -n 20 run.log; exit 1; }
 	! grep -E '^(Error|ERROR)' build/trim_powerup/run.log
 	grep -E '^[a-z_0-9]+ = ' build/trim_powerup/run.log
+
+# MODEL RECORDS
+# outside CI; the model runs with the parameters of the model bench's own run at tt
+MODEL_TT := build/model_tt/spec/model/tt/model_parameters.json
+
+$(MODEL_TT): build/layout/lg_core_extracted.spice scripts/model_bench.py
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model_tt
+
+model-gain-amplitude: $(MODEL_TT)
+	$(PYTHON) scripts/model_records.py gain-amplitude $(MODEL_TT) build/model_gain_amplitude.csv
+
+model-spectrum: $(MODEL_TT)
+	$(PYTHON) scripts/model_records.py spectrum $(MODEL_TT) build/model_spectrum.csv
 
 # SIGN-OFF
 test: all

@@ -29,8 +29,8 @@ module lg_amp_model #(
 
   // TRIM
   parameter real VOS      = 0.0,      // input offset at code 64, search unit off (V)
-  parameter real LSB      = 0.43e-3,  // input step of bit 0, and twice the search unit (V)
-  parameter real SPAN     = 55.0e-3   // input change from code 0 to code 127 (V)
+  parameter real LSB      = 0.84e-3,  // input step of bit 0, and twice the search unit (V)
+  parameter real SPAN     = 111.5e-3  // input change from code 0 to code 127 (V)
 ) (
   input  real        inp,
   input  real        inn,
@@ -57,6 +57,7 @@ module lg_amp_model #(
   real x1;        // first stage, scaled to the output
   real vo;        // differential output
   real vo_rate;
+  real vo_next;
   real vicm;
   real vocm;
   real gain;
@@ -100,13 +101,17 @@ module lg_amp_model #(
       vo_rate = (x1 - vo) * (1.0 - $exp(-W2 * TSTEP)) / TSTEP;
       if (vo_rate >  2.0 * SLEW) vo_rate =  2.0 * SLEW;
       if (vo_rate < -2.0 * SLEW) vo_rate = -2.0 * SLEW;
-      vo = vo + vo_rate * TSTEP;
+      vo_next = vo + vo_rate * TSTEP;
 
       // clipped at the swing, with the first stage held at it to avoid wind-up
-      if (vo >  2.0 * VSWING) vo =  2.0 * VSWING;
-      if (vo < -2.0 * VSWING) vo = -2.0 * VSWING;
+      if (vo_next >  2.0 * VSWING) vo_next =  2.0 * VSWING;
+      if (vo_next < -2.0 * VSWING) vo_next = -2.0 * VSWING;
       if (x1 >  2.0 * VSWING) x1 =  2.0 * VSWING;
       if (x1 < -2.0 * VSWING) x1 = -2.0 * VSWING;
+
+      // Cf carries the rate that the clip leaves, not the one asked for
+      vo_rate = (vo_next - vo) / TSTEP;
+      vo      = vo_next;
     end
 
     // summing nodes: (CIN + CF) dvs/dt = (ui - vs)/RIN - (vo + vs)/RF - CF dvo/dt

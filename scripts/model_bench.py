@@ -281,9 +281,16 @@ def need(values, names):
         raise ValueError(f"no result for {', '.join(missing)}")
 
 
+def load_columns(path):
+    text = path.read_text()
+    if not text.strip():
+        raise ValueError(f"{path.name} is empty")
+    return np.loadtxt(path, ndmin=2)
+
+
 def complex_columns(path, count):
     """Frequency and count complex vectors from an ngspice wrdata file."""
-    data = np.loadtxt(path, ndmin=2)
+    data = load_columns(path)
     if data.shape[1] != 3 * count or data.shape[0] < 2 or not np.all(np.isfinite(data)):
         raise ValueError(f"{path.name}: expected {3 * count} finite columns, found shape {data.shape}")
     frequency = data[:, 0]
@@ -291,7 +298,7 @@ def complex_columns(path, count):
 
 
 def real_columns(path, count):
-    data = np.loadtxt(path, ndmin=2)
+    data = load_columns(path)
     if data.shape[1] != 2 * count or data.shape[0] < 3 or not np.all(np.isfinite(data)):
         raise ValueError(f"{path.name}: expected {2 * count} finite columns, found shape {data.shape}")
     return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
