@@ -69,7 +69,7 @@ Xcomparator avdd 0 cmp_clk outp outn q qb lg_comparator
 + v(xota.o1p)={o1} v(xota.o1n)={o1} v(xota.vcmfb)={vcmfb}
 """
 
-OTA_DECK = """model parameters of the OTA in closed loop
+CLOSED_LOOP_DECK = """{title}
 {circuit}
 .control
 set num_threads=1
@@ -210,7 +210,7 @@ def ota_steps(vdd, devices):
                   "let admittance = (i(vprobe_p) - i(vprobe_n)) / v(vinp,vinn)",
                   f"wrdata ota_{name}.txt gain admittance", ""]
 
-    steps += [f"* CLOSED LOOP AT AVDD/2", f"alter vsource_p dc={vdd / 2}", f"alter vsource_n dc={vdd / 2}", "op"]
+    steps += ["* CLOSED LOOP AT AVDD/2", f"alter vsource_p dc={vdd / 2}", f"alter vsource_n dc={vdd / 2}", "op"]
     steps += record_lines("closed_loop")
     steps += ["ac dec 100 1k 1meg", "let response = v(outp,outn) / v(source_p,source_n)",
               "wrdata closed_loop.txt response"]
@@ -306,46 +306,41 @@ def real_columns(path, count):
 
 # MEASUREMENTS
 
-def two_pole(frequency, a0, fp1, fp2):
-    return a0 / ((1 + 1j * frequency / fp1) * (1 + 1j * frequency / fp2))
-
-
 def fit_two_pole(frequency, gain):
     """A0, FP1 and FP2 of the two-pole response nearest the complex gain, in log magnitude and
     phase (radians), by Levenberg-Marquardt."""
     frequency = np.asarray(frequency, float)
     gain = np.asarray(gain, complex)
     target = np.log(np.abs(gain)) + 1j * np.unwrap(np.angle(gain))
-    magnitude = np.abs(gain)
 
-    # start: the DC gain, its -3 dB point and the unity-gain frequency
-    a0 = magnitude[0]
-    below = np.nonzero(magnitude < a0 / math.sqrt(2))[0]
+    def residual(parameters):
+        a0, fp1, fp2 = np.exp(parameters)
+        error = np.log(a0) - np.log(1 + 1j * frequency / fp1) - np.log(1 + 1j * frequency / fp2) - target
+        return np.concatenate([error.real, error.imag])
+
+    def jacobian(parameters):
+        s1 = 1j * frequency / np.exp(parameters[1])
+        s2 = 1j * frequency / np.exp(parameters[2])
+        columns = np.stack([np.ones_like(s1), s1 / (1 + s1), s2 / (1 + s2)], axis=1)
+        return np.concatenate([columns.real, columns.imag])
+
+    # start: the DC gain, its -3 dB point and the last frequency
+    magnitude = np.abs(gain)
+    below = np.nonzero(magnitude < magnitude[0] / math.sqrt(2))[0]
     fp1 = frequency[below[0]] if below.size else frequency[-1]
-    fp2 = max(frequency[-1], 10 * fp1)
-    parameters = np.log([a0, fp1, fp2])
+    parameters = np.log([magnitude[0], fp1, max(frequency[-1], 10 * fp1)])
 
     damping = 1e-3
-    cost = None
+    error = residual(parameters)
+    cost = error @ error
     for _ in range(200):
-        a0, fp1, fp2 = np.exp(parameters)
-        s1 = 1j * frequency / fp1
-        s2 = 1j * frequency / fp2
-        residual = np.log(a0) - np.log(1 + s1) - np.log(1 + s2) - target
-        residual = np.concatenate([residual.real, residual.imag])
-        if cost is None:
-            cost = residual @ residual
-        jacobian = np.stack([np.ones_like(s1), s1 / (1 + s1), s2 / (1 + s2)], axis=1)
-        jacobian = np.concatenate([jacobian.real, jacobian.imag])
-        normal = jacobian.T @ jacobian
-        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -jacobian.T @ residual)
-
-        trial = parameters + step
-        a0, fp1, fp2 = np.exp(trial)
-        trial_residual = np.log(a0) - np.log(1 + 1j * frequency / fp1) - np.log(1 + 1j * frequency / fp2) - target
-        trial_cost = np.sum(trial_residual.real ** 2 + trial_residual.imag ** 2)
+        slope = jacobian(parameters)
+        normal = slope.T @ slope
+        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -slope.T @ error)
+        trial_error = residual(parameters + step)
+        trial_cost = trial_error @ trial_error
         if trial_cost <= cost:
-            parameters, cost = trial, trial_cost
+            parameters, error, cost = parameters + step, trial_error, trial_cost
             damping = max(damping / 10, 1e-12)
             if np.max(np.abs(step)) < 1e-10:
                 break
@@ -462,8 +457,8 @@ def run_ngspice(run_dir, name, deck, outputs=()):
 def ota_parameters(setup, run_dir):
     netlist_text = Path(setup["netlist"]).read_text()
     names = [common_mode_name(pin_common_mode) for pin_common_mode in PIN_COMMON_MODES]
-    deck = OTA_DECK.format(circuit=circuit(setup, VICM0),
-                           steps=ota_steps(setup["vdd"], stage2_devices(netlist_text)))
+    deck = CLOSED_LOOP_DECK.format(title="model parameters of the OTA in closed loop", circuit=circuit(setup, VICM0),
+                                   steps=ota_steps(setup["vdd"], stage2_devices(netlist_text)))
     log = run_ngspice(run_dir, "model_ota", deck, [f"ota_{name}.txt" for name in names] + ["closed_loop.txt"])
     check_windows(operating_points(log), names + ["closed_loop"])
     values = values_of(log)
@@ -555,8 +550,8 @@ def swing_parameter(setup, run_dir, centre):
 
 
 def offset_parameters(setup, run_dir, a0, rin, rf):
-    deck = OTA_DECK.format(circuit=circuit(setup, OFFSET_COMMON_MODE), steps=offset_steps(setup["dvdd"]))
-    deck = deck.replace("model parameters of the OTA in closed loop", "closed-loop offset against trim code", 1)
+    deck = CLOSED_LOOP_DECK.format(title="closed-loop offset against trim code",
+                                   circuit=circuit(setup, OFFSET_COMMON_MODE), steps=offset_steps(setup["dvdd"]))
     log = run_ngspice(run_dir, "model_offset", deck)
     check_windows(operating_points(log), [f"code_{code}" for code in TRIM_CODES])
     values = values_of(log)

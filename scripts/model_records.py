@@ -102,7 +102,7 @@ def spectrum_figures(samples, sample_rate, frequency):
 def spectrum(image, parameters, out_path):
     common_mode = parameters["AVDD"] / 2
     amplitude = FULL_SCALE_VPP / 2 / NOISE_GAIN
-    dump = out_path.with_suffix(".samples.txt")
+    dump = image.parent / "spectrum_samples.txt"
     dump.unlink(missing_ok=True)
     result = model_bench.run_model(image, FREQUENCY, amplitude, common_mode, settle=SPECTRUM_SETTLE,
                                    extra=[f"+dump_count={SPECTRUM_POINTS}", f"+decimation={DECIMATION}",

@@ -14,9 +14,13 @@ spec.loader.exec_module(model_bench)
 A0, FP1, FP2 = 1670.0, 100.0, 107e3
 
 
+def two_pole(frequency, a0=A0, fp1=FP1, fp2=FP2):
+    return a0 / ((1 + 1j * frequency / fp1) * (1 + 1j * frequency / fp2))
+
+
 def synthetic_gain(a0=A0, fp1=FP1, fp2=FP2):
     frequency = np.logspace(0, 6, 121)
-    return frequency, model_bench.two_pole(frequency, a0, fp1, fp2)
+    return frequency, two_pole(frequency, a0, fp1, fp2)
 
 
 def first_order(fc, dc=4.0):
@@ -57,7 +61,7 @@ def test_fit_with_excess_phase_stays_near():
 def test_fit_needs_a_unity_crossing():
     frequency = np.logspace(0, 3, 61)
     with pytest.raises(ValueError):
-        model_bench.ota_fit(frequency, model_bench.two_pole(frequency, A0, FP1, FP2))
+        model_bench.ota_fit(frequency, two_pole(frequency))
 
 
 # -3 DB FINDERS
