@@ -7,7 +7,7 @@ NGSPICE ?= ngspice
 JOBS    ?= $(shell nproc)
 
 .PHONY: all netlists layout extracted picture sim check test pending crossings clean trim300 trim-powerup datasheet-sweep datasheet flow \
-  logic model-trim300
+  logic model-trim300 model-gain-amplitude model-spectrum
 
 all: rtl netlists layout extracted
 
@@ -115,6 +115,19 @@ model-trim300:
 	timeout 3600 vvp -n build/logic/trim300.vvp > build/logic/trim300.log 2>&1 || { tail -n 20 build/logic/trim300.log; exit 1; }
 	grep -E '^(drawn offsets|codes from)' build/logic/trim300.log
 	grep -E '^(within_1mv|worst_residual_mv) = ' build/logic/trim300.log
+
+# MODEL RECORDS
+# outside CI; the model runs with the parameters of the model bench's own run at tt
+MODEL_TT := build/model_tt/spec/model/tt/model_parameters.json
+
+$(MODEL_TT): build/layout/lg_core_extracted.spice scripts/model_bench.py
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model_tt
+
+model-gain-amplitude: $(MODEL_TT)
+	$(PYTHON) scripts/model_records.py gain-amplitude $(MODEL_TT) build/model_gain_amplitude.csv
+
+model-spectrum: $(MODEL_TT)
+	$(PYTHON) scripts/model_records.py spectrum $(MODEL_TT) build/model_spectrum.csv
 
 # SIGN-OFF
 test: all
