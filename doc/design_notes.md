@@ -426,6 +426,37 @@ signoff/launchgain.toml trim --corner tt --samples 40`) only sample 3's point ne
 reads 0.643 mV, between its neighbours at 0.72 and 0.88 V (0.634 and 0.651 mV). Every sample then
 gives figures, at most 0.63, 0.71 and 0.86 mV at 27, 0 and 70 C.
 
+### The closed loop misses 20 kHz at the slow corners
+
+The model bench measures the transistors' closed-loop -3 dB frequency at each corner next to the
+model's. On the circuit of commit f550e82 it is 23.46 kHz at tt and 27.21 kHz at ff_hot, but 19.04
+kHz at ss_cold and 18.08 kHz at ss_hot, so the band of 20 kHz that the dynamic range integrates
+over is not covered at the slow corners. There the passives are high (Rf 9.20 MOhm, Cf 0.863 pF as
+the model bench reads them), and the Rf Cf pole alone lies at 20.0 kHz. The OTA adds little on top,
+because its input capacitance is large. The input p-wells give 5.1 pF a side, so the high-frequency
+feedback factor Cf/(Cf + Cin) is only about 0.14 and the loop crosses near 20 kHz as well.
+
+We tried four changes, each with `signoff sim` of the ol and stab benches at the four corners and at
+the slow crossings with the passives low, where the differential phase margin is lowest. The
+closed-loop figures of the attempts are read from the ol bench's response, those of the circuit as
+built from the model bench's transistor run.
+
+| attempt | ss_cold | ss_hot | lowest pm_dm_deg at the corners | pm_dm_deg at ss, 0.72 V, 0 C, passives low |
+|---|---|---|---|---|
+| Cf 0.8 pF (as built, model bench) | 19.0 kHz | 18.1 kHz | 63.1 | 57.5 (commit 0d9b84b) |
+| Cf 0.75 pF | 20.3 kHz | 18.9 kHz | not run | 56.0 |
+| Cf 0.69 pF | 21.5 kHz | not run | 60.2 | 54.4 |
+| bias currents 1.25x (reference diode w=3.2), Cf 0.8 pF | 20.8 kHz | 18.2 kHz | 62.3 | not run |
+| bias currents 1.25x and Cf 0.65 pF | 25.4 kHz | 21.9 kHz | 57.4 | 53.0 (53.7 at 0.88 V) |
+
+Cf alone cannot do it. The same capacitor that must shrink by a fifth for the slow corners with the
+passives high leaves too little phase lead at slow silicon with the passives low, and more bias
+current raises the loop's crossover but not the Rf Cf pole. Only the last attempt covers 20 kHz at
+every corner, and it misses the locked 55 deg at two crossings, so the circuit stays at 0.8 pF. The
+remaining fix is less input capacitance, which means a redrawn input pair. The row is split in the
+configuration: model_bandwidth holds tt and ff_hot and is met, model_bandwidth_slow holds ss_cold
+and ss_hot and stands in the pending list with the model's 19.19 and 18.59 kHz.
+
 ## Layout
 
 lg_core is drawn in one cell by `layout/lg_core.py`, a klayout.db script that `make` runs. It reads
