@@ -95,6 +95,7 @@ datasheet-sweep: all
 datasheet:
 	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/launchgain --thd-sweep build/datasheet/spec/thd --out doc/plots
 	$(PYTHON) scripts/results_table.py --datasheet
+	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/launchgain --model-table
 
 # DIGITAL FLOW
 # the trim FSM through OpenROAD-flow-scripts to a routed block, at its slow and fast Liberty corners

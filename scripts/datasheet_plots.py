@@ -2,6 +2,7 @@
 """Types out the datasheet's curves as small PNGs from the results of a signoff run."""
 
 import argparse
+import json
 import re
 import sys
 import warnings
@@ -102,6 +103,52 @@ def thd_points(folder, corner):
     if len(points) < 2:
         raise DataError(f"{folder}: {len(points)} amplitudes at {corner}")
     return np.array(sorted(points)).T
+
+
+def model_parameters(spec, corner):
+    """The parameters and the two -3 dB frequencies of the model bench's run at a corner."""
+    path = spec / "model" / corner / "model_parameters.json"
+    if not path.is_file():
+        raise DataError(f"{path}: no such file")
+    try:
+        record = json.loads(path.read_text())
+        return record["parameters"], record["f3db_model_hz"], record["f3db_transistor_hz"]
+    except (ValueError, KeyError) as error:
+        raise DataError(f"{path}: {error}") from None
+
+
+# MODEL TABLE
+# name, label, unit, scale from the model's SI value
+MODEL_ROWS = (
+    ("A0", "open-loop DC gain", "V/V", 1),
+    ("FP1", "dominant pole", "Hz", 1),
+    ("FP2", "second pole", "kHz", 1e-3),
+    ("CIN", "OTA input capacitance, each side", "pF", 1e12),
+    ("SLEW", "output slew rate, each side", "V/us", 1e-6),
+    ("VSWING", "output swing from the common mode, each side", "V", 1),
+    ("GAIN_CM1", "gain change against OTA input common mode", "1/V", 1),
+    ("GAIN_CM2", "gain change, second order", "1/V^2", 1),
+    ("VOCM0", "output common mode off AVDD/2", "mV", 1e3),
+    ("VOCM1", "output common mode against input common mode", "V/V", 1),
+    ("RIN", "input resistor", "MOhm", 1e-6),
+    ("RF", "feedback resistor", "MOhm", 1e-6),
+    ("CF", "feedback capacitor with the resistors' own", "pF", 1e12),
+    ("VOS", "input offset at code 64", "mV", 1e3),
+    ("LSB", "trim step, bit 0", "mV", 1e3),
+    ("SPAN", "trim span, code 0 to 127", "mV", 1e3),
+)
+
+
+def model_table(spec):
+    columns = [model_parameters(spec, corner) for corner in CORNERS]
+    lines = ["| parameter | name | unit | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 3) + "|"]
+    for name, label, unit, scale in MODEL_ROWS:
+        cells = " | ".join(f"{parameters[name] * scale:.4g}" for parameters, _, _ in columns)
+        lines.append(f"| {label} | {name} | {unit} | {cells} |")
+    lines.append("| closed-loop -3 dB, model | | kHz | " + " | ".join(f"{model / 1e3:.2f}" for _, model, _ in columns) + " |")
+    lines.append("| closed-loop -3 dB, transistors | | kHz | " +
+                 " | ".join(f"{transistors / 1e3:.2f}" for _, _, transistors in columns) + " |")
+    return lines
 
 
 # PLOTS
@@ -237,7 +284,16 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/launchgain", help="folder of a whole signoff run")
     parser.add_argument("--thd-sweep", default="build/datasheet/spec/thd", help="run folders of the THD sweep")
     parser.add_argument("--out", default="doc/plots")
+    parser.add_argument("--model-table", action="store_true", help="print the model's parameters and make no plot")
     args = parser.parse_args(argv)
+
+    if args.model_table:
+        try:
+            print("\n".join(model_table(Path(args.run) / "spec")))
+        except DataError as error:
+            print(f"datasheet_plots: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     import matplotlib
     matplotlib.use("Agg")

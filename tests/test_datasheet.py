@@ -62,3 +62,18 @@ def test_table_minimum_typical_maximum():
     for order in ([("tt", 64.0), ("ss_cold", 61.0), ("ff_hot", 66.0)], [("ff_hot", 66.0), ("ss_cold", 61.0), ("tt", 64.0)]):
         lines = results_table.datasheet(config, {"gain": order}, {"gain": {"schematic"}})
         assert lines[2] == "| DC gain | gain | 61 | 64 | 66 | at least 60 dB | schematic, 3 corners |"
+
+
+# MODEL TABLE
+
+def test_model_table_in_datasheet_units():
+    lines = plots.model_table(CASES / "spec")
+    assert lines[2] == "| open-loop DC gain | A0 | V/V | 1600 | 1700 | 1800 | 1900 |"
+    assert "| second pole | FP2 | kHz | 120 | 120 | 120 | 120 |" in lines
+    assert "| trim step, bit 0 | LSB | mV | 0.84 | 0.84 | 0.84 | 0.84 |" in lines
+    assert lines[-2] == "| closed-loop -3 dB, model | | kHz | 23.00 | 24.00 | 25.00 | 26.00 |"
+
+
+def test_model_table_without_a_figure_fails():
+    with pytest.raises(plots.DataError):
+        plots.model_table(CASES / "broken" / "spec")
