@@ -457,6 +457,34 @@ remaining fix is less input capacitance, which means a redrawn input pair. The r
 configuration: model_bandwidth holds tt and ff_hot and is met, model_bandwidth_slow holds ss_cold
 and ss_hot and stands in the pending list with the model's 19.19 and 18.59 kHz.
 
+## The real-number model
+
+### Its first defaults were half the trim figures
+
+The model was first written with LSB 0.43 mV and SPAN 55 mV, taken from the trimrange bench, whose
+figure covers one half of the range only (code 64 to one end). The model bench measures code 0 to
+code 127 and gives 0.841 mV and 111.5 mV at tt, and the defaults are now those. The same review
+found that the Cf current used the unclipped output rate when the output was clipped at its swing;
+it now uses the clipped rate. Small-signal results did not change.
+
+### Records on the model
+
+These run outside CI as make targets, with the parameters of the model bench's run at tt.
+
+- `make model-gain-amplitude` (commit f550e82): the closed-loop gain at 1 kHz is 3.9867 and moves by
+  less than 0.001 % from 0.02 to 1.0 Vpp differential, which covers the 0.8 Vpp full scale. It falls
+  by 2.4 % at 1.1 Vpp, 6.9 % at 1.2 Vpp and 38 % at 2.0 Vpp, where the output clips at VSWING (0.254 V
+  a side at tt).
+- `make model-spectrum` (commit f550e82): 2^16 samples at 1 MHz with a Kaiser window, 1 kHz at 0.797
+  Vpp. THD is -191.9 dBc and the largest spur -170.4 dBc at 1297 Hz. This is the numerical and window
+  floor, because the model has no distortion inside its swing and slew limits, so the record shows
+  that the model adds no artefact, and it says nothing about the circuit's distortion.
+- `make model-trim300` (commit 507310e): the FSM and the model with its default DAC, over 300 offsets
+  drawn with seed 300 from a Gaussian of mean -0.78 mV and sigma 1.21 mV (the untrimmed offsets of the
+  trim bench's 40 samples at tt). All 300 searches end with trim_done, the codes run from 59 to 68,
+  and all 300 residuals lie within 1 mV, the worst at 0.568 mV. The residual can exceed half an LSB
+  because the step at the MSB carry, 4 UNIT - 3 LSB, is 0.99 mV in the model's DAC.
+
 ## Layout
 
 lg_core is drawn in one cell by `layout/lg_core.py`, a klayout.db script that `make` runs. It reads
