@@ -463,8 +463,8 @@ and ss_hot and stands in the pending list with the model's 19.19 and 18.59 kHz.
 
 The model was first written with LSB 0.43 mV and SPAN 55 mV, taken from the trimrange bench, whose
 figure covers one half of the range only (code 64 to one end). The model bench measures code 0 to
-code 127 and gives 0.841 mV and 111.5 mV at tt, and the defaults are now those. The same review
-found that the Cf current used the unclipped output rate when the output was clipped at its swing;
+code 127 and gives 0.841 mV and 111.5 mV at tt, and the defaults are now those. Building the bench also
+showed that the Cf current used the unclipped output rate when the output was clipped at its swing;
 it now uses the clipped rate. Small-signal results did not change.
 
 ### Records on the model
