@@ -101,6 +101,8 @@ extracted core, and `make trim300` ran the trim bench over 300 samples on the ex
 | `make check` | the test command: unit tests of the measurement scripts, the FSM smoke test, then `signoff run` on `signoff/launchgain.toml` and on `signoff/launchgain_core.toml` (the drawn core), then the open items |
 | `make crossings` | outside CI: the short benches at the twelve crossings of process, AVDD and temperature, with the passives against the transistors and DVDD opposite AVDD |
 | `make trim300` | outside CI: the trim bench over 300 fixed-seed samples at tt, and its yield |
+| `make logic` | the logic bench: the trim search on the model (48 cases) and the reset test on the RTL and the gate netlist (also the `logic` bench) |
+| `make model-trim300`, `make model-gain-amplitude`, `make model-spectrum` | outside CI, on the model: the trim over 300 fixed-seed offsets, the closed-loop gain against amplitude, and a 2^16-point spectrum |
 | `make trim-powerup RUN=... CODE=... TEMP=... AVDD=... INCM=...` | one trim point of a sample run from zero supplies as a transient |
 | `make flow` | lg_trim_fsm through the kit's OpenROAD-flow-scripts on sky130hd to a routed block (also the `flow` bench) |
 | `make datasheet-sweep` | outside CI: THD against output amplitude at the four corners, for the datasheet |
@@ -144,10 +146,11 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff
 |---|---|
 | analog/ | one leaf block a file; lg_core (generated from its leaves), lg_ota and lg_top are the levels above, included by the benches |
 | layout/ | the klayout.db script that draws lg_core, and the configuration that has Magic extract it |
-| rtl/ | lg_trim_fsm.sv and its make fragment |
-| benches/ | one ngspice deck a figure family, the co-simulation top of the FSM and fuse register |
-| scripts/ | measurement code (THD, the trim search as DC steps, the trim yield), the DAC and core netlist generators, the finger merge of the extraction, the results table, the layout picture |
+| rtl/ | lg_trim_fsm.sv, the real-number model lg_amp_model.sv, and the make fragment of the FSM |
+| benches/ | one ngspice deck a figure family, the co-simulation top of the FSM and fuse register, the logic testbenches (logic/) and the model's closed-loop testbench (model/) |
+| scripts/ | measurement code (THD, the trim search as DC steps, the trim yield, the model bench and its records, the flow's figures), the logic bench, the flow script, the DAC and core netlist generators, the finger merge of the extraction, the results and datasheet tables, the datasheet curves, the layout picture |
+| flow/ | the OpenROAD-flow-scripts configuration, SDC and hooks of lg_trim_fsm |
 | signoff/ | the configurations of the whole circuit and of the drawn core, the copies of the locked limits, and the open items |
 | crossings/ | the configuration of the crossings of the ranges, which adds corners to the whole circuit's |
 | tests/ | tests of the measurement code; tests/cases holds the cases we wrote, tests/faults the planted faults |
-| doc/ | design review and design notes |
+| doc/ | datasheet and its curves (plots/), design review, design notes |
