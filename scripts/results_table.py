@@ -91,10 +91,21 @@ def status(spec, values):
 
 # TABLES
 
+# benches whose figures come from no netlist of the circuit, or from a model of it
+OTHER_SOURCES = {
+    "model": "model, parameters from extracted lg_core",
+    "logic": "RTL and gates in Icarus",
+    "flow": "routed FSM in OpenROAD",
+}
+
+
 def source_text(config, spec, sources):
     """Extracted where the row's bench simulates a drawn cell, since signoff names a run with any
     schematic block in it a schematic run."""
-    drawn = bench_cells(config, spec["figure"].split(".")[0], drawn_cells(config))
+    bench = spec["figure"].split(".")[0]
+    if bench in OTHER_SOURCES:
+        return OTHER_SOURCES[bench]
+    drawn = bench_cells(config, bench, drawn_cells(config))
     if drawn:
         return "extracted " + ", ".join(sorted(drawn))
     return ", ".join(sorted(s for s in sources.get(spec["name"], ()) if s))

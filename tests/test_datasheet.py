@@ -77,3 +77,11 @@ def test_model_table_in_datasheet_units():
 def test_model_table_without_a_figure_fails():
     with pytest.raises(plots.DataError):
         plots.model_table(CASES / "broken" / "spec")
+
+
+def test_model_rows_name_the_model():
+    config = {"spec": [{"name": "model_agreement", "figure": "model.f3db_err_pct", "max": 15, "unit": "%"}],
+              "bench": [{"name": "model", "command": "python3 scripts/model_bench.py", "cell": ["lg_core"]}],
+              "cell": [{"name": "lg_core", "layout": "build/layout/lg_core.gds"}], "corner": []}
+    lines = results_table.datasheet(config, {"model_agreement": [("tt", 0.5), ("ss_cold", 2.5)]}, {})
+    assert lines[2].endswith("| model, parameters from extracted lg_core, 2 corners |")

@@ -65,7 +65,52 @@ The four characterisation corners are tt (0.80 V, 27 C, DVDD 1.80 V), ss_cold (s
 DVDD 1.60 V, passives high), ff_hot (ff, 0.88 V, 70 C, DVDD 1.95 V, passives low) and ss_hot (ss,
 0.72 V, 70 C, DVDD 1.60 V, passives high).
 
-ELECTRICAL
+## Electrical characteristics
+
+The table gives the minimum, typical and maximum of every row of the specification and of our own
+rows, over the four corners, or over the fixed-seed mismatch samples at tt where the row has them.
+Typical is tt without mismatch, or the median of the samples. It was typed out by
+`scripts/results_table.py --datasheet` from `signoff run signoff/launchgain.toml` of RUNCOMMIT. The
+column "from" says what each figure simulates: "extracted lg_core" is the drawn core from Magic's
+extraction with the other blocks as schematics, "schematic" the comparator and level shifter alone,
+and "model" rows run the real-number model with parameters from the extracted core. Rows of the
+logic and the flow run once, in Icarus and in OpenROAD. The closed-loop bandwidth at the slow
+corners is the one open row (see Open items).
+
+ETABLE
+
+## Typical curves
+
+Every curve comes from the same run, except the THD sweep over amplitude, which is `make
+datasheet-sweep` of THDCOMMIT. All are from the extracted lg_core with the other blocks as
+schematics, at the four corners. `scripts/datasheet_plots.py` types them out.
+
+![open-loop and closed-loop response](plots/response.png)
+
+The OTA's open-loop gain is taken with the loop closed for DC, loaded by the feedback network and the
+10 pF loads. The thin curves are the closed-loop gain from the pins (12 dB).
+
+![THD against output amplitude](plots/thd_amplitude.png)
+
+THD at 1 kHz, worst of the input common modes 0.2, 0.4 and 0.6 V, against the differential output
+amplitude. Full scale is 0.8 Vpp.
+
+![output noise density](plots/noise.png)
+
+Differential output noise density from .noise, with the thermal noise of the feedback resistors
+added in the bench because the kit's res_xhigh_po body is silent in .noise.
+
+![closed-loop gain against input common mode](plots/gain_cm.png)
+
+![offset before and after trim](plots/offset_trim.png)
+
+Input offset of the 40 fixed-seed mismatch samples before trim, and after the search at 27 C as
+the worst over supplies (0.72, 0.80 and 0.88 V) and input common modes at 27 C, and at 0 and 70 C.
+
+![start-up](plots/startup.png)
+
+Output common mode and differential output while AVDD ramps in 10 us and DVDD follows 20 us later.
+The output common mode first follows AVDD and settles once the bias and the CMFB have started.
 
 ## Trim procedure
 
