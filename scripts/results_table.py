@@ -159,6 +159,8 @@ def datasheet(config, values, sources):
             about += " (stretch, gates nothing)"
         where = f"{len(numbers)} samples" if any("sample" in where for where, _ in found) else \
             f"{len(numbers)} corner" + ("s" if len(numbers) > 1 else "")
+        if spec["figure"].split(".")[0] in ("logic", "flow"):
+            where = "one run"
         lines.append(f"| {about} | {spec['name']} | {min(numbers):.4g} | {typical} | {max(numbers):.4g} | "
                      f"{limit_text(spec)} | {source_text(config, spec, sources)}, {where} |")
     return lines

@@ -24,16 +24,21 @@ is fused.
 
 ## Results
 
-The figures below are from `signoff run signoff/launchgain.toml` of commit 3874d91 on 2026-12-25,
+The datasheet, `doc/datasheet.md`, gives the electrical characteristics as minimum, typical and
+maximum with the main curves, the trim procedure, the model and the layout.
+
+The figures below are from `signoff run signoff/launchgain.toml` of commit 25cc3ea on 2026-12-25,
 at the corners tt (0.80 V, 27 C), ss_cold (ss, 0.72 V, 0 C), ff_hot (ff, 0.88 V, 70 C) and ss_hot
 (ss, 0.72 V, 70 C, passives high). Rows marked "extracted lg_core" simulate the drawn core from its
 extraction (Magic's capacitance, one device a schematic instance) with the other blocks as
 schematics; rows marked "schematic" simulate the comparator and level shifter, which are not drawn.
-Rows with samples ran fixed-seed mismatch at tt. Every transistor row is met. The rows that are not
-measured belong to the model, the logic bench and the flow, which are not built yet and stand with
-their reasons in `signoff/pending`. The rows after flow_hold_slack are the project's own cases, and
-pm_source_loop is a floor estimate from the overshoot of a step. The table was typed out by
-`scripts/results_table.py` from the run.
+The model rows run the real-number model with parameters that its bench takes from the extracted
+core at each corner. Rows with samples ran fixed-seed mismatch at tt. The logic and flow rows run
+once. Every row of the specification is met. One row of our own is missed: the closed-loop -3 dB
+frequency at the slow corners with the passives high (model_bandwidth_slow), which stands in
+`signoff/pending` with its figures and the attempts made, so the run ends SIGNOFF OPEN. The rows
+after flow_hold_slack are the project's own cases, and pm_source_loop is a floor estimate from the
+overshoot of a step. The table was typed out by `scripts/results_table.py` from the run.
 
 | row | figure | limit | tt | ss_cold | ff_hot | ss_hot | from | status |
 |---|---|---|---|---|---|---|---|---|
@@ -54,12 +59,12 @@ pm_source_loop is a floor estimate from the overshoot of a step. The table was t
 | function_trim_typical | top.offset_after_trim_mv | at most 1 mV | 0.1423 to 0.6083 (5 samples) |  |  |  | extracted lg_core | met |
 | function_gain | top.gain_err_pct | at most 1 % | 0.3405 | 0.4027 | 0.4791 | 0.5578 | extracted lg_core | met |
 | startup | startup.settle_us | at most 500 us | 339.2 | 375.2 | 272.8 | 300.5 | extracted lg_core | met |
-| model_agreement | model.f3db_err_pct | at most 15 % |  |  |  |  |  | not measured |
-| logic_bench | logic.failures | at most 0 |  |  |  |  |  | not measured |
-| logic_reset | logic.unknown_outputs | at most 0 |  |  |  |  |  | not measured |
-| flow_violations | flow.violations | at most 0 |  |  |  |  |  | not measured |
-| flow_setup_slack | flow.setup_slack_ns | at least 0 ns |  |  |  |  |  | not measured |
-| flow_hold_slack | flow.hold_slack_ns | at least 0 ns |  |  |  |  |  | not measured |
+| model_agreement | model.f3db_err_pct | at most 15 % | 0.0126 | 0.8067 | 0.8954 | 2.809 | model, parameters from extracted lg_core | met |
+| logic_bench | logic.failures | at most 0 | 0 |  |  |  | RTL and gates in Icarus | met |
+| logic_reset | logic.unknown_outputs | at most 0 | 0 |  |  |  | RTL and gates in Icarus | met |
+| flow_violations | flow.violations | at most 0 | 0 |  |  |  | routed FSM in OpenROAD | met |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 1.221e+04 |  |  |  | routed FSM in OpenROAD | met |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.1914 |  |  |  | routed FSM in OpenROAD | met |
 | dr10_close_decision | top_dr10.trim_code | at least 64 and at most 64 | 64 |  |  |  | extracted lg_core | met |
 | comparator_decisions | cmp.errors | at most 0 | 0 | 0 | 0 | 0 | schematic | met |
 | comparator_time | cmp.decide_us | at most 30 us | 0.6131 | 4.291 | 0.3745 | 0.7075 | schematic | met |
@@ -74,6 +79,8 @@ pm_source_loop is a floor estimate from the overshoot of a step. The table was t
 | headroom_input | load.vds_input_mv | at least 94 mV | 167 | 124.8 | 151.8 | 165.2 | extracted lg_core | met |
 | output_cm_error | cmsweep.out_cm_error_mv | at most 20 mV | 9.56 | 19.02 | 15.37 | 13.15 | extracted lg_core | met |
 | function_gain_mismatch | top.gain_err_pct | at most 1 % | 0.1183 to 0.4718 (5 samples) |  |  |  | extracted lg_core | met |
+| model_bandwidth | model.f3db_khz | at least 20 kHz | 23.46 |  | 26.96 |  | model, parameters from extracted lg_core | met |
+| model_bandwidth_slow | model.f3db_khz | at least 20 kHz |  | 19.19 |  | 18.59 | model, parameters from extracted lg_core | missed |
 | comparator_decisions_dvdd_high | cmp.errors | at most 0 |  |  |  |  | schematic | met |
 | comparator_time_dvdd_high | cmp.decide_us | at most 30 us |  |  |  |  | schematic | met |
 | comparator_decisions_dvdd_low | cmp.errors | at most 0 |  |  |  |  | schematic | met |
@@ -88,7 +95,8 @@ extraction (at least 55). The layout is 486 x 324 um:
 
 Outside CI, `make crossings` ran the short benches at the twelve crossings of the ranges on the
 extracted core, and `make trim300` ran the trim bench over 300 samples on the extracted core (300 of
-300 within every trimmed-offset limit, worst 0.78 mV at 27 C); both are recorded in
+300 within every trimmed-offset limit, worst 0.78 mV at 27 C). The records on the model (`make
+model-trim300`, `make model-gain-amplitude`, `make model-spectrum`) ran too. All are recorded in
 `doc/design_notes.md`.
 
 ## Commands

@@ -737,3 +737,8 @@ bench, 38 DC points a sample. `make crossings` took 11 min with `-j 3`. On Magic
 device a finger, one sample of the trim search took 6 min 10 s and the stability bench 6 min 23 s
 (layout of commit a818673), which is why the rows run on the merged one. `make trim300` took 67 min
 with `-j 3` on the schematic (segmented DAC).
+
+With the model, logic and flow benches, the whole `signoff run` of commit 25cc3ea took 714 s for the
+rows and 214 s for the three faults with `-j 7`. The model bench takes 3 to 5 min a corner, because
+every point of its open-loop DC sweep needs gmin stepping, the logic bench about 1 min and the flow
+about 2 min.
