@@ -126,8 +126,8 @@ corners is the one open row (see Open items).
 ## Typical curves
 
 Every curve comes from the same run, except the THD sweep over amplitude, which is `make
-datasheet-sweep` of commit d3ec278, on the same circuit. All are from the extracted lg_core with the other blocks as
-schematics, at the four corners. `scripts/datasheet_plots.py` types them out.
+datasheet-sweep` of commit d3ec278, on the same circuit. All are from the extracted lg_core with the
+other blocks as schematics, at the four corners. `scripts/datasheet_plots.py` types them out.
 
 ![open-loop and closed-loop response](plots/response.png)
 
@@ -148,8 +148,9 @@ added in the bench because the kit's res_xhigh_po body is silent in .noise.
 
 ![offset before and after trim](plots/offset_trim.png)
 
-Input offset of the 40 fixed-seed mismatch samples before trim, and after the search at 27 C as
-the worst over supplies (0.72, 0.80 and 0.88 V) and input common modes at 27 C, and at 0 and 70 C.
+Input offset of the 40 fixed-seed mismatch samples at tt, before and after trim. Each point after
+trim is the worst over the supplies 0.72, 0.80 and 0.88 V and the input common modes, at 27 C and,
+separately, the worse of 0 and 70 C.
 
 ![start-up](plots/startup.png)
 
@@ -188,9 +189,9 @@ code rather than truncating.
 ## Trim FSM
 
 lg_trim_fsm is synthesised on sky130_fd_sc_hd and sits on DVDD. test_mode low resets it at once and
-is released through two flops on clk32k. From the edge that ends the reset, trim_done rises on the
-117th rising edge of clk32k: two release flops, one clock each for fb_en and tie_en, seven bits of
-16 clocks and the decision edge. During the three clocks before the first bit the DAC holds code 0,
+is released through two flops on clk32k. After test_mode rises, trim_done rises on the 117th rising
+edge of clk32k: two release flops, one clock each for fb_en and tie_en, seven bits of 16 clocks and
+the decision edge. During the three clocks before the first bit the DAC holds code 0,
 which the eq pulse of the first bit clears from the OTA.
 
 The logic bench runs lg_trim_fsm with the real-number model of the amplifier in Icarus and checks
