@@ -24,7 +24,8 @@ Rcode1 0 code1 1k
 Rcode0 0 code0 1k
 
 * INPUTS
-* 0.1 V peak differential, so 0.4 V peak at the output; the common mode is stepped in the control block
+* amplitude is each side's peak; 0.05 V gives 0.1 V peak differential, so 0.4 V peak at the output.
+* The datasheet sweep sets it, and the common mode is stepped in the control block.
 .param amplitude=0.05
 Vcommon common 0 dc 0.4
 Vsignal_p source_p common dc 0 sin(0 {amplitude} 1k)
