@@ -96,6 +96,7 @@ datasheet:
 	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/launchgain --thd-sweep build/datasheet/spec/thd --out doc/plots
 	$(PYTHON) scripts/results_table.py --datasheet
 	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/launchgain --model-table
+	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/launchgain --reported
 
 # DIGITAL FLOW
 # the trim FSM through OpenROAD-flow-scripts to a routed block, at its slow and fast Liberty corners

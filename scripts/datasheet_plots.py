@@ -153,6 +153,27 @@ def model_table(spec):
 
 # PLOTS
 
+REPORTED_CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot")
+
+
+def reported_table(spec):
+    """The figures that the specification reports without a limit: the OTA input current at 70 C
+    (cmsweep, each corner) and the input offset before trim (trim, each sample at tt)."""
+    currents = [figures(spec / "cmsweep" / corner / "run.log", ["iin_na"])["iin_na"] for corner in REPORTED_CORNERS]
+    runs = sorted((spec / "trim").glob("tt_sample_*"), key=lambda run: int(run.name.rsplit("_", 1)[1]))
+    if not runs:
+        raise DataError(f"{spec / 'trim'}: no samples")
+    offsets = np.array([figures(run / "command.log", ["offset_before_mv"])["offset_before_mv"] for run in runs])
+    lines = ["| figure | " + " | ".join(REPORTED_CORNERS) + " | unit |", "|---" * (len(REPORTED_CORNERS) + 2) + "|",
+             "| OTA input current at 70 C, largest over input common modes 0.2 to 0.6 V | "
+             + " | ".join(f"{value:.4g}" for value in currents) + " | nA |",
+             "",
+             "| figure | samples | mean | sigma | largest magnitude | unit |", "|---" * 6 + "|",
+             f"| input offset before trim at 27 C | {len(offsets)} | {offsets.mean():.3g} | {offsets.std(ddof=1) if len(offsets) > 1 else 0.0:.3g} | "
+             f"{np.abs(offsets).max():.3g} | mV |"]
+    return lines
+
+
 def new_axes(plt, rows=1):
     figure, axes = plt.subplots(rows, 1, figsize=(SIZE[0], SIZE[1] * (1.5 if rows > 1 else 1)), sharex=True)
     return figure, axes
@@ -285,7 +306,16 @@ def main(argv=None):
     parser.add_argument("--thd-sweep", default="build/datasheet/spec/thd", help="run folders of the THD sweep")
     parser.add_argument("--out", default="doc/plots")
     parser.add_argument("--model-table", action="store_true", help="print the model's parameters and make no plot")
+    parser.add_argument("--reported", action="store_true", help="print the reported figures and make no plot")
     args = parser.parse_args(argv)
+
+    if args.reported:
+        try:
+            print("\n".join(reported_table(Path(args.run) / "spec")))
+        except DataError as error:
+            print(f"datasheet_plots: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     if args.model_table:
         try:

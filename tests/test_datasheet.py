@@ -85,3 +85,19 @@ def test_model_rows_name_the_model():
               "cell": [{"name": "lg_core", "layout": "build/layout/lg_core.gds"}], "corner": []}
     lines = results_table.datasheet(config, {"model_agreement": [("tt", 0.5), ("ss_cold", 2.5)]}, {})
     assert lines[2].endswith("| model, parameters from extracted lg_core, 2 corners |")
+
+
+# REPORTED FIGURES
+
+def test_reported_figures_by_corner_and_sample():
+    lines = plots.reported_table(CASES / "spec")
+    assert "| 3.5 | 6.5 | 9.5 | 12.5 | nA |" in lines[2]
+    # offsets -4, 2 and 8 mV: mean 2, sample sigma 6, largest magnitude 8
+    assert lines[-1] == "| input offset before trim at 27 C | 3 | 2 | 6 | 8 | mV |"
+
+
+def test_reported_figures_missing_or_garbled_fail():
+    with pytest.raises(plots.DataError):
+        plots.reported_table(CASES / "broken" / "spec")
+    with pytest.raises(plots.DataError, match="no such file"):
+        plots.reported_table(CASES / "absent" / "spec")
