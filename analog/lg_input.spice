@@ -1,4 +1,4 @@
-.subckt lg_input avdd vss vbn vbp vinp vinn eq o1p o1n vcmfb
+.subckt lg_input avdd vss vbn vbp vinp vinn eq o1p o1n vcmfb vs vs_return
 
 * INPUT PAIR
 * bulk-driven, each in its own isolated p-well that is the input; W/L 100 keeps vg 0.2 V below AVDD,
@@ -37,10 +37,13 @@ Xmeq o1p eq o1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4
 Xmsf vs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=38 l=4 nf=9 as=6.12 ad=6.12 ps=45.12 pd=45.12 ; 0.95 uA at its VDS
 Xmst vt vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 ; 0.2 uA sense tail
 * sense pair: o1 common mode against vs + 0.17 V
+* The vs-side drains come out as vs_return, joined to vs in lg_ota, so that the loop can be broken
+* there. Every path of the loop ends in this one current, and the drains' impedance is far above that
+* of vs, so the break leaves both sides' loading as it is.
 Xma1 avdd o1p vt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; W/L 4, 0.1 uA each half
 Xma2 avdd o1n vt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; matches Xma1
-Xmb1 vs vsh vt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; matches Xma1
-Xmb2 vs vsh vt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; matches Xma1
+Xmb1 vs_return vsh vt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; matches Xma1
+Xmb2 vs_return vsh vt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; matches Xma1
 * 0.17 V shift: 50 nA through 3.4 MOhm (7.38 kOhm/um body, 112 Ohm heads). 0.12 V left the inputs
 * at 0.09 V of VDS once the sense pair settled, where their gds (0.42 uS) took most of A1.
 Xmpsh vsh vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=64 l=16 nf=32 as=9.86 ad=9.28 ps=77.86 pd=73.28 ; 32 bias fingers, 50 nA

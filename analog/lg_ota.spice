@@ -1,5 +1,5 @@
 .subckt lg_ota avdd vss dvdd iref vinp vinn eq code0 code1 code2 code3 code4 code5 code6 tie_en vcm outp outn
-Xcore avdd vss vbn vbp vinp vinn eq vcm o1p o1n outp outn vcmfb vcmfb lg_core
+Xcore avdd vss vbn vbp vinp vinn eq vcm o1p o1n outp outn vcmfb vcmfb vs vs lg_core
 Xpwells avdd vinp vinn outp outn vcm lg_pwells
 Xbias avdd vss iref vbn vbp lg_bias
 Xvcm avdd vss vcm lg_vcm

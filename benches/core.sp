@@ -35,10 +35,12 @@ Cload_n outn 0 10p
 xcomparator avdd 0 cmp_clk outp outn q qb lg_comparator
 
 * LOOP BREAK
-* As in the stability bench: the injection sits between the loaded outputs and the feedback
-* network, whose impedance is far above that of the outputs near crossover.
-Vinject_p feedback_p outp dc 0 ac 0.5
-Vinject_n feedback_n outn dc 0 ac -0.5
+* As in the stability bench: a 0 V source between the loaded outputs and the feedback network, and
+* a current source into the outputs, each turned on for its own AC run.
+Vinject_p feedback_p outp dc 0 ac 0
+Vinject_n feedback_n outn dc 0 ac 0
+Iinject_p 0 outp dc 0 ac 0
+Iinject_n 0 outn dc 0 ac 0
 
 .nodeset v(outp)=0.4 v(outn)=0.4 v(vcm)=0.4 v(vinp)=0.4 v(vinn)=0.4 v(xota.o1p)={vdd-0.3} v(xota.o1n)={vdd-0.3}
 + v(xota.vcmfb)={vdd-0.25}
@@ -54,10 +56,11 @@ Vinject_n feedback_n outn dc 0 ac -0.5
 .control
 set num_threads=1
 option noinit
-save avdd outp outn vcm xota.o1p xota.o1n feedback_p feedback_n
+save avdd outp outn vcm xota.o1p xota.o1n feedback_p feedback_n vinject_p#branch vinject_n#branch
 
 let pm_dm_worst = 360
 let op_failures = 0
+let loop_failures = 0
 let index = 0
 
 foreach common_mode 0.2 0.4 0.6
@@ -78,21 +81,58 @@ foreach common_mode 0.2 0.4 0.6
     let op_failures = op_failures + 1
   end
 
-  * DIFFERENTIAL LOOP
-  ac dec 40 10 100meg
-  let loop = -v(outp,outn) / v(feedback_p,feedback_n)
+  * VOLTAGE INJECTION
+  alter @vinject_p[acmag] = 0.5
+  alter @vinject_n[acmag] = -0.5
+  ac dec 40 1 100meg
+  let tv = -v(outp,outn) / v(feedback_p,feedback_n)
+  set first = $curplot
+  alter @vinject_p[acmag] = 0
+  alter @vinject_n[acmag] = 0
+
+  * CURRENT INJECTION
+  * Of the unit current into the outputs, -i(V) flows on into the feedback network, and Ti is the
+  * rest over that part.
+  alter @iinject_p[acmag] = 0.5
+  alter @iinject_n[acmag] = -0.5
+  ac dec 40 1 100meg
+  let load_current = i(vinject_n) - i(vinject_p)
+  let ti = (1 - load_current) / load_current
+  alter @iinject_p[acmag] = 0
+  alter @iinject_n[acmag] = 0
+
+  * COMBINATION
+  let tv = {$first}.tv
+  let loop = (tv*ti - 1) / (tv + ti + 2)
+  destroy $first
   let loop_db = db(loop)
   let loop_phase = 180/pi*cph(loop)
-  meas ac dm_crossing_$&index when loop_db=0 fall=1 > /dev/null
-  meas ac dm_phase_$&index find loop_phase when loop_db=0 fall=1 > /dev/null
-  let crossing = dm_crossing_$&index
-  let pm = 180 + dm_phase_$&index
-  echo "  differential loop crosses at $&crossing Hz, phase margin $&pm deg"
-  let pm_dm_worst = min(pm_dm_worst, pm)
+
+  * UNITY CROSSING
+  * This ngspice has no sum(), so the crossings are counted from the mean of the changes. The margin is
+  * read only where |T| falls through 0 dB exactly once, so that every meas below finds its point.
+  let points = length(loop_db)
+  let above = loop_db gt 0
+  let crossings = floor(mean(abs(above[1,points-1] - above[0,points-2])) * (points - 1) + 0.5)
+  if (crossings = 1) & (above[0] = 1)
+    meas ac dm_crossing_$&index when loop_db=0 fall=1 > /dev/null
+    meas ac dm_phase_$&index find loop_phase when loop_db=0 fall=1 > /dev/null
+    let crossing = dm_crossing_$&index
+    let pm = 180 + dm_phase_$&index
+    echo "  differential loop crosses at $&crossing Hz, phase margin $&pm deg"
+    let pm_dm_worst = min(pm_dm_worst, pm)
+  else
+    echo "  differential loop: |T| crosses 0 dB $&crossings times, no phase margin"
+    let loop_failures = loop_failures + 1
+  end
 end
 
 if op_failures = 0
-  echo "pm_dm_deg = $&pm_dm_worst"
+  if loop_failures = 0
+    echo "pm_dm_deg = $&pm_dm_worst"
+  else
+    echo "error: differential loop without a single falling unity crossing at $&loop_failures common modes"
+  end
 else
   echo "error: operating point outside its window at $&op_failures common modes, no figure printed"
 end

@@ -30,7 +30,7 @@ Rsource_n source_n inn 1k
 * AMPLIFIER
 * Wired as lg_ota. The core sits at the top of the deck, because signoff renames the inner nets of an
 * extracted cell only below an instance at the top.
-xcore avdd 0 vbn vbp vinp vinn eq vcm o1p o1n outp outn vcmfb vcmfb lg_core
+xcore avdd 0 vbn vbp vinp vinn eq vcm o1p o1n outp outn vcmfb vcmfb vs vs lg_core
 xpwells avdd vinp vinn outp outn vcm lg_pwells
 xbias avdd 0 iref vbn vbp lg_bias
 xvcm avdd 0 vcm lg_vcm
@@ -50,7 +50,7 @@ xcomparator avdd 0 cmp_clk outp outn q qb lg_comparator
 * own conductance to the common mode only.
 Chold_p vinp 0 1
 Chold_n vinn 0 1
-Chold_vs xcore.xinput.vs 0 1
+Chold_vs vs 0 1
 Chold_cmfb vcmfb 0 1
 
 * O1 INJECTION
@@ -65,7 +65,7 @@ Iinject_n 0 o1n dc 0 ac 0
 
 .control
 set num_threads=1
-save avdd source_p outp outn vcm o1p o1n xcore.xinput.vs
+save avdd source_p outp outn vcm o1p o1n vs
 
 * Vectors made before the first analysis stay visible from every later plot.
 let op_failures = 0
@@ -90,8 +90,8 @@ end
 * The merged extraction names each device after its schematic instance, with the hierarchy joined by
 * underscores, and signoff renames the inner net below the same way, so the net's name tells which
 * netlist runs.
-set probe = xcore.xinput.vs
-strcmp schematic_run "$probe" "xcore.xinput_vs"
+set probe = xcore.xinput.vg
+strcmp schematic_run "$probe" "xcore.xinput_vg"
 if $schematic_run ne 0
   set input = xcore.xinput.x
   set stage2 = xcore.xstage2.x
@@ -159,7 +159,7 @@ if $op_good = 0
   let op_failures = op_failures + 1
 end
 let vsd_bleed_mv = 1e3 * min(v(avdd) - v(o1p), v(avdd) - v(o1n))
-let vds_input_mv = 1e3 * min(v(o1p) - v(xcore.xinput.vs), v(o1n) - v(xcore.xinput.vs))
+let vds_input_mv = 1e3 * min(v(o1p) - v(vs), v(o1n) - v(vs))
 
 if op_failures = 0
   echo "gm_ratio = $gm_ratio"

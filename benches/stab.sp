@@ -1,4 +1,4 @@
-phase margins of the differential, CMFB and source-bias loops
+phase margins of the differential, CMFB and source-bias loops by double injection
 
 * SUPPLIES AND REFERENCE
 Vavdd avdd 0 {vdd}
@@ -21,17 +21,23 @@ Rcode2 low_source code2 1k
 Rcode1 low_source code1 1k
 Rcode0 low_source code0 1k
 
+* BENCH PARAMETERS
+* Defaults for rows without at = {...}. signoff writes a row's values after the deck, where they
+* replace these.
+.param cload=10p rsource=1k
+
 * INPUTS
 Vinp source_p 0 dc 0.4
 Vinn source_n 0 dc 0.4
-Rsource_p source_p inp 1k
-Rsource_n source_n inn 1k
+Rsource_p source_p inp {rsource}
+Rsource_n source_n inn {rsource}
 
 * OTA FROM ITS BLOCKS
-* Wired as lg_ota, except that the CMFB sense diode and the bleed gates, which lg_ota joins, stay
-* apart so that the CMFB loop can be broken. The core sits at the top of the deck, because signoff
-* renames the inner nets of an extracted cell only below an instance at the top.
-xcore avdd 0 vbn vbp vinp vinn eq vcm o1p o1n outp outn vcmfb_cmfb vcmfb_bleed lg_core
+* Wired as lg_ota, except for the two nets that lg_ota joins and this bench breaks: the CMFB sense
+* diode against the bleed gates, and the sense pair's return against vs. The core sits at the top
+* of the deck, because signoff renames the inner nets of an extracted cell only below an instance
+* at the top.
+xcore avdd 0 vbn vbp vinp vinn eq vcm o1p o1n outp outn vcmfb_cmfb vcmfb_bleed vs vs_return lg_core
 xpwells avdd vinp vinn outp outn vcm lg_pwells
 xbias avdd 0 iref vbn vbp lg_bias
 xvcm avdd 0 vcm lg_vcm
@@ -39,21 +45,21 @@ xdac avdd 0 dvdd vbp code0 code1 code2 code3 code4 code5 code6 tie_en o1p o1n lg
 
 * FEEDBACK AND LOADS
 xfeedback inp inn feedback_p feedback_n vinp vinn vcm fb_en tie_en 0 lg_feedback
-Cload_p outp 0 10p
-Cload_n outn 0 10p
+Cload_p outp 0 {cload}
+Cload_n outn 0 {cload}
 xcomparator avdd 0 cmp_clk outp outn q qb lg_comparator
 
 * LOOP BREAKS
-* The differential injection sits between the loaded OTA outputs and the feedback network, whose
-* impedance is far above that of the outputs near crossover. The CMFB injection drives the bleed
-* gates from the low-impedance vcmfb diode. Each source is turned on for its own AC run.
+* Each break has a 0 V source, the load side on its plus node, and a current source into its
+* driving side. Only one of them is turned on in each AC run.
 Vinject_p feedback_p outp dc 0 ac 0
 Vinject_n feedback_n outn dc 0 ac 0
+Iinject_p 0 outp dc 0 ac 0
+Iinject_n 0 outn dc 0 ac 0
 Vinject_cm vcmfb_bleed vcmfb_cmfb dc 0 ac 0
-
-* SOURCE-BIAS LOOP STEP
-* 10 nA into vs, about 1 % of the fixed sink
-Istep 0 xcore.xinput.vs dc 0 pwl(0 0 10u 0 10.01u 10n)
+Iinject_cm 0 vcmfb_cmfb dc 0 ac 0
+Vinject_source vs vs_return dc 0 ac 0
+Iinject_source 0 vs_return dc 0 ac 0
 
 .nodeset v(outp)=0.4 v(outn)=0.4 v(vcm)=0.4 v(vinp)=0.4 v(vinn)=0.4 v(o1p)={vdd-0.3} v(o1n)={vdd-0.3}
 + v(vcmfb_cmfb)={vdd-0.25} v(vcmfb_bleed)={vdd-0.25}
@@ -64,16 +70,19 @@ Istep 0 xcore.xinput.vs dc 0 pwl(0 0 10u 0 10.01u 10n)
 .control
 set num_threads=1
 option noinit
-save avdd outp outn vcm o1p o1n feedback_p feedback_n vcmfb_bleed vcmfb_cmfb xcore.xinput.vs
+save avdd outp outn vcm o1p o1n feedback_p feedback_n vcmfb_bleed vcmfb_cmfb vs vs_return vinject_p#branch vinject_n#branch vinject_cm#branch vinject_source#branch
 
-let pm_dm_worst = 360
-let pm_cm_worst = 360
-let pm_source_worst = 360
+* worst margins and failures: 1 differential, 2 CMFB, 3 source bias
+let pm_worst_1 = 360
+let pm_worst_2 = 360
+let pm_worst_3 = 360
+let loop_failures_1 = 0
+let loop_failures_2 = 0
+let loop_failures_3 = 0
 let op_failures = 0
 let index = 0
 
 foreach common_mode 0.2 0.4 0.6
-  let index = index + 1
   alter vinp dc = $common_mode
   alter vinn dc = $common_mode
 
@@ -90,69 +99,126 @@ foreach common_mode 0.2 0.4 0.6
     let op_failures = op_failures + 1
   end
 
-  * DIFFERENTIAL LOOP
-  alter @vinject_p[acmag] = 0.5
-  alter @vinject_n[acmag] = -0.5
-  alter @vinject_cm[acmag] = 0
-  ac dec 40 10 100meg
-  let loop = -v(outp,outn) / v(feedback_p,feedback_n)
-  let loop_db = db(loop)
-  let loop_phase = 180/pi*cph(loop)
-  meas ac dm_crossing_$&index when loop_db=0 fall=1 > /dev/null
-  meas ac dm_phase_$&index find loop_phase when loop_db=0 fall=1 > /dev/null
-  let crossing = dm_crossing_$&index
-  let pm = 180 + dm_phase_$&index
-  echo "  differential loop crosses at $&crossing Hz, phase margin $&pm deg"
-  let pm_dm_worst = min(pm_dm_worst, pm)
+  foreach loop 1 2 3
+    let index = index + 1
 
-  * CMFB LOOP
-  alter @vinject_p[acmag] = 0
-  alter @vinject_n[acmag] = 0
-  alter @vinject_cm[acmag] = 1
-  ac dec 40 10 100meg
-  let loop = -v(vcmfb_cmfb) / v(vcmfb_bleed)
-  let loop_db = db(loop)
-  let loop_phase = 180/pi*cph(loop)
-  meas ac cm_low_db_$&index find loop_db at=10 > /dev/null
-  meas ac cm_crossing_$&index when loop_db=0 fall=1 > /dev/null
-  meas ac cm_phase_$&index find loop_phase when loop_db=0 fall=1 > /dev/null
-  let low_db = cm_low_db_$&index
-  let crossing = cm_crossing_$&index
-  let pm = 180 + cm_phase_$&index
-  echo "  CMFB loop gain $&low_db dB at 10 Hz, crosses at $&crossing Hz, phase margin $&pm deg"
-  let pm_cm_worst = min(pm_cm_worst, pm)
+    * VOLTAGE INJECTION
+    * Tv is the return over the load side, -v(driver)/v(load).
+    if $loop = 1
+      alter @vinject_p[acmag] = 0.5
+      alter @vinject_n[acmag] = -0.5
+      set name = "differential loop"
+    end
+    if $loop = 2
+      alter @vinject_cm[acmag] = 1
+      set name = "common-mode loop"
+    end
+    if $loop = 3
+      alter @vinject_source[acmag] = 1
+      set name = "source-bias loop"
+    end
+    ac dec 40 1 100meg
+    if $loop = 1
+      let tv = -v(outp,outn) / v(feedback_p,feedback_n)
+    end
+    if $loop = 2
+      let tv = -v(vcmfb_cmfb) / v(vcmfb_bleed)
+    end
+    if $loop = 3
+      let tv = -v(vs_return) / v(vs)
+    end
+    set first = $curplot
 
-  * SOURCE-BIAS LOOP
-  * Estimate from the step at vs: overshoot Mp gives the damping zeta = -ln(Mp)/sqrt(pi^2 + ln(Mp)^2)
-  * of a second-order loop, and the phase margin follows as
-  * atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)). A step with no overshoot (under 1e-4) is
-  * taken at zeta = 1 (76.3 deg), a floor rather than a measurement. The loop is not second order,
-  * because the o1 and output common modes add a slow tail, so the figure is an estimate.
-  tran 0.1u 160u
-  meas tran vs_start_$&index find v(xcore.xinput.vs) at=9.9u > /dev/null
-  meas tran vs_end_$&index find v(xcore.xinput.vs) at=160u > /dev/null
-  meas tran vs_max_$&index max v(xcore.xinput.vs) from=10u to=160u > /dev/null
-  meas tran vs_min_$&index min v(xcore.xinput.vs) from=10u to=160u > /dev/null
-  let rise = vs_end_$&index - vs_start_$&index
-  if rise gt 0
-    let overshoot = (vs_max_$&index - vs_end_$&index) / rise
-  else
-    let overshoot = (vs_end_$&index - vs_min_$&index) / abs(rise)
+    * CURRENT INJECTION
+    * A unit current goes into the driving side with the voltage source at zero. Of it, -i(V) flows
+    * on into the load side, and Ti is the rest over that part.
+    alter @vinject_p[acmag] = 0
+    alter @vinject_n[acmag] = 0
+    alter @vinject_cm[acmag] = 0
+    alter @vinject_source[acmag] = 0
+    if $loop = 1
+      alter @iinject_p[acmag] = 0.5
+      alter @iinject_n[acmag] = -0.5
+    end
+    if $loop = 2
+      alter @iinject_cm[acmag] = 1
+    end
+    if $loop = 3
+      alter @iinject_source[acmag] = 1
+    end
+    ac dec 40 1 100meg
+    if $loop = 1
+      let load_current = i(vinject_n) - i(vinject_p)
+    end
+    if $loop = 2
+      let load_current = -i(vinject_cm)
+    end
+    if $loop = 3
+      let load_current = -i(vinject_source)
+    end
+    alter @iinject_p[acmag] = 0
+    alter @iinject_n[acmag] = 0
+    alter @iinject_cm[acmag] = 0
+    alter @iinject_source[acmag] = 0
+    let ti = (1 - load_current) / load_current
+
+    * COMBINATION
+    let tv = {$first}.tv
+    let loop = (tv*ti - 1) / (tv + ti + 2)
+    destroy $first
+    let loop_db = db(loop)
+    let loop_phase = 180/pi*cph(loop)
+    let tv_db = db(tv)
+    let tv_phase = 180/pi*cph(tv)
+
+    * UNITY CROSSINGS
+    * This ngspice has no sum(), so the crossings are counted from the mean of the changes. The margin is
+    * read only where |T| falls through 0 dB exactly once, so that every meas below finds its point.
+    * The voltage break alone is read at its first fall, for comparison only.
+    let points = length(loop_db)
+    let above = loop_db gt 0
+    let crossings = floor(mean(abs(above[1,points-1] - above[0,points-2])) * (points - 1) + 0.5)
+    let low_db = loop_db[0]
+    if (crossings = 1) & (above[0] = 1)
+      meas ac crossing_$&index when loop_db=0 fall=1 > /dev/null
+      meas ac phase_$&index find loop_phase when loop_db=0 fall=1 > /dev/null
+      let crossing = crossing_$&index
+      let pm = 180 + phase_$&index
+      let tv_above = tv_db gt 0
+      let tv_crossings = floor(mean(abs(tv_above[1,points-1] - tv_above[0,points-2])) * (points - 1) + 0.5)
+      if (tv_crossings ge 1) & (tv_above[0] = 1)
+        meas ac tv_phase_$&index find tv_phase when tv_db=0 fall=1 > /dev/null
+        let pm_voltage = 180 + tv_phase_$&index
+        set voltage_break = "$&pm_voltage deg"
+      else
+        set voltage_break = "no crossing"
+      end
+      echo "  $name: $&low_db dB at 1 Hz, crosses at $&crossing Hz, phase margin $&pm deg (voltage break alone $voltage_break)"
+      let pm_worst_$loop = min(pm_worst_$loop, pm)
+    else
+      echo "  $name: $&low_db dB at 1 Hz, |T| crosses 0 dB $&crossings times, no phase margin"
+      let loop_failures_$loop = loop_failures_$loop + 1
+    end
   end
-  if overshoot gt 1e-4
-    let zeta = -ln(overshoot) / sqrt(pi^2 + ln(overshoot)^2)
-  else
-    let zeta = 1
-  end
-  let pm = 180/pi*atan(2*zeta / sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
-  echo "  source-bias loop: vs step $&rise V, overshoot $&overshoot, phase margin estimate $&pm deg"
-  let pm_source_worst = min(pm_source_worst, pm)
 end
 
+* FIGURES
 if op_failures = 0
-  echo "pm_dm_deg = $&pm_dm_worst"
-  echo "pm_cm_deg = $&pm_cm_worst"
-  echo "pm_source_loop_deg = $&pm_source_worst"
+  if loop_failures_1 = 0
+    echo "pm_dm_deg = $&pm_worst_1"
+  else
+    echo "error: differential loop without a single falling unity crossing at $&loop_failures_1 common modes"
+  end
+  if loop_failures_2 = 0
+    echo "pm_cm_deg = $&pm_worst_2"
+  else
+    echo "error: CMFB loop without a single falling unity crossing at $&loop_failures_2 common modes"
+  end
+  if loop_failures_3 = 0
+    echo "pm_source_loop_deg = $&pm_worst_3"
+  else
+    echo "error: source-bias loop without a single falling unity crossing at $&loop_failures_3 common modes"
+  end
 else
   echo "error: operating point outside its window at $&op_failures common modes, no figures printed"
 end

@@ -8,9 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ("lg_input", "lg_stage2", "lg_cmfb")
 
-PORTS = "avdd vss vbn vbp vinp vinn eq vcm o1p o1n outp outn vcmfb_cmfb vcmfb_bleed"
+PORTS = "avdd vss vbn vbp vinp vinn eq vcm o1p o1n outp outn vcmfb_cmfb vcmfb_bleed vs vs_return"
 INSTANCES = [
-    "Xinput avdd vss vbn vbp vinp vinn eq o1p o1n vcmfb_bleed lg_input",
+    "Xinput avdd vss vbn vbp vinp vinn eq o1p o1n vcmfb_bleed vs vs_return lg_input",
     "Xstage2 avdd vss o1p o1n vbsink eq outp outn lg_stage2",
     "Xcmfb avdd vss vbn vbp outp outn vcm vcmfb_cmfb vbsink lg_cmfb",
 ]

@@ -187,7 +187,7 @@ def common_mode_name(pin_common_mode):
 
 def stage2_devices(netlist_text):
     """Instance paths of the two stage-2 sinks, for the extracted or the schematic core."""
-    if re.search(r"\bxinput_vs\b", netlist_text):
+    if re.search(r"\bxinput_vg\b", netlist_text):
         return [f"m.xota.xcore.xxstage2_xm7{side}.msky130_fd_pr__nfet_01v8" for side in "pn"]
     return [f"m.xota.xcore.xstage2.xm7{side}.msky130_fd_pr__nfet_01v8" for side in "pn"]
 

@@ -43,7 +43,7 @@ Xfeedback inp inn outp outn vinp vinn vcm fb tie 0 lg_feedback
 Cloadp outp 0 10p
 Cloadn outn 0 10p
 .nodeset v(vcm)={half} v(outp)={half} v(outn)={half} v(vinp)={half} v(vinn)={half} v(xota.o1p)={o1} v(xota.o1n)={o1}
-.nodeset v(xota.xcore.{inner}vs)={vs} v(xota.xcore.{inner}vg)={vg} v(xota.vbp)={vbp} v(xota.vbn)=0.4 v(xota.vcmfb)={cmfb}
+.nodeset v(xota.vs)={vs} v(xota.xcore.{inner}vg)={vg} v(xota.vbp)={vbp} v(xota.vbn)=0.4 v(xota.vcmfb)={cmfb}
 
 .control
 set num_threads=1
@@ -252,8 +252,8 @@ def main():
         return 2
 
     root = Path(__file__).resolve().parent.parent
-    # An extracted core is flat, with xinput/vs named xinput_vs.
-    inner = "xinput_" if re.search(r"\bxinput_vs\b", Path(netlist).read_text()) else "xinput."
+    # An extracted core is flat, with xinput/vg named xinput_vg.
+    inner = "xinput_" if re.search(r"\bxinput_vg\b", Path(netlist).read_text()) else "xinput."
     deck = DECK.format(
         header=header, netlist=netlist, root=root, inner=inner, vdd=vdd, dvdd=dvdd, half=vdd / 2, o1=vdd - 0.32,
         vs=vdd - 0.5, vg=vdd - 0.24, vbp=vdd - 0.36, cmfb=vdd - 0.25,
