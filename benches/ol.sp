@@ -46,7 +46,7 @@ xcomparator avdd 0 cmp_clk outp outn q qb lg_comparator
 
 .control
 set num_threads=1
-save avdd inp inn outp outn vinp vinn vcm xota.o1p xota.o1n
+save avdd source_p source_n inp inn outp outn vinp vinn vcm xota.o1p xota.o1n
 
 * OPERATING POINT CHECK
 * res_xhigh_po can settle in a false state, and a starved stage can park the outputs at a rail.
@@ -68,6 +68,19 @@ let gain_mag_db = db(gain)
 meas ac gain_1hz_db find gain_mag_db at=1 > /dev/null
 meas ac ugf_hz when gain_mag_db=0 fall=1 > /dev/null
 
+* CLOSED-LOOP BANDWIDTH
+* From the sources to the outputs, as the model bench reads the transistors. The meas runs only
+* where the response falls 3 dB below its 1 kHz value somewhere above 1 kHz, so it cannot fail.
+let closed_loop_gain_db = db(v(outp,outn) / v(source_p,source_n))
+meas ac closed_loop_1khz_db find closed_loop_gain_db at=1e3 > /dev/null
+let band_edge_db = closed_loop_1khz_db - 20*log10(sqrt(2))
+let beyond_edge = (closed_loop_gain_db lt band_edge_db) & (real(frequency) gt 1e3)
+let f3db_found = vecmax(beyond_edge)
+set f3db_found = $&f3db_found
+if $f3db_found
+  meas ac f3db_hz when closed_loop_gain_db=band_edge_db fall=1 from=1e3 > /dev/null
+end
+
 * RESPONSE FOR THE DATASHEET
 let gain_phase_deg = 180 / pi * cph(gain)
 let closed_loop_db = db(v(outp,outn) / v(inp,inn))
@@ -79,6 +92,12 @@ if $op_good
   let ugf_khz = ugf_hz / 1e3
   echo "gain_db = $&gain_1hz_db"
   echo "ugf_khz = $&ugf_khz"
+  if $f3db_found
+    let f3db_khz = f3db_hz / 1e3
+    echo "f3db_khz = $&f3db_khz"
+  else
+    echo "no f3db_khz: the closed-loop response stays within 3 dB of its 1 kHz value up to 100 MHz"
+  end
 else
   echo "error: operating point outside its window, no figures printed"
 end
