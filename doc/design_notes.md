@@ -102,6 +102,13 @@ code 64 (`signoff sim signoff/launchgain.toml top_dr10 --corner tt --samples 0`)
   in bench-side B sources.
 - Control lines take no `.param` values, so times in the whole-circuit bench's measurements are
   typed beside the parameters they follow.
+- This ngspice has no `sum()` and no one-argument `max()`. The stability bench counts unity
+  crossings from `mean()`, and the open-loop bench uses `vecmax()`.
+- signoff takes an echoed line that starts with `error:` as a failed run and keeps none of that
+  run's figures, so a loop of the stability bench without a margin voids the other two loops'
+  figures at that corner as well.
+- A run deck copied out of a signoff folder must have signoff's `.spiceinit` (`ngbehavior=hsa`)
+  beside it. Without it, the source-bias loop read 8.5 dB at 1 Hz at tt instead of 6.6 dB.
 
 ### Open-loop gain, r and THD when hot: the common-mode loop moved to the bleeds
 
@@ -493,8 +500,9 @@ it runs, and places devices by instance name in the band table at its top, so a 
 edit and a new device needs one entry. The schematic that LVS and the benches read,
 `analog/lg_core.spice`, is typed out from the same leaves by `scripts/gen_core.py`. The sense diode
 with its well (`vcmfb_cmfb`) and the bleed gates with their well (`vcmfb_bleed`) are separate ports,
-which `lg_ota` joins, so that the stability bench can break the CMFB loop between them. The stage-2
-sink bias `vbsink` stays inside the core.
+which `lg_ota` joins, so that the stability bench can break the CMFB loop between them. In the same
+way `vs` and the drains of the sense pair's vs half (`vs_return`) are separate ports for the
+source-bias loop. The stage-2 sink bias `vbsink` stays inside the core.
 
 The cell is 486 x 324 um. `make picture` renders it, without met2, to `doc/lg_core_layout.png`:
 
@@ -674,6 +682,96 @@ The window is narrowest at the two ends of the same axis. Fast and hot, the blee
 195 mV against 150. Slow and hot, AVDD - o1 is 316 to 318 mV, and the stage-2 junction passes 2.9 to
 3.0 nA into o1, which brings r to 0.636 against 0.6. A smaller stage-2 source area or a smaller
 load VSG would widen it.
+
+## Loop stability
+
+The stability bench (`benches/stab.sp`) measures the differential, CMFB and source-bias loops by
+double injection. Each loop is broken at one wire. A 0 V source sits in the wire, with the load side
+on its plus node, and a current source feeds the driving side. The core is placed in the bench
+itself, so the two nets that `lg_ota` joins for each of the CMFB and source-bias loops are reached
+as ports.
+
+| loop | driving side | load side |
+|---|---|---|
+| differential | OTA outputs with their loads | feedback network |
+| CMFB | sense diode `vcmfb_cmfb` | bleed gates `vcmfb_bleed` |
+| source bias | drains of the sense pair's vs half `vs_return` | `vs` |
+
+The source-bias loop is broken at the return of the sense pair, because every path of that loop
+ends in this one drain current, and the drains' impedance is far above that of `vs`. The gates on
+`vsh` were the other candidate, but there the driving side is the 3.4 MOhm shift resistor.
+
+Two AC runs are made for each loop and common mode. The first drives the voltage source, which
+gives Tv = -v(driving side)/v(load side). The second feeds a unit current into the driving side with
+the voltage source at zero. The part that flows into the load side, i_load, is read from the source,
+and Ti = (1 - i_load)/i_load. The loop gain is then T = (Tv Ti - 1)/(Tv + Ti + 2) at each frequency.
+A margin is read only where |T| falls through 0 dB exactly once between 1 Hz and 100 MHz. A loop
+without such a crossing prints an `error:` line instead of its figure. The figure is the lowest
+margin over input common modes of 0.2, 0.4 and 0.6 V. The core bench (`benches/core.sp`) reads the
+differential loop of `lg_ota` in the same way.
+
+We checked the signs in three ways on the extracted core (commit b6b4e6d):
+
+- The differential margin agrees with the voltage break alone within 0.91 deg at every corner and
+  common mode, as it should where the outputs drive the high-impedance feedback network.
+- The CMFB margins are 49.2, 54.3, 46.9 and 49.3 deg at tt, ss_cold, ff_hot and ss_hot, where the
+  voltage break read 59.2, 63.5, 58.1 and 59.8 deg. The voltage break misses the pole of the sense
+  diode (about 170 kOhm) driving the bleed gates.
+- The source-bias loop was broken a second time, at the gates of mb1 and mb2, where the gate load
+  makes the voltage break alone exact, in copies of the tt and ff_hot run decks. At ff_hot that break
+  gives -3.71, -0.78 and 1.49 dB at 1 Hz against -3.83, -0.88 and 1.40 dB at `vs_return`, and at
+  tt, 0.4 V, a margin of 120.6 deg against 119.9 deg.
+
+The figures below are from `signoff sim signoff/launchgain.toml stab --corner
+tt,ss_cold,ff_hot,ss_hot --samples 0` and the same command with `--at cload=20p --at rsource=10k`,
+at commit b6b4e6d on the extracted core. The bench parameters `cload` (10 pF a side) and `rsource`
+(1 kOhm an input) have their defaults in a `.param` line of the deck, and signoff writes the values
+of `--at` or of a row's `at` after the deck, where they replace them.
+
+| loads, source | figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|---|
+| 10 pF, 1 kOhm | pm_dm_deg | 63.51 | 66.19 | 62.23 | 69.82 |
+| 10 pF, 1 kOhm | pm_cm_deg | 49.21 | 54.27 | 46.90 | 49.27 |
+| 10 pF, 1 kOhm | pm_source_loop_deg | 119.88 | 132.69 | none | none |
+| 20 pF, 10 kOhm | pm_dm_deg | 56.85 | 60.25 | 55.31 | 64.08 |
+| 20 pF, 10 kOhm | pm_cm_deg | 43.15 | 49.71 | 40.78 | 43.89 |
+| 20 pF, 10 kOhm | pm_source_loop_deg | 119.77 | 132.71 | none | none |
+
+At ff_hot and ss_hot the figures of the first two loops are from the run log, because signoff keeps
+no figure of a run with an `error:` line. The core bench gives the same differential figures as the
+stability bench, 63.51, 66.19, 62.23 and 69.82 deg (`signoff sim signoff/launchgain_core.toml core
+--corner tt,ss_cold,ff_hot,ss_hot --samples 0`, commit b6b4e6d). The open-loop bench now also prints
+the transistors' closed-loop -3 dB frequency (sources to outputs, against the 1 kHz value): 23.42,
+19.26, 26.83 and 17.94 kHz (`signoff sim signoff/launchgain.toml ol --corner
+tt,ss_cold,ff_hot,ss_hot --samples 0`, commit 1f374bd).
+
+The source-bias loop is weak. Its gain at 1 Hz is between -3.8 and 7.2 dB over the four corners and
+the twelve crossings, and it lies under 0 dB at ff_hot (0.2 and 0.4 V input common mode) and at
+ss_hot (0.6 V), where the loop has no unity crossing and the row `pm_source_loop` fails. Where it
+crosses, the margin is at least 118 deg. The step of the old bench never overshot, so that bench
+printed its floor of 76.35 deg at every corner.
+
+At the twelve crossings of the ranges (`signoff sim crossings/crossings.toml stab --corner ...
+--samples 0`, commit b6b4e6d, extracted core) the figures are these:
+
+| corner | pm_dm_deg | pm_cm_deg | pm_source_loop_deg |
+|---|---|---|---|
+| tt_072_0c | 62.21 | 50.18 | 120.84 |
+| tt_072_70c | 65.55 | 47.96 | 124.71 |
+| tt_088_0c | 64.27 | 50.41 | 118.37 |
+| tt_088_70c | 65.28 | 48.64 | 122.92 |
+| ss_072_0c | 56.72 (log) | 52.43 (log) | none |
+| ss_072_70c | 60.49 | 45.58 | 124.53 |
+| ss_088_0c | 58.06 | 48.65 | 120.63 |
+| ss_088_70c | 60.28 | 46.61 | 121.66 |
+| ff_072_0c | 67.49 | 51.39 | 121.20 |
+| ff_072_70c | 70.64 | 50.67 | 135.75 |
+| ff_088_0c | 69.66 | 52.52 | 119.36 |
+| ff_088_70c | 70.37 | 51.12 | 132.42 |
+
+At ss, 0.72 V, 0 C the source-bias loop gain is -2.8, -1.5 and -0.6 dB at 1 Hz, and at ss, 0.72 V,
+70 C it is only 0.1 dB at 0.6 V. The lowest CMFB margin of the crossings, 45.6 deg, is 0.6 deg above
+the specification's 45 deg.
 
 ## Crossings of the ranges
 
