@@ -179,6 +179,7 @@ foreach common_mode 0.2 0.4 0.6
     let above = loop_db gt 0
     let crossings = floor(mean(abs(above[1,points-1] - above[0,points-2])) * (points - 1) + 0.5)
     let low_db = loop_db[0]
+    let peak_db = vecmax(loop_db)
     if (crossings = 1) & (above[0] = 1)
       meas ac crossing_$&index when loop_db=0 fall=1 > /dev/null
       meas ac phase_$&index find loop_phase when loop_db=0 fall=1 > /dev/null
@@ -193,10 +194,10 @@ foreach common_mode 0.2 0.4 0.6
       else
         set voltage_break = "no crossing"
       end
-      echo "  $name: $&low_db dB at 1 Hz, crosses at $&crossing Hz, phase margin $&pm deg (voltage break alone $voltage_break)"
+      echo "  $name: $&low_db dB at 1 Hz, |T| at most $&peak_db dB, crosses at $&crossing Hz, phase margin $&pm deg (voltage break alone $voltage_break)"
       let pm_worst_$loop = min(pm_worst_$loop, pm)
     else
-      echo "  $name: $&low_db dB at 1 Hz, |T| crosses 0 dB $&crossings times, no phase margin"
+      echo "  $name: $&low_db dB at 1 Hz, |T| at most $&peak_db dB, crosses 0 dB $&crossings times, no phase margin"
       let loop_failures_$loop = loop_failures_$loop + 1
     end
   end
