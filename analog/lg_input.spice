@@ -49,6 +49,7 @@ Xmb2 vs_return vsh vt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps
 Xmpsh vsh vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=64 l=16 nf=32 as=9.86 ad=9.28 ps=77.86 pd=73.28 ; 32 bias fingers, 50 nA
 XRsh1 vsh nsh vss sky130_fd_pr__res_xhigh_po_0p35 l=230.5
 XRsh2 nsh vs vss sky130_fd_pr__res_xhigh_po_0p35 l=230.5
+XCvsh vsh vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; with Rsh a lag near 5 kHz, below the CMFB crossing
 * sets the loop's dominant pole on vs
 XCvs vs vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends
