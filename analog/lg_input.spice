@@ -32,15 +32,15 @@ Xmbn o1n vcmfb avdd vcmfb sky130_fd_pr__pfet_01v8_lvt w=368 l=8 nf=92 as=53.36 a
 Xmeq o1p eq o1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; DVDD gate, minimum
 
 * SOURCE BIAS LOOP
-* The fixed sink takes the input, replica and shift currents (1.04 uA) less 0.29 uA, which the vs half
+* The fixed sink takes the input, replica and shift currents (1.04 uA) less 0.19 uA, which the vs half
 * of the sense pair carries, so the pair sits near balance and o1 - vs stays near the shift.
-Xmsf vs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=4 nf=7 as=4.97 ad=4.97 ps=36.6 pd=36.6 ; 0.75 uA at its VDS
-Xmst vt vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 nf=6 as=4.64 ad=3.48 ps=34.32 pd=25.74 ; 0.6 uA sense tail, three times the sense pair's gm
+Xmsf vs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=34 l=4 nf=8 as=6.16 ad=4.93 ps=45.4 pd=36.32 ; 0.85 uA at its VDS
+Xmst vt vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 ; 0.4 uA sense tail, twice the sense pair's gm
 * sense pair: o1 common mode against vs + 0.17 V
 * The vs-side drains come out as vs_return, joined to vs in lg_ota, so that the loop can be broken
 * there. Every path of the loop ends in this one current, and the drains' impedance is far above that
 * of vs, so the break leaves both sides' loading as it is.
-Xma1 avdd o1p vt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; W/L 4, 0.3 uA each half
+Xma1 avdd o1p vt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; W/L 4, 0.2 uA each half
 Xma2 avdd o1n vt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; matches Xma1
 Xmb1 vs_return vsh vt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; matches Xma1
 Xmb2 vs_return vsh vt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; matches Xma1
