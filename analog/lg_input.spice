@@ -40,16 +40,16 @@ Xmst vt vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=4 as=3.48 ad=2.32 ps
 * The vs-side drains come out as vs_return, joined to vs in lg_ota, so that the loop can be broken
 * there. Every path of the loop ends in this one current, and the drains' impedance is far above that
 * of vs, so the break leaves both sides' loading as it is.
-Xma1 avdd o1p vt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; W/L 4, 0.2 uA each half
-Xma2 avdd o1n vt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; matches Xma1
-Xmb1 vs_return vsh vt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; matches Xma1
-Xmb2 vs_return vsh vt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; matches Xma1
+Xma1 avdd o1p vt vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 as=6.96 ad=4.64 ps=49.74 pd=33.16 ; W/L 16, 0.2 uA each half, VGS low enough for the tail at 0.72 V and 0 C
+Xma2 avdd o1n vt vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 as=6.96 ad=4.64 ps=49.74 pd=33.16 ; matches Xma1
+Xmb1 vs_return vsh vt vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 as=6.96 ad=4.64 ps=49.74 pd=33.16 ; matches Xma1
+Xmb2 vs_return vsh vt vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 as=6.96 ad=4.64 ps=49.74 pd=33.16 ; matches Xma1
 * 0.17 V shift: 50 nA through 3.4 MOhm (7.38 kOhm/um body, 112 Ohm heads). 0.12 V left the inputs
 * at 0.09 V of VDS once the sense pair settled, where their gds (0.42 uS) took most of A1.
 Xmpsh vsh vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=64 l=16 nf=32 as=9.86 ad=9.28 ps=77.86 pd=73.28 ; 32 bias fingers, 50 nA
 XRsh1 vsh nsh vss sky130_fd_pr__res_xhigh_po_0p35 l=230.5
 XRsh2 nsh vs vss sky130_fd_pr__res_xhigh_po_0p35 l=230.5
-XCvsh vsh vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; with Rsh a lag near 5 kHz, below the CMFB crossing
-* sets the loop's dominant pole on vs
+XCvsh vsh vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; with Rsh a lag near 15 kHz, to keep the loop off the CMFB crossing
+* small beside the inputs' source capacitance (tens of pF), which sets the pole on vs
 XCvs vs vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends
