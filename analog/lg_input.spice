@@ -40,7 +40,7 @@ Xmst vt vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=4 as=3.48 ad=2.32 ps
 * The vs-side drains come out as vs_return, joined to vs in lg_ota, so that the loop can be broken
 * there. Every path of the loop ends in this one current, and the drains' impedance is far above that
 * of vs, so the break leaves both sides' loading as it is.
-Xma1 avdd o1p vt vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 as=6.96 ad=4.64 ps=49.74 pd=33.16 ; W/L 16, 0.2 uA each half, VGS low enough for the tail at 0.72 V and 0 C
+Xma1 avdd o1p vt vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 as=6.96 ad=4.64 ps=49.74 pd=33.16 ; W/L 16 at 0.2 uA a half, so that mb still sinks its share when o1 is low (0.72 V, 0 C)
 Xma2 avdd o1n vt vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 as=6.96 ad=4.64 ps=49.74 pd=33.16 ; matches Xma1
 Xmb1 vs_return vsh vt vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 as=6.96 ad=4.64 ps=49.74 pd=33.16 ; matches Xma1
 Xmb2 vs_return vsh vt vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 as=6.96 ad=4.64 ps=49.74 pd=33.16 ; matches Xma1

@@ -109,6 +109,9 @@ code 64 (`signoff sim signoff/launchgain.toml top_dr10 --corner tt --samples 0`)
   figures at that corner as well.
 - A run deck copied out of a signoff folder must have signoff's `.spiceinit` (`ngbehavior=hsa`)
   beside it. Without it, the source-bias loop read 8.5 dB at 1 Hz at tt instead of 6.6 dB.
+- `cph` unwraps the phase over the sweep and can end a whole turn high. The stability bench read a
+  CMFB margin of 36 deg as 396 deg and printed 360 as the lowest margin. The margin is now taken
+  back into -180 to 180 deg before the lowest is kept.
 
 ### Open-loop gain, r and THD when hot: the common-mode loop moved to the bleeds
 
@@ -706,8 +709,12 @@ gives Tv = -v(driving side)/v(load side). The second feeds a unit current into t
 the voltage source at zero. The part that flows into the load side, i_load, is read from the source,
 and Ti = (1 - i_load)/i_load. The loop gain is then T = (Tv Ti - 1)/(Tv + Ti + 2) at each frequency.
 A margin is read only where |T| falls through 0 dB exactly once between 1 Hz and 100 MHz. A loop
-without such a crossing prints an `error:` line instead of its figure. The figure is the lowest
-margin over input common modes of 0.2, 0.4 and 0.6 V. The core bench (`benches/core.sp`) reads the
+without such a crossing prints a `no figure:` line in place of its figure, and the other loops'
+figures stand. Every loop's line in the log gives |T| at 1 Hz and its largest |T| over frequency, so
+a loop that never crosses shows how far under 0 dB it stays. The margin is taken back into -180 to
+180 deg before the lowest is kept, because `cph` can leave the phase a whole turn high. Before that
+fix a CMFB margin of 36 deg was read as 396 deg and the figure printed was 360. The figure is the
+lowest margin over input common modes of 0.2, 0.4 and 0.6 V. The core bench (`benches/core.sp`) reads the
 differential loop of `lg_ota` in the same way.
 
 We checked the signs in three ways on the extracted core (commit b6b4e6d):
@@ -750,6 +757,7 @@ the twelve crossings, and it lies under 0 dB at ff_hot (0.2 and 0.4 V input comm
 ss_hot (0.6 V), where the loop has no unity crossing and the row `pm_source_loop` fails. Where it
 crosses, the margin is at least 118 deg. The step of the old bench never overshot, so that bench
 printed its floor of 76.35 deg at every corner.
+The loop was changed afterwards (see "The source-bias loop" below).
 
 At the twelve crossings of the ranges (`signoff sim crossings/crossings.toml stab --corner ...
 --samples 0`, commit b6b4e6d, extracted core) the figures are these:
@@ -772,6 +780,134 @@ At the twelve crossings of the ranges (`signoff sim crossings/crossings.toml sta
 At ss, 0.72 V, 0 C the source-bias loop gain is -2.8, -1.5 and -0.6 dB at 1 Hz, and at ss, 0.72 V,
 70 C it is only 0.1 dB at 0.6 V. The lowest CMFB margin of the crossings, 45.6 deg, is 0.6 deg above
 the specification's 45 deg.
+
+### The source-bias loop
+
+We took the loop apart in scratch copies of the stab run deck (ff_hot, input common mode 0.4 V,
+schematic, circuit of commit f2f5bec). The `vs_return` side was held at its operating point by a
+large capacitor, a unit AC current went into `vs`, and T was read as the current that mb1 and mb2
+then draw. This reads -0.70 dB at 1 Hz against -0.82 dB from the bench.
+
+- T is the impedance at `vs` (768 kOhm) times the sense pair's transconductance from `vs` to the mb
+  drains (1.2 uS). Held at their gates one path at a time, the local path through Rsh, `vsh` and
+  mb1/mb2 gives -0.65 dB, and the path through the inputs, o1 and ma1/ma2 gives -44.6 dB. The CMFB
+  holds o1 (it moves by 0.6 % of `vs`), so at low frequency the loop is the local path alone.
+- `vs` is not a low-impedance node below a few kHz. The replicas move vg by 1.21 times `vs`, which
+  cancels the inputs' gm and gmb, so only their output conductance and the residue of the
+  cancellation load `vs`. Of the 1.30 uS at `vs`, the two input sources give 0.95 uS, the replicas
+  0.18 uS, the fixed sink 0.16 uS and the shift resistor 0.01 uS. At 0.2 V common mode (circuit of
+  commit 61268ca) the inputs give 1.57 uS and `vs` sees 483 kOhm, which is why ff_hot at 0.2 V is
+  the lowest case. Above about
+  5 kHz the inputs' source capacitance (tens of pF) takes over, and XCvs (0.8 pF) adds little.
+- The sense pair sits in weak inversion, so its gm follows its current. The loop gain rises only with
+  the tail current or with a lower conductance at `vs`, and most of that conductance belongs to the
+  input devices.
+- At ss_cold (ss, 0.72 V, 0 C, input common mode 0.55 V) o1 sits at 0.305 V and the W/L 4 pair
+  needs 0.36 V of VGS. The tail is left with 10 mV of VDS, ma1/ma2 carry 4 nA, and the loop compares
+  `vsh` with ground instead of with o1.
+- A stronger loop reaches the CMFB loop. With the tail tripled, holding `vsh` restored the CMFB
+  margin at tt from 36.5 to 49.6 deg, and holding the ma gates only to 41.8 deg. A stiff `vs` that
+  does not follow o1 at the CMFB crossing (47 kHz) puts a pole-zero pair near that crossing.
+
+The attempts, each run with `signoff sim signoff/launchgain.toml stab --corner
+tt,ss_cold,ff_hot,ss_hot --samples 0 --schematic` and `signoff sim crossings/crossings.toml stab
+--corner ss_072_0c,ff_072_70c --samples 0 --schematic` at its commit, were these:
+
+| commit | change | source loop at 1 Hz | pm_source_loop_deg | pm_cm_deg (tt, ss_cold, ff_hot, ss_hot) | result |
+|---|---|---|---|---|---|
+| d342db8 | tail 0.6 uA, sink 0.75 uA | 3.1 to 15.9 dB, -1.1 dB at ss_072_0c | 109.6 to 119.5 | 36.5, 49.2, 34.1, 37.1 | CMFB margin lost, no crossing at ss_072_0c |
+| 9ce6e55 | as above, 70 x 70 um MIM at `vsh` | as above | 65.8 to 82.3 | 49.3, 63.4, 44.6, 51.8 | ff_hot CMFB under 45 deg, no crossing at ss_072_0c |
+| 61268ca | tail 0.4 uA, sink 0.85 uA, 70 x 70 um at `vsh` | 0.6 to 12.3 dB | 75.7 to 95.0 | 51.7, 61.9, 47.4, 52.8 | headroom_input 93.85 mV at ss_cold |
+
+The third attempt crossed once at all twelve crossings as well (margins 73.2 to 145.2 deg, CMFB at
+least 46.9 deg), but it cost the inputs their VDS at ss_cold, where the tail still collapsed. The
+load bench gave 93.85 mV against 125.18 mV before (limit 94), the DC gain there fell from 64.31 to
+60.74 dB and THD from -75.8 to -71.5 dBc. Its 10 pF at `vsh`, charged by the 50 nA shift current,
+also slowed the o1-high start-up from 79 to 104 us to 125 to 158 us.
+
+The design now in the leaf (commit cc03559) keeps the 0.4 uA tail and the 0.85 uA fixed sink, and
+makes two other changes:
+
+- The sense pair is W/L 16 (W 32 um, L 2 um, four fingers) instead of 4. At ss_cold its mb side
+  then carries the current that the smaller sink leaves at a lower `vsh` (73 nA at 0.348 V of VGS),
+  and `vs` sits 2.5 mV lower than before. The tail there still has only 16 mV and ma1/ma2 carry
+  13 nA, so at 0.72 V and 0 C the loop still holds `vs` against the shift more than against o1.
+  An NMOS pair on o1 cannot do better there, because o1 (0.305 V) is below its VGS plus the tail's
+  saturation voltage.
+- A 40 x 40 um MIM capacitor (3.2 pF) from `vsh` to ground forms a lag near 15 kHz with the 3.4 MOhm
+  shift resistor. It keeps the local path small at the CMFB crossing. With the same pair, 70 x 70 um
+  gave 46.78 deg of CMFB margin at ff_hot against 46.72 deg and an o1-high start-up of 129 us at tt
+  (uncommitted copy of cc03559).
+
+The sense pair's side to AVDD now draws 0.1 uA more. The power bench at tt gives 4.934 uW against
+4.860 uW before (`signoff sim signoff/launchgain.toml power --corner tt --samples 0 --schematic`).
+
+Figures on the schematic (`signoff sim signoff/launchgain.toml BENCH --corner
+tt,ss_cold,ff_hot,ss_hot --samples 0 --schematic`). The "before" figures are the circuit of commit
+f2f5bec, run in a copy of it with the stab bench of commit d342db8. The "now" figures are commit
+cc03559.
+
+| figure | tt before | tt now | ss_cold before | ss_cold now | ff_hot before | ff_hot now | ss_hot before | ss_hot now |
+|---|---|---|---|---|---|---|---|---|
+| source loop at 1 Hz (dB, 0.2/0.4/0.6 V) | 6.1/6.6/6.6 | 12.3/12.9/12.9 | 2.5/3.4/3.7 | 11.7/12.0/11.7 | -3.8/-0.8/1.5 | 1.1/4.7/7.5 | 6.4/5.5/-0.6 | 12.3/11.4/6.0 |
+| pm_source_loop_deg | 122.24 | 85.18 | 134.72 | 87.90 | none | 101.48 | none | 85.87 |
+| pm_cm_deg | 48.57 | 51.26 | 54.91 | 58.81 | 45.65 | 46.72 | 48.43 | 51.16 |
+| pm_dm_deg | 65.97 | 65.76 | 68.63 | 68.49 | 64.31 | 64.11 | 72.07 | 71.96 |
+| vds_input_mv | 167.4 | 165.74 | 125.18 | 127.65 | 152.23 | 150.21 | 165.58 | 173.9 |
+| vsd_bleed_mv | 318.05 | 318.05 | 414.65 | 414.66 | 196.16 | 196.15 | 316.66 | 316.68 |
+| gm_ratio | 0.80443 | 0.80443 | 0.80564 | 0.80564 | 0.78104 | 0.78102 | 0.6344 | 0.63436 |
+| gain_db | 64.493 | 64.38 | 64.312 | 64.317 | 60.679 | 60.489 | 62.051 | 62.105 |
+| ugf_khz | 158.42 | 156.75 | 160.95 | 159.86 | 142.85 | 140.82 | 140.26 | 139.65 |
+| f3db_khz | 24.155 | 24.17 | 19.488 | 19.523 | 28.661 | 28.606 | 18.274 | 18.286 |
+| thd_dbc | -81.084 | -80.948 | -75.816 | -75.458 | -82.292 | -81.708 | -65.383 | -64.498 |
+| settle_us | 323.55 | 285.56 | 364.83 | 335.71 | 254.17 | 224.24 | 288.34 | 259.05 |
+| settle_slow_us | 1024.7 | 1015.5 | 1013.8 | 993.35 | 1014.1 | 1014.7 | 1022.9 | 1018 |
+| settle_o1high_us | 81.158 | 63.759 | 78.866 | 67.115 | 48.096 | 50.974 | 104.27 | 81.299 |
+| recover_us | 55.406 | 59.054 | 50.055 | 67.7 | 39.174 | 40.507 | 69.969 | 73.015 |
+
+The loop now crosses 0 dB once at every corner and common mode, with at least 85.2 deg, and the
+CMFB margin is higher at all four corners. The weakest case is ff_hot at 0.2 V, 1.1 dB at 1 Hz.
+Several figures moved the wrong way, by small amounts that leave every limit met:
+
+- The inputs' VDS is 1.7 mV lower at tt and 2.0 mV lower at ff_hot, with 0.11 and 0.19 dB less DC
+  gain, because the stronger loop pulls `vs` closer to o1 - 0.17 V there.
+- THD is 0.1 to 0.9 dB higher, most at ss_hot (-64.50 against -65.38 dBc). The UGF is 0.6 to
+  2.0 kHz lower, and the closed-loop -3 dB frequency 0.06 kHz lower at ff_hot.
+- Overload recovery is 1.3 to 17.6 us longer (ss_cold 67.7 against 50.1 us). At ff_hot the o1-high
+  start-up is 2.9 us longer and the slow-ramp start-up 0.6 us longer. The other start-up figures are
+  shorter.
+
+A variant with the sense pair at W 16 um, L 1 um and the sink at W 35 um (an uncommitted copy of
+cc03559, the same command) raised the VDS to 174.4, 158.7 and 181.3 mV at tt, ff_hot and ss_hot and
+brought recovery to within 0.2 us of the old figures there or below them, but lowered the VDS to 119.4 mV at ss_cold,
+with 63.73 dB of gain and -74.94 dBc, and gave -63.93 dBc at ss_hot. We kept cc03559.
+
+At the twelve crossings (`signoff sim crossings/crossings.toml stab --corner ... --samples 0
+--schematic`, commit cc03559 now, f2f5bec with the stab bench of d342db8 before):
+
+| corner | pm_dm_deg before | now | pm_cm_deg before | now | pm_source_loop_deg before | now | source loop at 1 Hz, lowest, before | now |
+|---|---|---|---|---|---|---|---|---|
+| tt_072_0c | 64.79 | 64.51 | 49.92 | 52.88 | 123.11 | 86.83 | 5.7 dB | 12.6 dB |
+| tt_072_70c | 67.85 | 67.64 | 47.02 | 49.03 | 126.56 | 89.74 | 2.0 dB | 8.2 dB |
+| tt_088_0c | 66.83 | 66.67 | 50.02 | 53.04 | 120.90 | 82.86 | 6.4 dB | 13.0 dB |
+| tt_088_70c | 67.56 | 67.36 | 47.46 | 49.80 | 124.91 | 87.64 | 4.3 dB | 10.2 dB |
+| ss_072_0c | 58.95 | 58.82 | 53.84 | 55.37 | none | 100.92 | -2.9 dB | 8.2 dB |
+| ss_072_70c | 62.38 | 62.17 | 44.23 | 45.45 | 125.94 | 91.76 | 0.2 dB | 6.4 dB |
+| ss_088_0c | 60.37 | 60.31 | 48.03 | 49.62 | 122.36 | 87.23 | 5.3 dB | 12.7 dB |
+| ss_088_70c | 62.15 | 61.90 | 45.06 | 46.54 | 123.28 | 89.42 | 5.2 dB | 11.3 dB |
+| ff_072_0c | 70.07 | 69.79 | 51.56 | 55.05 | 124.00 | 83.68 | 6.1 dB | 12.3 dB |
+| ff_072_70c | 73.07 | 72.80 | 50.29 | 52.35 | 137.28 | 92.22 | 1.9 dB | 8.2 dB |
+| ff_088_0c | 72.20 | 71.96 | 52.40 | 56.29 | 122.43 | 80.83 | 6.2 dB | 12.4 dB |
+| ff_088_70c | 72.76 | 72.49 | 50.62 | 53.14 | 134.15 | 89.48 | 1.2 dB | 7.3 dB |
+
+The loop crosses once at every crossing, with at least 80.8 deg, where it had no crossing at ss,
+0.72 V, 0 C before. On the schematic the old circuit had a CMFB margin of 44.23 deg at ss, 0.72 V,
+70 C (45.58 deg on the extracted core), and the new one has 45.45 deg there. The differential
+margin is 0.06 to 0.28 deg lower at every crossing.
+
+The drawn core no longer matches the leaf. The layout needs the wider sense pair, the larger tail
+and sink, and 1600 um2 of MIM at `vsh` (it can sit above the devices, since the MIM lies between
+met3 and met4), and the extracted rows stay on the old core until it is drawn again.
 
 ## Crossings of the ranges
 
