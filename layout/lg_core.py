@@ -26,7 +26,7 @@ LAYERS = {
 # over it. Where the first device of a row has its drains outermost (ad above as in the netlist), the
 # row ends in drain strips of that device, or in turns of the first two when they have equal fingers.
 BANDS = [
-    {"mim": ["xstage2.xccp", "xinput.xcvs", "xstage2.xccn"]},
+    {"mim": ["xstage2.xccp", "xinput.xcvs", "xinput.xcvsh", "xstage2.xccn"]},
     {"res": [["xinput.xrsh1", "xinput.xrsh2"], ["xstage2.xrzp"], ["xstage2.xrzn"]]},
     {"segments": [["xstage2.xm7p", "xcmfb.xmcd", "xstage2.xm7n"]]},
     {"segments": [["xinput.xmsf"], ["xinput.xmst", "xcmfb.xmta", "xcmfb.xmtb"],

@@ -89,7 +89,7 @@ overshoot of a step. The table was typed out by `scripts/results_table.py` from 
 The drawn core's own configuration, `signoff run signoff/launchgain_core.toml` of the same commit,
 ends SIGNOFF PASS: DRC (KLayout and Magic) and LVS clean, extraction, the planted layout fault caught
 by LVS, and core.pm_dm_deg of 64.4, 67.0, 63.1 and 70.7 deg at tt, ss_cold, ff_hot and ss_hot on the
-extraction (at least 55). The layout is 486 x 324 um:
+extraction (at least 55). The layout is now 487 x 334 um:
 
 ![lg_core layout](doc/lg_core_layout.png)
 
