@@ -507,7 +507,7 @@ which `lg_ota` joins, so that the stability bench can break the CMFB loop betwee
 way `vs` and the drains of the sense pair's vs half (`vs_return`) are separate ports for the
 source-bias loop. The stage-2 sink bias `vbsink` stays inside the core.
 
-The cell is 486 x 324 um. `make picture` renders it, without met2, to `doc/lg_core_layout.png`:
+The cell is 487 x 334 um. `make picture` renders it, without met2, to `doc/lg_core_layout.png`:
 
 ![lg_core layout](lg_core_layout.png)
 
@@ -839,7 +839,9 @@ makes two other changes:
   gave 46.78 deg of CMFB margin at ff_hot against 46.72 deg and an o1-high start-up of 129 us at tt
   (uncommitted copy of cc03559).
 
-The sense pair's side to AVDD now draws 0.1 uA more. The power bench at tt gives 4.934 uW against
+The fixed sink is the input, replica and shift currents less the 0.19 uA of the vs half of the
+sense pair, so a change of the input current must move the sink with it. The sense pair's side to
+AVDD now draws 0.1 uA more. The power bench at tt gives 4.934 uW against
 4.860 uW before (`signoff sim signoff/launchgain.toml power --corner tt --samples 0 --schematic`).
 
 Figures on the schematic (`signoff sim signoff/launchgain.toml BENCH --corner
@@ -905,9 +907,44 @@ The loop crosses once at every crossing, with at least 80.8 deg, where it had no
 70 C (45.58 deg on the extracted core), and the new one has 45.45 deg there. The differential
 margin is 0.06 to 0.28 deg lower at every crossing.
 
-The drawn core no longer matches the leaf. The layout needs the wider sense pair, the larger tail
-and sink, and 1600 um2 of MIM at `vsh` (it can sit above the devices, since the MIM lies between
-met3 and met4), and the extracted rows stay on the old core until it is drawn again.
+The layout script takes the new sizes from the leaf and places XCvsh in the MIM band beside XCvs.
+`make layout extracted` passes LVS, `signoff run signoff/launchgain_core.toml --only drc` passes
+DRC, and the cell grows from 486.6 x 324.9 um to 486.6 x 334.1 um.
+On the extracted core (`signoff sim signoff/launchgain.toml stab --corner tt,ss_cold,ff_hot,ss_hot
+--samples 0`, layout of commit d4f9abc, against the layout of f2f5bec with the stab bench of
+d342db8) the figures are these:
+
+| figure | tt before | tt now | ss_cold before | ss_cold now | ff_hot before | ff_hot now | ss_hot before | ss_hot now |
+|---|---|---|---|---|---|---|---|---|
+| pm_source_loop_deg | 119.88 | 84.80 | 132.69 | 86.79 | none | 101.14 | none | 85.33 |
+| pm_cm_deg | 49.21 | 49.33 | 54.28 | 56.24 | 46.90 | 46.26 | 49.27 | 49.81 |
+| pm_dm_deg | 63.51 | 63.33 | 66.19 | 66.07 | 62.23 | 62.06 | 69.82 | 69.74 |
+
+At the twelve crossings on the extracted core (`signoff sim crossings/crossings.toml stab --corner
+... --samples 0`, the same two layouts):
+
+| corner | pm_dm_deg before | now | pm_cm_deg before | now | pm_source_loop_deg before | now | source loop at 1 Hz, lowest, before | now |
+|---|---|---|---|---|---|---|---|---|
+| tt_072_0c | 62.21 | 61.95 | 50.02 | 50.65 | 120.84 | 85.88 | 5.7 dB | 12.6 dB |
+| tt_072_70c | 65.55 | 65.36 | 47.96 | 47.92 | 124.71 | 89.16 | 1.9 dB | 8.2 dB |
+| tt_088_0c | 64.27 | 64.14 | 50.41 | 50.58 | 118.37 | 82.50 | 6.4 dB | 13.0 dB |
+| tt_088_70c | 65.28 | 65.09 | 48.64 | 48.79 | 122.92 | 87.25 | 4.3 dB | 10.2 dB |
+| ss_072_0c | 56.72 | 56.65 | 52.43 | 53.16 | none | 99.94 | -2.8 dB | 8.2 dB |
+| ss_072_70c | 60.49 | 60.32 | 45.58 | 45.21 | 124.53 | 91.21 | 0.1 dB | 6.4 dB |
+| ss_088_0c | 58.06 | 58.04 | 48.45 | 48.04 | 120.63 | 86.66 | 5.3 dB | 12.7 dB |
+| ss_088_70c | 60.28 | 60.06 | 46.61 | 46.32 | 121.66 | 88.84 | 5.2 dB | 11.3 dB |
+| ff_072_0c | 67.49 | 67.23 | 51.39 | 51.96 | 121.20 | 83.28 | 6.1 dB | 12.3 dB |
+| ff_072_70c | 70.64 | 70.39 | 50.67 | 50.66 | 135.75 | 91.90 | 1.9 dB | 8.1 dB |
+| ff_088_0c | 69.66 | 69.44 | 52.52 | 53.20 | 119.36 | 80.54 | 6.2 dB | 12.4 dB |
+| ff_088_70c | 70.37 | 70.11 | 51.12 | 51.50 | 132.42 | 89.09 | 1.2 dB | 7.3 dB |
+
+On the extracted core the CMFB margin is lower than before at ff_hot (by 0.64 deg) and at five
+crossings, most at ss, 0.88 V, 0 C (0.41 deg) and ss, 0.72 V, 70 C (45.21 against 45.58 deg), where
+the schematic had it higher at every corner and crossing. The differential margin is 0.02 to 0.26
+deg lower. A 50 x 50 um capacitor at `vsh` gave 46.43 deg at ff_hot on the extracted core and
+lengthened overload recovery at tt and ss_cold to 62.5 and 71.9 us (uncommitted copy of cc03559), so
+the 40 x 40 um stays. The load, open-loop, THD and start-up figures above are from the schematic
+only.
 
 ## Crossings of the ranges
 
