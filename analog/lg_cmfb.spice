@@ -14,9 +14,27 @@ Xmtb tb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 as=2.32 ad=1.16 ps=
 * The bleeds of lg_input mirror this diode into o1p and o1n, so the loop corrects the output common
 * mode at o1, where the input current enters, and the stage-2 current stays set by the sinks.
 * Bulk on gate for VSG near 0.2 V, which leaves the sense devices 0.13 V of VDS under gates on AVDD.
-Xmx vcmfb vcmfb avdd vcmfb sky130_fd_pr__pfet_01v8_lvt w=256 l=8 nf=64 as=37.12 ad=38.28 ps=274.56 pd=283.14 ; 0.2 uA, the bleed finger
+* The gate sits behind XRg, so vcmfb looks inductive above about 30 kHz, which gives the loop its
+* phase lead at crossover.
+Xmx vcmfb ngx avdd ngx sky130_fd_pr__pfet_01v8_lvt w=384 l=8 nf=96 as=55.68 ad=56.84 ps=411.84 pd=420.42 ; 0.3 uA, 1.5 times the conductance of the 64-finger diode, for the bleed-gate pole
+XRg vcmfb ngx vss sky130_fd_pr__res_xhigh_po_0p35 l=85 ; 0.63 MOhm, zero near 1/(XRg Cgg) of Xmx
+Xmy ny ny avdd ny sky130_fd_pr__pfet_01v8_lvt w=384 l=8 nf=96 as=55.68 ad=56.84 ps=411.84 pd=420.42 ; matches Xmx
 
-Xmy ny ny avdd ny sky130_fd_pr__pfet_01v8_lvt w=256 l=8 nf=64 as=37.12 ad=38.28 ps=274.56 pd=283.14 ; matches Xmx
+* INTEGRATOR
+* Xmo adds current to the sense diode and Xmp the same to Xmy, so the two diodes differ only by the
+* pairs' imbalance. Xmq and Xmm compare them (Xmm through the nfet mirror Xmk, Xml), and XCi
+* integrates the difference, so at DC the pairs balance whatever bleed current lg_input needs.
+Xmq vint ngx avdd ngx sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=4 as=2.32 ad=3.48 ps=17.16 pd=25.74 ; 4 of 96 fingers, 12 nA
+Xmm nk ny avdd ny sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=4 as=2.32 ad=3.48 ps=17.16 pd=25.74 ; matches Xmq
+Xmk nk nk vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; the current density of Xmo, so nk sits at vint
+Xml vint nk vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; matches Xmk
+XCi vint vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; 8 pF, the integrator meets the pairs' own path near 3 kHz
+
+* INTEGRATOR OUTPUT
+* XRo and XRp degenerate the outputs by 0.1 V, which cuts their transconductance, and with it XCi,
+* to a quarter and matches them better.
+Xmo vcmfb vint vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 0.1 uA into the sense diode
+Xmp ny vint vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; matches Xmo
 
 * SINK BIAS
 * fixed, so the stage-2 current is 20x one bias diode finger at every corner
