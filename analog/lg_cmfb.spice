@@ -22,19 +22,25 @@ Xmy ny ny avdd ny sky130_fd_pr__pfet_01v8_lvt w=384 l=8 nf=96 as=55.68 ad=56.84 
 
 * INTEGRATOR
 * Xmo adds current to the sense diode and Xmp the same to Xmy, so the two diodes differ only by the
-* pairs' imbalance. Xmq and Xmm compare them (Xmm through the nfet mirror Xmk, Xml), and XCi
-* integrates the difference, so at DC the pairs balance whatever bleed current lg_input needs.
-Xmq vint ngx avdd ngx sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=4 as=2.32 ad=3.48 ps=17.16 pd=25.74 ; 4 of 96 fingers, 12 nA
-Xmm nk ny avdd ny sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=4 as=2.32 ad=3.48 ps=17.16 pd=25.74 ; matches Xmq
-Xmk nk nk vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; the current density of Xmo, so nk sits at vint
-Xml vint nk vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; matches Xmk
-XCi vint vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; 8 pF, the integrator meets the pairs' own path near 3 kHz
+* pairs' imbalance. Xmq and Xmm compare them (Xmm through the nfet mirror Xmk, Xml), and XCi1 and
+* XCi2 integrate the difference, so at DC the pairs balance whatever bleed current lg_input needs.
+Xmq vint ngx avdd ngx sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=16 as=9.28 ad=10.44 ps=68.64 pd=77.22 ; 16 of 96 fingers, 50 nA, so vint slews at 6 mV/us
+Xmm nk ny avdd ny sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=16 as=9.28 ad=10.44 ps=68.64 pd=77.22 ; matches Xmq
+Xmk nk nk nkr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; half the W/L of Xmo at half its current, so nk sits at vint
+XRk nkr vss vss sky130_fd_pr__res_xhigh_po_0p35 l=271 ; 2 MOhm, 0.1 V as under Xmo
+Xml vint nk nlr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; matches Xmk
+XRl nlr vss vss sky130_fd_pr__res_xhigh_po_0p35 l=271 ; matches XRk
+* The halves to AVDD and to ground start vint near AVDD/2 at power-up, close to where it settles.
+XCi1 vint vss sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 ; 4 pF, both halves put the integrator near 3 kHz, a decade under the loop crossover
+XCi2 vint avdd sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 ; matches XCi1
 
 * INTEGRATOR OUTPUT
-* XRo and XRp degenerate the outputs by 0.1 V, which cuts their transconductance, and with it XCi,
-* to a quarter and matches them better.
-Xmo vcmfb vint vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 0.1 uA into the sense diode
-Xmp ny vint vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; matches Xmo
+* XRo and XRp degenerate the outputs by 0.1 V, which cuts their transconductance, and with it the
+* capacitance that the integrator needs, to a quarter.
+Xmo vcmfb vint nor vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; tail finger, 0.1 uA into the sense diode
+XRo nor vss vss sky130_fd_pr__res_xhigh_po_0p35 l=135.5 ; 1 MOhm
+Xmp ny vint npr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; matches Xmo
+XRp npr vss vss sky130_fd_pr__res_xhigh_po_0p35 l=135.5 ; matches XRo
 
 * SINK BIAS
 * fixed, so the stage-2 current is 20x one bias diode finger at every corner
