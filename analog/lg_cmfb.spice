@@ -18,6 +18,9 @@ Xmtb tb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 as=2.32 ad=1.16 ps=
 * phase lead at crossover.
 Xmx vcmfb ngx avdd ngx sky130_fd_pr__pfet_01v8_lvt w=384 l=8 nf=96 as=55.68 ad=56.84 ps=411.84 pd=420.42 ; 0.3 uA, 1.5 times the conductance of the 64-finger diode, for the bleed-gate pole
 XRg vcmfb ngx vss sky130_fd_pr__res_xhigh_po_0p35 l=85 ; 0.63 MOhm, zero near 1/(XRg Cgg) of Xmx
+* The poly body turns negative some 600 V across, so a gate-only node behind it can hold a false
+* operating point; Xmz keeps ngx within a threshold above vcmfb and is off in operation.
+Xmz ngx ngx vcmfb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; smallest square lvt, leaks pA at zero VGS
 Xmy ny ny avdd ny sky130_fd_pr__pfet_01v8_lvt w=384 l=8 nf=96 as=55.68 ad=56.84 ps=411.84 pd=420.42 ; matches Xmx
 
 * INTEGRATOR

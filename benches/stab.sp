@@ -184,11 +184,15 @@ foreach common_mode 0.2 0.4 0.6
       meas ac phase_$&index find loop_phase when loop_db=0 fall=1 > /dev/null
       let crossing = crossing_$&index
       let pm = 180 + phase_$&index
+      * The continuous phase can start from +180 instead of -180 when the loop is broken inside an
+      * inner positive loop, so the margin is taken back into -180 to 180.
+      let pm = pm - 360*floor((pm + 180)/360)
       let tv_above = tv_db gt 0
       let tv_crossings = floor(mean(abs(tv_above[1,points-1] - tv_above[0,points-2])) * (points - 1) + 0.5)
       if (tv_crossings ge 1) & (tv_above[0] = 1)
         meas ac tv_phase_$&index find tv_phase when tv_db=0 fall=1 > /dev/null
         let pm_voltage = 180 + tv_phase_$&index
+        let pm_voltage = pm_voltage - 360*floor((pm_voltage + 180)/360)
         set voltage_break = "$&pm_voltage deg"
       else
         set voltage_break = "no crossing"
