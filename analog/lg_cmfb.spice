@@ -14,12 +14,13 @@ Xmtb tb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 as=2.32 ad=1.16 ps=
 * The bleeds of lg_input mirror this diode into o1p and o1n, so the loop corrects the output common
 * mode at o1, where the input current enters, and the stage-2 current stays set by the sinks.
 * Bulk on gate for VSG near 0.2 V, which leaves the sense devices 0.13 V of VDS under gates on AVDD.
-* The gate sits behind XRg, so vcmfb looks inductive above about 30 kHz, which gives the loop its
-* phase lead at crossover.
-Xmx vcmfb ngx avdd ngx sky130_fd_pr__pfet_01v8_lvt w=384 l=8 nf=96 as=55.68 ad=56.84 ps=411.84 pd=420.42 ; 0.3 uA, 1.5 times the conductance of the 64-finger diode, for the bleed-gate pole
-XRg vcmfb ngx vss sky130_fd_pr__res_xhigh_po_0p35 l=85 ; 0.63 MOhm, zero near 1/(XRg Cgg) of Xmx
-* The poly body turns negative some 600 V across, so a gate-only node behind it can hold a false
-* operating point; Xmz keeps ngx within a threshold above vcmfb and is off in operation.
+* Its gate sits behind XRg, so the diode looks inductive near the loop crossover and gives the loop
+* its phase lead there.
+Xmx vcmfb ngx avdd ngx sky130_fd_pr__pfet_01v8_lvt w=384 l=8 nf=96 as=55.68 ad=56.84 ps=411.84 pd=420.42 ; 0.3 uA, 1.5 times the conductance of 64 fingers, which lowers the loop crossover
+XRg vcmfb ngx vss sky130_fd_pr__res_xhigh_po_0p35 l=85 ; 0.63 MOhm, 1 MOhm left under 10 dB of gain margin
+* The poly body allows a false operating point hundreds of volts away at a node with gates only, and
+* ngx found one in cmsweep at tt, 0.88 V, 0 C. Xmz holds ngx within a threshold above vcmfb and is
+* off in operation.
 Xmz ngx ngx vcmfb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; smallest square lvt, leaks pA at zero VGS
 Xmy ny ny avdd ny sky130_fd_pr__pfet_01v8_lvt w=384 l=8 nf=96 as=55.68 ad=56.84 ps=411.84 pd=420.42 ; matches Xmx
 
@@ -34,7 +35,7 @@ XRk nkr vss vss sky130_fd_pr__res_xhigh_po_0p35 l=271 ; 2 MOhm, 0.1 V as under X
 Xml vint nk nlr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; matches Xmk
 XRl nlr vss vss sky130_fd_pr__res_xhigh_po_0p35 l=271 ; matches XRk
 * The halves to AVDD and to ground start vint near AVDD/2 at power-up, close to where it settles.
-XCi1 vint vss sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 ; 4 pF, both halves put the integrator near 3 kHz, a decade under the loop crossover
+XCi1 vint vss sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 ; 4 pF, 8 pF with XCi2 put the integrator near 5 kHz, a seventh of the loop crossover
 XCi2 vint avdd sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 ; matches XCi1
 
 * INTEGRATOR OUTPUT

@@ -179,13 +179,14 @@ foreach common_mode 0.2 0.4 0.6
     let above = loop_db gt 0
     let crossings = floor(mean(abs(above[1,points-1] - above[0,points-2])) * (points - 1) + 0.5)
     let low_db = loop_db[0]
+    let peak_db = vecmax(loop_db)
     if (crossings = 1) & (above[0] = 1)
       meas ac crossing_$&index when loop_db=0 fall=1 > /dev/null
       meas ac phase_$&index find loop_phase when loop_db=0 fall=1 > /dev/null
       let crossing = crossing_$&index
+      * cph can leave the phase a whole turn high (396 deg read for 36 deg), so the margin is
+      * brought back into -180 to 180 deg before it is compared.
       let pm = 180 + phase_$&index
-      * The continuous phase can start from +180 instead of -180 when the loop is broken inside an
-      * inner positive loop, so the margin is taken back into -180 to 180.
       let pm = pm - 360*floor((pm + 180)/360)
       let tv_above = tv_db gt 0
       let tv_crossings = floor(mean(abs(tv_above[1,points-1] - tv_above[0,points-2])) * (points - 1) + 0.5)
@@ -197,31 +198,33 @@ foreach common_mode 0.2 0.4 0.6
       else
         set voltage_break = "no crossing"
       end
-      echo "  $name: $&low_db dB at 1 Hz, crosses at $&crossing Hz, phase margin $&pm deg (voltage break alone $voltage_break)"
+      echo "  $name: $&low_db dB at 1 Hz, |T| at most $&peak_db dB, crosses at $&crossing Hz, phase margin $&pm deg (voltage break alone $voltage_break)"
       let pm_worst_$loop = min(pm_worst_$loop, pm)
     else
-      echo "  $name: $&low_db dB at 1 Hz, |T| crosses 0 dB $&crossings times, no phase margin"
+      echo "  $name: $&low_db dB at 1 Hz, |T| at most $&peak_db dB, crosses 0 dB $&crossings times, no phase margin"
       let loop_failures_$loop = loop_failures_$loop + 1
     end
   end
 end
 
 * FIGURES
+* A loop without its margin gives no figure, so that its row fails as not measured. The line does not
+* start with "error:", because signoff voids a whole run on that and the other loops' figures stand.
 if op_failures = 0
   if loop_failures_1 = 0
     echo "pm_dm_deg = $&pm_worst_1"
   else
-    echo "error: differential loop without a single falling unity crossing at $&loop_failures_1 common modes"
+    echo "no figure: differential loop without a single falling unity crossing at $&loop_failures_1 common modes"
   end
   if loop_failures_2 = 0
     echo "pm_cm_deg = $&pm_worst_2"
   else
-    echo "error: CMFB loop without a single falling unity crossing at $&loop_failures_2 common modes"
+    echo "no figure: CMFB loop without a single falling unity crossing at $&loop_failures_2 common modes"
   end
   if loop_failures_3 = 0
     echo "pm_source_loop_deg = $&pm_worst_3"
   else
-    echo "error: source-bias loop without a single falling unity crossing at $&loop_failures_3 common modes"
+    echo "no figure: source-bias loop without a single falling unity crossing at $&loop_failures_3 common modes"
   end
 else
   echo "error: operating point outside its window at $&op_failures common modes, no figures printed"
