@@ -675,6 +675,169 @@ The window is narrowest at the two ends of the same axis. Fast and hot, the blee
 3.0 nA into o1, which brings r to 0.636 against 0.6. A smaller stage-2 source area or a smaller
 load VSG would widen it.
 
+## The CMFB amplifier
+
+The output common-mode error of the first CMFB was a loop-gain figure of the sense path alone. The
+bleed current must move with the input current, the load current and the corner, and only the
+differential-difference pairs could move it, at about 0.5 uS into the 64-finger sense diode. The
+error therefore reached 26.2 mV at the worst crossing, however much gain the rest of the loop had.
+The CMFB is now an amplifier with three parts, all in lg_cmfb.
+
+- Proportional path. The pairs feed the sense diode Xmx as before, and the bleeds of lg_input mirror
+  it. Xmx has 96 fingers at the density of the old diode, so it carries 0.3 uA, and its conductance
+  (8.0 uS at tt) takes the path's gain to two thirds of the old one.
+- Integrator. Xmo adds current to Xmx and its copy Xmp the same current to Xmy, so the two diodes
+  differ only by the pairs' imbalance. Xmq, a 16-finger copy of Xmx, and Xmm, the same copy of Xmy
+  turned round by Xmk and Xml, compare them on vint, and XCi1 and XCi2 (8 pF) integrate the
+  difference. At DC the pairs balance, so the output common mode sits on vcm whatever bleed current
+  lg_input needs, within the range of Xmo. XRo and XRp drop 0.1 V under Xmo and Xmp, which cuts
+  their transconductance to a quarter. XRk and XRl do the same under Xmk and Xml, so that nk sits
+  at vint, and Xmq and Xmm, like Xmk and Xml, see equal VDS.
+- Phase lead. The gate and bulk of Xmx sit behind XRg (0.63 MOhm), so the diode looks inductive near
+  the loop crossover. Xmz holds that gate node within a threshold above vcmfb (see below).
+
+The stability bench breaks the loop where it did, since the sense diode still drives the bleed
+gates through vcmfb_cmfb and vcmfb_bleed, which lg_ota joins. The supply current grows by 0.3 uA
+(Xmo, Xmp and the two 50 nA comparator branches), and the power at tt is 5.104 uW against 4.860 uW.
+
+| instance | size | current at tt | role |
+|---|---|---|---|
+| Xmx | pfet lvt, 96 x 4/8 | 0.3 uA | sense diode, was 64 fingers, gate and bulk on ngx |
+| Xmy | pfet lvt, 96 x 4/8 | 0.3 uA | vcm-side diode, was 64 fingers, matches Xmx |
+| XRg | xhigh_po 0.35 x 85 | none | gate resistor of Xmx, 0.63 MOhm |
+| Xmz | nfet lvt 1/1 | pA | clamp of ngx |
+| Xmq, Xmm | pfet lvt, 16 x 4/8 | 50 nA | copies of Xmx and Xmy |
+| Xmk, Xml | nfet lvt 2/4 | 50 nA | mirror that turns Xmm round |
+| XRk, XRl | xhigh_po 0.35 x 271 | 50 nA | 2 MOhm degeneration of Xmk and Xml |
+| XCi1, XCi2 | mim 44.5 x 44.5 | none | 4 pF each, vint to ground and to AVDD |
+| Xmo, Xmp | nfet lvt 4/4 | 0.1 uA | integrator outputs into Xmx and Xmy |
+| XRo, XRp | xhigh_po 0.35 x 135.5 | 0.1 uA | 1 MOhm degeneration of Xmo and Xmp |
+
+### Loop estimate
+
+Above a few kHz the stage-2 Miller capacitor integrates the bleed current, so the loop is
+
+T(s) = (Gp / Gx) (gb / (s Cc)) (1 + wI / s) (1 + s / wz) / ((1 + s / w2) D(s))
+
+with the operating point at tt giving Gp = 0.50 uS (the change of the two out-side drain currents
+for a common-mode step, one pair device's gmbs), Gx = 8.0 uS (gm + gmbs of Xmx), gb = 7.7 uS (one
+bleed) and Cc = 2 pF. The crossover is then (Gp / Gx) gb / (2 pi Cc) = 38 kHz, and double injection
+gives 35 kHz. The other terms at the crossover:
+
+- Integrator: wI / 2 pi = gmo / (3 2 pi Ci) = 5 kHz, with gmo = 0.75 uS (Xmo degenerated) and the
+  comparator's transconductance Gp / 3 (a sixth of each diode's change, from both sides). It costs
+  8 deg.
+- Stage-2 output pole: w2 / 2 pi = gm6 Cc / (C1 CL + Cc (C1 + CL)) = 190 kHz with 10 pF loads, 11 deg
+  (about 100 kHz and 17 deg with 20 pF).
+- XRg: the zero 1 / (2 pi XRg Cg) = 126 kHz with 2 pF on the gate node gives 16 deg. The bleed gates
+  and drains on vcmfb (about 3 pF) make D(s), a pole pair near 180 kHz, about 10 deg.
+
+The sum, 90 - 8 - 11 + 16 - 10 = 77 deg, reads 12 deg high against the 65.3 deg measured. The
+estimate leaves out the inner common-mode path through the feedback network and the input pair,
+which turns the loop's phase at 1 Hz to 180 deg. The old loop in the same
+terms crossed at 57 kHz (46 kHz measured), with no lead and no integrator: 48.6 deg.
+
+### Figures
+
+Schematic runs of `signoff sim signoff/launchgain.toml BENCH --corner tt,ss_cold,ff_hot,ss_hot
+--samples 0 --schematic -j 2`. Before is commit b3e8aff (the stability bench of commit f2f5bec). After is
+commit 5a87e8e, and a31bd3c for stab and cmsweep, which changes only comments and takes the bench
+that wraps the margins.
+
+Each cell is before / after.
+
+| figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| stab.pm_cm_deg (double injection) | 48.6 / 65.3 | 54.9 / 70.8 | 45.6 / 60.7 | 48.4 / 69.1 |
+| cmsweep.out_cm_error_mv | 9.67 / 0.40 | 20.42 / 1.68 | 15.91 / 1.02 | 13.17 / 0.68 |
+| power.power_uw | 4.860 / 5.104 | 3.996 / 4.193 | 5.917 / 6.188 | 4.336 / 4.558 |
+| ol.gain_db | 64.49 / 64.49 | 64.31 / 64.31 | 60.68 / 60.68 | 62.05 / 62.09 |
+| load.gm_ratio | 0.8044 / 0.8044 | 0.8056 / 0.8056 | 0.7810 / 0.7811 | 0.6344 / 0.6351 |
+| load.vsd_bleed_mv | 318.1 / 318.0 | 414.6 / 414.7 | 196.2 / 196.1 | 316.7 / 316.6 |
+| load.vds_input_mv | 167.4 / 167.5 | 125.2 / 125.0 | 152.2 / 152.3 | 165.6 / 166.2 |
+| thd.thd_dbc | -81.08 / -81.00 | -75.82 / -76.74 | -82.29 / -81.92 | -65.38 / -67.52 |
+| thd.cm_excursion_mv | 5.72 / 5.38 | 8.41 / 5.50 | 6.40 / 4.83 | 4.46 / 5.08 |
+| startup.settle_us | 324 / 361 | 365 / 344 | 254 / 295 | 288 / 331 |
+| startup.settle_slow_us | 1025 / 1008 | 1014 / 992 | 1014 / 1009 | 1023 / 1007 |
+| startup.settle_o1high_us | 81 / 193 | 79 / 260 | 48 / 157 | 104 / 234 |
+| startup.recover_us | 55 / 54 | 50 / 68 | 39 / 43 | 70 / 70 |
+
+CMFB phase margin by double injection with 20 pF loads and 10 kOhm sources: 57.8, 65.0, 52.8 and
+62.1 deg at tt, ss_cold, ff_hot and ss_hot (run.sp of the stab bench with Cload 20p and Rsource
+10k, plain `ngspice -b`, same margin formula), with 12.4 dB or more of gain margin.
+
+With five fixed-seed mismatch samples at tt (cmsweep with `--samples 5`), the error is 3.2 to 11.0
+mV (sigma 3.1 mV) against 6.7 to 27.8 mV before. Xmk and Xml at four times the area gave 1.1 to 10.7
+mV, which points at the pairs' own mismatch for what is left.
+
+At the twelve crossings (`signoff sim crossings/crossings.toml cmsweep|stab --corner ... --samples 0
+--schematic -j 2`, cmsweep at commit 5a87e8e, stab at a31bd3c):
+
+| crossing | output_cm_error (mV) | CMFB margin (deg) |
+|---|---|---|
+| tt_072_0c | 0.81 | 65.1 |
+| tt_072_70c | 0.36 | 65.2 |
+| tt_088_0c | 0.61 | 65.6 |
+| tt_088_70c | 0.33 | 65.4 |
+| ss_072_0c | 1.52 | 66.5 |
+| ss_072_70c | 0.20 | 60.6 |
+| ss_088_0c | 0.81 | 62.0 |
+| ss_088_70c | 0.23 | 61.0 |
+| ff_072_0c | 0.57 | 68.5 |
+| ff_072_70c | 0.42 | 69.5 |
+| ff_088_0c | 0.43 | 68.9 |
+| ff_088_70c | 0.54 | 69.8 |
+
+A common-mode current step of 100 nA into each output, and one of 20 nA into each of o1p and o1n
+(the integrator must move the bleeds), in the stab deck with the loop joined, give these output
+common-mode responses at tt and ff_hot. None rings. The largest overshoot past the final value is
+0.96 mV, 2.5 % of its peak.
+
+| step | corner | peak (mV) | overshoot (mV) | back within 10 % of the peak |
+|---|---|---|---|---|
+| 100 nA at the outputs | tt | 6.2 | 0.05 | 16 us |
+| 100 nA at the outputs | ff_hot | 7.3 | 0.03 | 14 us |
+| 100 nA at the outputs | ff_hot, 20 pF, 10 kOhm | 6.5 | 0.13 | 15 us |
+| 20 nA at o1 | tt | 38.8 | 0.96 | 87 us |
+| 20 nA at o1 | ff_hot | 42.2 | 0.80 | 70 us |
+| 20 nA at o1 | ff_hot, 20 pF, 10 kOhm | 44.5 | 0.79 | 69 us |
+
+### Failures and fixes on the way
+
+- The first reference of the integrator was four tail fingers in series against an 8-finger copy of
+  Xmy. The stack passed 8.7 % more than a quarter finger, which left the outputs 34 mV low at tt.
+  Single w=1 fingers as the unit of the tails moved with the corner instead (-5.6 % at ss_cold,
+  +8.8 % at ff_hot, errors of 25 and -27 mV). The comparison now takes the pairs' own halves, with
+  the integrator's current added to both diodes.
+- With the integrator at 8 pF and no lead the margin was 52.2 deg at tt against 57.2 deg with a
+  very large integrator capacitor. XRg recovered it. With the large capacitor, 0.5 MOhm gave 67.4 deg
+  and 15.4 dB of gain margin, and 1 MOhm 77.3 deg and 9.8 dB. 0.63 MOhm is taken.
+- The first integrator (12 nA comparator, undegenerated outputs, 8 pF to ground) wound up at
+  start-up: settle_us of 572 to 724 us and settle_o1high_us of 459 to 641 us. The degenerated
+  outputs let the comparator run at 50 nA for the same integrator frequency, and the capacitor
+  split to ground and AVDD starts vint near AVDD/2. Start-up is now 295 to 361 us.
+- Returning the integrator capacitor to vbn, to start vint at its bias, took the margin to 26 deg.
+  vint then moves vbn, which biases the pair tails and the input-stage sinks.
+- A 10 MOhm leak from vint to vbn, for a finite gain and no wind-up, left 8.2 and 13.2 mV at ss_cold
+  and ff_hot and stopped cmsweep at tt with an ngspice error. It was removed.
+- cmsweep found a false operating point at tt, 0.88 V, 0 C and 0.55 V of input common mode, with ngx
+  at 2.9e8 V and vint at 203 V, since the poly body's voltage coefficient lets a node with gates only
+  sit hundreds of volts off. An ideal resistor in place of XRg removed it. Bulks of Xmx and Xmq on
+  vcmfb (52.5 deg) or on ny (15 to 52 deg) cost the lead, so Xmz clamps ngx instead. The twelve
+  crossings then run clean.
+- The stability bench printed 360 deg plus the margin at some common modes (425 deg at tt), because
+  the continuous phase starts at +180 deg here. The bench now wraps every margin into -180 to 180 deg.
+
+### Open
+
+- The stability bench finds no unity crossing of the source-bias loop at ff_hot, ss_hot and ss, 0.72
+  V, 0 C (-3.4 to -0.2 dB at 1 Hz), so it prints no pm_source_loop_deg there. The circuit before
+  this change gives the same (-3.8 to -0.6 dB at commit f2f5bec), so the CMFB does not cause it.
+- Start-up from o1 held high takes 157 to 260 us against 48 to 104 us before, probably because the
+  operating point with o1 at AVDD leaves the integrator wound down. The row (500 us) holds.
+- Every figure here is from the schematic. The new devices need bands in layout/lg_core.py before the
+  extracted core can be rebuilt.
+
 ## Crossings of the ranges
 
 `make crossings` runs the shortest bench of each block once at every combination of process (tt,
@@ -726,6 +889,8 @@ us, so the loop needs its own compensation, and the stability bench cannot break
 any more, since the node is no longer driven from a low impedance. A compensated CMFB amplifier
 changes the drawn core and has not been designed. The row stays open at its best figures, 26.2 and
 22.2 mV, with the three attempts above (bleed to sense ratio, CMFB current, uncompensated gain stage).
+The compensated amplifier is described in "The CMFB amplifier". On the schematic it holds the row
+within 1.6 mV at every crossing. The row stays open until the extracted core is rerun with it.
 
 ## Run times
 
