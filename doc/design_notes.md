@@ -755,6 +755,7 @@ Each cell is before / after.
 | load.gm_ratio | 0.8044 / 0.8044 | 0.8056 / 0.8056 | 0.7810 / 0.7811 | 0.6344 / 0.6351 |
 | load.vsd_bleed_mv | 318.1 / 318.0 | 414.6 / 414.7 | 196.2 / 196.1 | 316.7 / 316.6 |
 | load.vds_input_mv | 167.4 / 167.5 | 125.2 / 125.0 | 152.2 / 152.3 | 165.6 / 166.2 |
+| noise.dr_db | 60.72 / 60.72 | 61.57 / 61.58 | 59.44 / 59.44 | 59.95 / 59.96 |
 | thd.thd_dbc | -81.08 / -81.00 | -75.82 / -76.74 | -82.29 / -81.92 | -65.38 / -67.52 |
 | thd.cm_excursion_mv | 5.72 / 5.38 | 8.41 / 5.50 | 6.40 / 4.83 | 4.46 / 5.08 |
 | startup.settle_us | 324 / 361 | 365 / 344 | 254 / 295 | 288 / 331 |
@@ -769,6 +770,14 @@ CMFB phase margin by double injection with 20 pF loads and 10 kOhm sources: 57.8
 With five fixed-seed mismatch samples at tt (cmsweep with `--samples 5`), the error is 3.2 to 11.0
 mV (sigma 3.1 mV) against 6.7 to 27.8 mV before. Xmk and Xml at four times the area gave 1.1 to 10.7
 mV, which points at the pairs' own mismatch for what is left.
+
+With the bleeds at 80 or 104 fingers instead of 92, a 13 % change of the bleed current for the same
+diode, the error at tt stays within 3.0 mV and the margin at 64 to 66 deg (double injection in the
+same stab deck), so the amplifier does not rest on today's bleed current.
+
+The planted fault integrator_output_resistor_doubled (XRo at 2 MOhm) puts the error at 59.2, 48.8,
+60.2 and 66.1 mV at tt, ss_cold, ff_hot and ss_hot (cmsweep on a copy of commit b1a457b with the
+patch applied, schematic).
 
 At the twelve crossings (`signoff sim crossings/crossings.toml cmsweep|stab --corner ... --samples 0
 --schematic -j 2`, cmsweep at commit 5a87e8e, stab at a31bd3c):
