@@ -4,20 +4,20 @@
 * in the o1 n-wells with bulk on the gate, 120x the W/L of the load diode for 2 uA a side.
 * Drains are the outer strips, so the source junction that the load VSG forward-biases is the
 * 150 shared inner strips only, which keeps its current near 3 nA at ss and 70 C.
-Xm6p outp o1p avdd o1p sky130_fd_pr__pfet_01v8_lvt w=300 l=8 nf=300 as=43.5 ad=43.79 ps=387 pd=389.58 ; 300 fingers, 120x the load diode W/L
-Xm6n outn o1n avdd o1n sky130_fd_pr__pfet_01v8_lvt w=300 l=8 nf=300 as=43.5 ad=43.79 ps=387 pd=389.58 ; 300 fingers, 120x the load diode W/L
+Xm6p outp o1p avdd o1p sky130_fd_pr__pfet_01v8_lvt w=300 l=5 nf=300 as=43.5 ad=43.79 ps=387 pd=389.58 ; 300 fingers, 120x the load diode W/L
+Xm6n outn o1n avdd o1n sky130_fd_pr__pfet_01v8_lvt w=300 l=5 nf=300 as=43.5 ad=43.79 ps=387 pd=389.58 ; 300 fingers, 120x the load diode W/L
 
 * SINKS
 * 20x the fixed bias diode in lg_cmfb; standard VT at L=8 has twice the Early voltage of lvt
-Xm7p outp vbsink vss vss sky130_fd_pr__nfet_01v8 w=288 l=8 nf=20 as=45.94 ad=41.76 ps=323.18 pd=293.8 ; 20 fingers, 2 uA at VGS near 0.5 V
-Xm7n outn vbsink vss vss sky130_fd_pr__nfet_01v8 w=288 l=8 nf=20 as=45.94 ad=41.76 ps=323.18 pd=293.8 ; 20 fingers, 2 uA at VGS near 0.5 V
+Xm7p outp vbsink vss vss sky130_fd_pr__nfet_01v8 w=576 l=8 nf=40 as=87.7 ad=83.52 ps=616.98 pd=587.6 ; 20 fingers, 2 uA at VGS near 0.5 V
+Xm7n outn vbsink vss vss sky130_fd_pr__nfet_01v8 w=576 l=8 nf=40 as=87.7 ad=83.52 ps=616.98 pd=587.6 ; 20 fingers, 2 uA at VGS near 0.5 V
 
 * MILLER COMPENSATION
 * 2 pF for a 310 kHz OTA unity gain; 20 kOhm near 1/gm6 moves the zero off the right half plane
-XRzp o1p nzp vss sky130_fd_pr__res_xhigh_po_0p35 l=2.7
-XCcp nzp outp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XRzn o1n nzn vss sky130_fd_pr__res_xhigh_po_0p35 l=2.7
-XCcn nzn outn sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XRzp o1p nzp vss sky130_fd_pr__res_xhigh_po_0p35 l=5.4
+XCcp nzp outp sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+XRzn o1n nzn vss sky130_fd_pr__res_xhigh_po_0p35 l=5.4
+XCcn nzn outn sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * EQUALISER
 Xmeq outp eq outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; DVDD gate, discharges 10 pF in a few us

@@ -4,7 +4,7 @@
 import sys
 
 UNIT_W = 2.0       # one bias finger, 1.56 nA (the bias diode is 64 fingers for 100 nA)
-UNIT_L = 16
+UNIT_L = 8
 SWITCH_L = 0.35
 
 # A unit is 2/3 of a finger. One finger over two gave the MSB carry a standard deviation of
