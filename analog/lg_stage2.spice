@@ -15,9 +15,9 @@ Xm7n outn vbsink vss vss sky130_fd_pr__nfet_01v8 w=576 l=8 nf=40 as=87.7 ad=83.5
 * MILLER COMPENSATION
 * 2 pF for a 310 kHz OTA unity gain; 20 kOhm near 1/gm6 moves the zero off the right half plane
 XRzp o1p nzp vss sky130_fd_pr__res_xhigh_po_0p35 l=5.4
-XCcp nzp outp sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+XCcp nzp outp sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4
 XRzn o1n nzn vss sky130_fd_pr__res_xhigh_po_0p35 l=5.4
-XCcn nzn outn sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+XCcn nzn outn sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4
 
 * EQUALISER
 Xmeq outp eq outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; DVDD gate, discharges 10 pF in a few us
