@@ -19,7 +19,7 @@ Xmx vcmfb vcmfb avdd vcmfb sky130_fd_pr__pfet_01v8_lvt w=256 l=8 nf=64 as=37.12 
 Xmy ny ny avdd ny sky130_fd_pr__pfet_01v8_lvt w=256 l=8 nf=64 as=37.12 ad=38.28 ps=274.56 pd=283.14 ; matches Xmx
 
 * SINK BIAS
-* fixed, so the stage-2 current is 20x one bias diode finger at every corner
-Xmsb vbsink vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=256 l=16 nf=128 as=37.7 ad=37.12 ps=297.7 pd=293.12 ; 64 bias fingers, 0.1 uA
-Xmcd vbsink vbsink vss vss sky130_fd_pr__nfet_01v8 w=28.8 l=8 nf=2 as=8.352 ad=4.176 ps=58.76 pd=29.38 ; one finger of the stage-2 sink
+* fixed, so the stage-2 current is 20x the 0.2 uA of msb at every corner
+Xmsb vbsink vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=256 l=16 nf=128 as=37.7 ad=37.12 ps=297.7 pd=293.12 ; 128 bias fingers, 0.2 uA
+Xmcd vbsink vbsink vss vss sky130_fd_pr__nfet_01v8 w=28.8 l=8 nf=2 as=8.352 ad=4.176 ps=58.76 pd=29.38 ; two fingers of the stage-2 sink
 .ends

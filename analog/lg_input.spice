@@ -4,14 +4,14 @@
 * bulk-driven, each in its own isolated p-well that is the input; W/L 100 keeps vg 0.2 V below AVDD,
 * L=4 because the Early voltage of shorter lvt devices took most of A1. Drains are the outer strips, so
 * the source junction that a high input common mode forward-biases is the eight shared inner strips.
-Xmip o1p vg vs vinp sky130_fd_pr__nfet_01v8_lvt w=400 l=4 nf=16 as=58 ad=65.25 ps=404.64 pd=455.22 ; 0.4 uA at VGS near 0.25 V
+Xmip o1p vg vs vinp sky130_fd_pr__nfet_01v8_lvt w=400 l=4 nf=16 as=58 ad=65.25 ps=404.64 pd=455.22 ; 0.8 uA at VGS near 0.27 V
 Xmin o1n vg vs vinn sky130_fd_pr__nfet_01v8_lvt w=400 l=4 nf=16 as=58 ad=65.25 ps=404.64 pd=455.22 ; matches Xmip
 
 * GATE REPLICAS
-* four fingers of the input's sixteen, at equal density, in the input wells, so vg tracks the common mode and I1 stays 4x the feed
-Xmrp vg vg vs vinp sky130_fd_pr__nfet_01v8_lvt w=100 l=4 nf=4 as=14.5 ad=21.75 ps=101.16 pd=151.74 ; 0.1 uA at the input density
+* four fingers of the input's sixteen, at equal density, in the input wells, so vg tracks the common mode and I1 stays 4x each replica
+Xmrp vg vg vs vinp sky130_fd_pr__nfet_01v8_lvt w=100 l=4 nf=4 as=14.5 ad=21.75 ps=101.16 pd=151.74 ; 0.2 uA at the input density
 Xmrn vg vg vs vinn sky130_fd_pr__nfet_01v8_lvt w=100 l=4 nf=4 as=14.5 ad=21.75 ps=101.16 pd=151.74 ; matches Xmrp
-Xmpr vg vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=512 l=16 nf=256 as=74.82 ad=74.24 ps=590.82 pd=586.24 ; 0.2 uA feed, 128 bias fingers
+Xmpr vg vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=512 l=16 nf=256 as=74.82 ad=74.24 ps=590.82 pd=586.24 ; 0.4 uA feed, 256 bias fingers
 
 * LOADS
 * o1p n-well: diode and the crossed device of the other side, bulks on o1p; fingers of w=1, l=20 and 19.5, r near 0.8.
@@ -23,18 +23,19 @@ Xmdn o1n o1n avdd o1n sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=5 as=0.87 ad=0.87 
 Xmxp o1p o1n avdd o1n sky130_fd_pr__pfet_01v8_lvt w=4 l=19.5 nf=4 as=0.58 ad=0.87 ps=5.16 pd=7.74 ; r = 0.8
 
 * BLEEDS
-* mirrors of the CMFB sense diode, 92 of its 64 fingers, so the common-mode loop sets how much of I1
-* is left for the loads (about 30 nA); bulk on gate as in the diode, in its well, not an o1 well
-Xmbp o1p vcmfb avdd vcmfb sky130_fd_pr__pfet_01v8_lvt w=888 l=8 nf=222 as=128.76 ad=129.92 ps=952.38 pd=960.96 ; 0.29 uA
-Xmbn o1n vcmfb avdd vcmfb sky130_fd_pr__pfet_01v8_lvt w=888 l=8 nf=222 as=128.76 ad=129.92 ps=952.38 pd=960.96 ; 0.29 uA
+* mirrors of the CMFB sense diode, 222 of its 64 fingers at the density of the diode, so the
+* common-mode loop sets how much of I1 is left for the loads (about 14 nA); bulk on gate as in the
+* diode, in its well, not an o1 well
+Xmbp o1p vcmfb avdd vcmfb sky130_fd_pr__pfet_01v8_lvt w=888 l=8 nf=222 as=128.76 ad=129.92 ps=952.38 pd=960.96 ; 0.61 uA
+Xmbn o1n vcmfb avdd vcmfb sky130_fd_pr__pfet_01v8_lvt w=888 l=8 nf=222 as=128.76 ad=129.92 ps=952.38 pd=960.96 ; 0.61 uA
 
 * EQUALISER
 Xmeq o1p eq o1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; DVDD gate, minimum
 
 * SOURCE BIAS LOOP
-* The fixed sink takes the input, replica and shift currents (1.04 uA) less 0.09 uA, which the vs half
-* of the sense pair carries, so the pair sits near balance and o1 - vs stays near the shift.
-Xmsf vs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=80.2 l=4 nf=19 as=12.24 ad=12.24 ps=90.22 pd=90.22 ; 0.95 uA at its VDS
+* The fixed sink takes the input, replica and shift currents (2.05 uA) less the 0.05 uA that the vs
+* half of the sense pair carries, so o1 - vs stays near the shift.
+Xmsf vs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=80.2 l=4 nf=19 as=12.24 ad=12.24 ps=90.22 pd=90.22 ; 2.0 uA at its VDS
 Xmst vt vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 ; 0.2 uA sense tail
 * sense pair: o1 common mode against vs + 0.17 V
 Xma1 avdd o1p vt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; W/L 4, 0.1 uA each half

@@ -3,11 +3,14 @@
 
 import sys
 
-UNIT_W = 2.0       # one bias finger, 1.56 nA (the bias diode is 64 fingers for 100 nA)
+UNIT_W = 2.0       # one bias finger wide
+
+# Half the bias finger's length, so a unit carries twice the current of the L=16 unit (2.40 nA at
+# tt) and the span in input terms holds against the doubled input transconductance.
 UNIT_L = 8
 SWITCH_L = 0.35
 
-# A unit is 2/3 of a finger. One finger over two gave the MSB carry a standard deviation of
+# A unit is 2/3 of a finger at half its length. One finger over two gave the MSB carry a standard deviation of
 # 0.27 LSB, and three equal devices of two fingers have twice the area and an even share of it.
 UNIT_STACK = 3
 UNIT_FINGERS = 2
@@ -113,7 +116,7 @@ def main():
         f".subckt lg_trimdac avdd vss dvdd vbp {ports} tie_en o1p o1n",
         "",
         "* CURRENT UNITS",
-        f"* A unit is {UNIT_STACK} devices of {UNIT_FINGERS} bias fingers in series (2/3 of a finger). Half a finger gave too",
+        f"* A unit is {UNIT_STACK} devices of {UNIT_FINGERS} bias fingers in series (2/3 of a finger at L={UNIT_L:g}). Half a finger gave too",
         "* little span at ss_cold, and one finger over two too much mismatch at the MSB carry.",
         "* Bits 2 and 3 are binary, and the top three bits switch seven equal segments of 16 units.",
     ]
@@ -123,7 +126,7 @@ def main():
         lines += unit_stack(f"s{segment}", f"us{segment}", segment_units, f"segment {segment}, {segment_units} units")
     lines += [
         "* Bits 0 and 1 and the search unit are strings of w=8 and w=10 devices, one string a unit.",
-        "* A string is 0.97 of a unit at 27 C (1.16 and 2.32 nA for bits 0 and 1 against 1.196 nA a unit).",
+        "* A string is 0.97 of a unit at 27 C (2.33 and 4.65 nA for bits 0 and 1 against 2.40 nA a unit).",
     ]
     for bit in range(SPLIT_BIT):
         for copy in range(2 ** bit):
