@@ -23,11 +23,16 @@ Xmdn o1n o1n avdd o1n sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=5 as=0.87 ad=0.87 
 Xmxp o1p o1n avdd o1n sky130_fd_pr__pfet_01v8_lvt w=4 l=19.5 nf=4 as=0.58 ad=0.87 ps=5.16 pd=7.74 ; r = 0.8
 
 * BLEEDS
-* mirrors of the CMFB sense diode, 222 of its 64 fingers at the density of the diode, so the
-* common-mode loop sets how much of I1 is left for the loads (about 14 nA); bulk on gate as in the
-* diode, in its well, not an o1 well
-Xmbp o1p vcmfb avdd vcmfb sky130_fd_pr__pfet_01v8_lvt w=888 l=8 nf=222 as=128.76 ad=129.92 ps=952.38 pd=960.96 ; 0.61 uA
-Xmbn o1n vcmfb avdd vcmfb sky130_fd_pr__pfet_01v8_lvt w=888 l=8 nf=222 as=128.76 ad=129.92 ps=952.38 pd=960.96 ; 0.61 uA
+* mirrors of the CMFB sense diode, 92 of its 64 fingers, so the common-mode loop sets how much of I1
+* is left for the loads (about 14 nA); bulk on gate as in the diode, in its well, not an o1 well
+Xmbp o1p vcmfb avdd vcmfb sky130_fd_pr__pfet_01v8_lvt w=368 l=8 nf=92 as=53.36 ad=54.52 ps=394.68 pd=403.26 ; 0.29 uA
+Xmbn o1n vcmfb avdd vcmfb sky130_fd_pr__pfet_01v8_lvt w=368 l=8 nf=92 as=53.36 ad=54.52 ps=394.68 pd=403.26 ; 0.29 uA
+
+* FIXED BLEEDS
+* Bias mirrors take the share of I1 that doubled with the feed, so the CMFB bleeds keep the current,
+* gate area and loop gain that the common-mode loop was compensated for.
+Xmfp o1p vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=408 l=16 nf=204 as=59.74 ad=59.16 ps=471.74 pd=467.16 ; 204 bias fingers, 0.32 uA
+Xmfn o1n vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=408 l=16 nf=204 as=59.74 ad=59.16 ps=471.74 pd=467.16 ; matches Xmfp
 
 * EQUALISER
 Xmeq o1p eq o1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; DVDD gate, minimum

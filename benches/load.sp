@@ -103,6 +103,8 @@ set mip = m.{$input}mip.msky130_fd_pr__nfet_01v8_lvt
 set min = m.{$input}min.msky130_fd_pr__nfet_01v8_lvt
 set mbp = m.{$input}mbp.msky130_fd_pr__pfet_01v8_lvt
 set mbn = m.{$input}mbn.msky130_fd_pr__pfet_01v8_lvt
+set mfp = m.{$input}mfp.msky130_fd_pr__pfet_01v8_lvt
+set mfn = m.{$input}mfn.msky130_fd_pr__pfet_01v8_lvt
 set mxp = m.{$input}mxp.msky130_fd_pr__pfet_01v8_lvt
 set mxn = m.{$input}mxn.msky130_fd_pr__pfet_01v8_lvt
 set mdp = m.{$input}mdp.msky130_fd_pr__pfet_01v8_lvt
@@ -115,10 +117,10 @@ let junction_loads = @{$mdp}[ibs] + @{$mxn}[ibs]
 echo "o1p well source junctions: stage 2 $&junction_stage2 A, loads $&junction_loads A"
 
 * OUTPUT CONDUCTANCES
-* Each o1 node also carries the gds of its input device, its bleed and the cross device whose drain
-* it is. The DAC units sit behind their steering switches and are left out.
-let gds_p = @{$mip}[gds] + @{$mbp}[gds] + @{$mxp}[gds]
-let gds_n = @{$min}[gds] + @{$mbn}[gds] + @{$mxn}[gds]
+* Each o1 node also carries the gds of its input device, its two bleeds and the cross device whose
+* drain it is. The DAC units sit behind their steering switches and are left out.
+let gds_p = @{$mip}[gds] + @{$mbp}[gds] + @{$mfp}[gds] + @{$mxp}[gds]
+let gds_n = @{$min}[gds] + @{$mbn}[gds] + @{$mfn}[gds] + @{$mxn}[gds]
 let output_conductance = (gds_p + gds_n)/2
 let cross_gm = @{$mxn}[gm] + @{$mxn}[gmbs]
 let diode_gm = @{$mdp}[gm] + @{$mdp}[gmbs] + @{$mdp}[gds]
