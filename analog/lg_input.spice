@@ -38,9 +38,9 @@ Xmfn o1n vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=408 l=16 nf=204 as=59.74 ad
 Xmeq o1p eq o1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; DVDD gate, minimum
 
 * SOURCE BIAS LOOP
-* The fixed sink takes the input, replica and shift currents (2.05 uA) less the 0.05 uA that the vs
-* half of the sense pair carries, so o1 - vs stays near the shift.
-Xmsf vs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=80.2 l=4 nf=19 as=12.24 ad=12.24 ps=90.22 pd=90.22 ; 2.0 uA at its VDS
+* The fixed sink takes the input, replica and shift currents (2.03 uA) less the 0.09 uA that the vs
+* half of the sense pair carries, so the pair sits near balance and o1 - vs stays near the shift.
+Xmsf vs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=78.4 l=4 nf=19 as=11.97 ad=11.97 ps=88.32 pd=88.32 ; 1.95 uA at its VDS
 Xmst vt vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 ; 0.2 uA sense tail
 * sense pair: o1 common mode against vs + 0.17 V
 Xma1 avdd o1p vt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; W/L 4, 0.1 uA each half
