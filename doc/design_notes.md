@@ -457,6 +457,207 @@ remaining fix is less input capacitance, which means a redrawn input pair. The r
 configuration: model_bandwidth holds tt and ff_hot and is met, model_bandwidth_slow holds ss_cold
 and ss_hot and stands in the pending list with the model's 19.19 and 18.59 kHz.
 
+The OTA resized for a 300 kHz unity gain (next section) is about three times faster, which leaves
+room for Cf to shrink to 0.76 pF with 60 deg held at the slow crossings. The closed loop then covers
+20 kHz at every corner and crossing on the schematic without a redrawn input pair.
+
+## OTA sizing for a 300 kHz unity gain and the 20 kHz band
+
+The OTA now runs its input pair at twice the current and its second stage at twice the current with
+a shorter gate, and Cc is about half. The input pair, its p-wells and the feedback resistors are
+unchanged, so the OTA input capacitance (4.6 to 5.6 pF a side) and the input impedance stay as they
+were. The closed-loop band is bought with a faster OTA and a smaller Cf instead.
+
+| device | before | now | reason |
+|---|---|---|---|
+| Xmpr (replica feed) | 128 bias fingers, 0.2 uA | 256 fingers, 0.4 uA | I1 0.79 uA a side, gmb1 5.4 uS at tt |
+| Xmsf (fixed sink) | w=38 nf=9, 0.95 uA | w=78.4 nf=19, 1.95 uA | takes the doubled input and replica current |
+| Xmfp, Xmfn (new, fixed bleeds) | | 204 bias fingers of w=2 l=16 each, 0.32 uA | carry the added input current, so the CMFB bleeds keep their size |
+| Xmbp, Xmbn (CMFB bleeds) | 92 fingers, 0.29 uA | unchanged | |
+| Xm6p, Xm6n | w=300 l=8 nf=300, 2 uA | w=300 l=5 nf=300, 4 uA | cgs 1.95 pF against 2.75 pF, gm + gmb 85 uS against 44 uS |
+| Xm7p, Xm7n (sinks) | 20 fingers of w=14.4 l=8 | 40 fingers | 4 uA at the same density and VDS margin |
+| Xmsb, Xmcd (sink bias) | 64 bias fingers into one sink finger | 128 fingers into two | 20:1 into the sinks, vbsink charged by 0.2 uA at power-up |
+| Cc, Rz | 2 pF, 20 kOhm | 1.1 pF, 40 kOhm | |
+| Cf | 0.8 pF | 0.76 pF | Rf Cf pole at 21 kHz with the passives high |
+| trim DAC units | L=16 | L=8 (script UNIT_L) | twice the unit current (2.40 nA), so the span in input terms holds |
+
+Xmfp and Xmfn are new devices. They are bias mirrors on vbp with their bulk on AVDD, so they belong
+in the bias stack of the layout, and layout/lg_core.py needs a band entry for them before the core
+is drawn again. Their gate area (2 x 6,528 um^2) roughly replaces what the DAC gave up by going to
+L=8 (27,650 down to about 13,800 um^2 on vbp). With the present band table the script draws the
+core 726 x 333 um (486 x 324 before), mostly through the sinks of twice the width, and leaves the
+fixed bleeds out.
+
+### Budget
+
+The unity gain is set by gmb1/Cc and by the second pole gm6 Cc / (C1 CL + Cc (C1 + CL)), with C1 the
+o1 node and CL the 10 pF load with the feedback network. At tt on the schematic:
+
+| quantity | before | now |
+|---|---|---|
+| gmb1 (input, bulk) | 2.76 uS | 5.44 uS |
+| gm6 + gmb6 | 44.4 uS | 84.9 uS |
+| C1 (o1, schematic), of it Xm6p cgs | about 4 pF, 2.75 pF | about 3.3 pF, 1.95 pF |
+| gmb1 / (2 pi Cc) | 220 kHz | 787 kHz |
+| second pole, two-pole estimate | 200 kHz | 300 kHz |
+| unity gain, two-pole estimate | | 441 kHz |
+| ol.ugf_khz | 158 kHz | 413 kHz |
+| Cf / (Cf + Cin) | 0.14 | 0.13 |
+| loop crossover, beta gmb1 / (2 pi Cc) | | 102 kHz |
+| Rf Cf pole, passives nominal and high | 24.9, 20.0 kHz | 26.2, 21.1 kHz |
+| dynamic range (noise bench) | 60.5 dB (extracted) | 62.4 dB |
+| power at tt | 4.86 uW | 8.97 uW |
+
+The gain stays near 62 dB at the hot corners because A1 is set by the input pair's own gmb/gds
+(about 28 at tt) and the other conductances at o1 scale with it, while A2 = (gm6/I)/(gds6/I +
+gds7/I) depends on L and not on the current. The sink's gds is 0.10 uS a uA at L=8 and 0.092 at
+L=16, so a longer sink gains nothing, and Xm6p at L=5 (0.07 uS a uA) is the shortest gate that keeps
+62 dB at ff_hot.
+
+Noise and offset: the input pair is not resized, so its flicker noise, which bulk drive raises by
+(gm/gmb)^2 (about 7), and its share of the offset are those of before. The doubled current halves
+its white noise power. The fixed bleeds add current noise and mismatch at o1. With 6,528 um^2 of
+gate each and 10.9 mV um for the kit's pfet_01v8_lvt, one fixed bleed's sigma is 0.14 mV of VT,
+about 1.1 nA, or 0.2 mV at the input through gmb1. The dynamic range is 62.3, 63.0, 61.3 and
+61.3 dB at the four corners on the schematic, against 60.5, 61.4, 59.3 and 59.8 dB extracted before.
+The trim bench over five samples at tt (`signoff sim signoff/launchgain.toml trim --corner tt
+--samples 5 --schematic -j 1`, commit 03f676f) reads an offset before trim of -2.33 to 1.08 mV, a
+step of 1.13 to 1.16 mV, and trimmed offsets of at most 0.45, 0.47 and 0.82 mV at 27, 0 and 70 C.
+
+### Figures at the corners and crossings
+
+Schematic, commit 03f676f, `signoff sim signoff/launchgain.toml ol stab thd cmsweep load startup
+trimrange --corner tt,ss_cold,ff_hot,ss_hot --samples 0 --schematic -j 2`, with noise and power from
+the same command at commit 55f0691 (the sink moved by 0.05 uA after it). The closed-loop -3 dB
+frequency is read from the ol bench's response (closed_loop_db against its value at 100 Hz).
+
+The twelve crossings come from `signoff sim crossings/crossings.toml ol stab load thd cmsweep noise
+trimrange startup --samples 0 --schematic -j 2` at commit 03f676f, which also ran the four corners.
+Power at tt is 8.97 uW (`power` at commit 55f0691).
+
+| corner | ugf (kHz) | gain (dB) | closed loop -3 dB (kHz) | pm_dm (deg) | pm_cm_true (deg) | r | THD (dBc) | DR (dB) | gain_vs_cm (dB) | trim range (mV) | start-up (us) | out CM error (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 413 | 65.1 | 29.8 | 65.4 | 46.4 | 0.798 | -82.4 | 62.3 | 0.003 | 57.4 | 338 | 18.7 |
+| ss_cold | 436 | 65.7 | 22.6 | 68.7 | 47.9 | 0.804 | -75.7 | 63.0 | 0.003 | 48.9 | 356 | 34.6 |
+| ff_hot | 368 | 61.7 | 41.2 | 62.0 | 46.0 | 0.764 | -81.9 | 61.3 | 0.002 | 72.4 | 244 | 50.1 |
+| ss_hot | 372 | 63.1 | 22.2 | 69.9 | 43.0 | 0.626 | -64.9 | 61.3 | 0.040 | 62.8 | 322 | 7.5 |
+| tt 0.72 V, 0 C | 444 | 65.3 | 30.1 | 65.2 | 46.0 | 0.806 | -76.3 | 63.1 | 0.003 | 51.2 | 353 | 28.5 |
+| tt 0.72 V, 70 C | 374 | 63.1 | 30.1 | 66.1 | 45.5 | 0.751 | -69.0 | 61.5 | 0.011 | 62.7 | 291 | 9.7 |
+| tt 0.88 V, 0 C | 438 | 65.6 | 29.6 | 66.1 | 48.0 | 0.805 | -89.3 | 62.8 | 0.003 | 55.7 | 363 | 28.3 |
+| tt 0.88 V, 70 C | 366 | 63.6 | 29.5 | 65.8 | 46.6 | 0.751 | -84.2 | 61.2 | 0.002 | 67.5 | 300 | 17.1 |
+| ss 0.72 V, 0 C | 455 | 64.8 | 43.6 | 60.1 | 48.3 | 0.804 | -74.9 | 63.4 | 0.002 | 49.5 | 347 | 38.4 |
+| ss 0.72 V, 70 C | 384 | 61.9 | 43.5 | 60.9 | 43.1 | 0.627 | -67.3 | 61.7 | 0.031 | 61.5 | 326 | 15.0 |
+| ss 0.88 V, 0 C | 453 | 65.8 | 42.5 | 60.5 | 48.7 | 0.799 | -89.9 | 63.2 | 0.003 | 53.1 | 401 | 31.7 |
+| ss 0.88 V, 70 C | 377 | 62.2 | 42.7 | 60.8 | 45.8 | 0.627 | -84.0 | 61.5 | 0.003 | 65.0 | 343 | 20.2 |
+| ff 0.72 V, 0 C | 434 | 65.2 | 22.2 | 69.2 | 46.7 | 0.804 | -76.8 | 62.9 | 0.003 | 52.8 | 316 | 19.4 |
+| ff 0.72 V, 70 C | 362 | 62.1 | 22.1 | 70.4 | 49.1 | 0.763 | -69.1 | 61.3 | 0.003 | 64.9 | 247 | 15.9 |
+| ff 0.88 V, 0 C | 423 | 65.3 | 21.9 | 70.3 | 49.2 | 0.805 | -88.6 | 62.7 | 0.003 | 58.0 | 322 | 25.4 |
+| ff 0.88 V, 70 C | 354 | 62.7 | 21.8 | 70.2 | 49.5 | 0.764 | -83.0 | 61.1 | 0.003 | 70.2 | 252 | 25.8 |
+
+The pm_cm_true column is the CMFB phase margin of the bench's own runs, taken modulo 360 deg. The
+bench's pm_cm_deg keeps the lowest printed margin, and a phase that ngspice unwrapped past 360 deg
+prints as 406 deg or so, so the bench reads 360 where the true margin is 46 to 49 deg (see "The CMFB
+loop lost its margin").
+
+We checked the extraction's cost on a scratch copy of lg_stage2 with 0.6 pF from each o1 node to
+ground, 0.2 pF from each o1 node to its own output and 0.14 pF between o1p and o1n, the extracted
+values of the drawn core scaled down to the smaller o1 wells (same command, commit 03f676f). The
+unity gain then drops by about 11 %, and the differential phase margin moves by under 1 deg.
+
+| with the wiring estimate | tt | ss_cold | ff_hot | ss_hot | ss, 0.72 V, 0 C | ss, 0.72 V, 70 C | ff, 0.72 V, 70 C |
+|---|---|---|---|---|---|---|---|
+| ol.ugf_khz | 366 | 386 | 327 | 332 | 401 | 342 | 322 |
+| stab.pm_dm_deg | 65.9 | 68.9 | 62.9 | 70.4 | 60.4 | 61.6 | 71.0 |
+
+### Gain settings
+
+The later gain settings need Cc and Cf to switch, because one OTA cannot serve both ends with the
+same capacitors:
+
+- Gain 2 (Rin 4 units, Rf 8 units, feedback factor 1/3) with Cc 1.1 pF and Cf 0.76 pF gives 52.5,
+  57.6, 46.5 and 57.9 deg at tt, ss_cold, ff_hot and ss_hot. Cf/(Cf + Cin) is 0.13, but below the Rf
+  Cf zero the loop sees 1/3, and it crosses at up to 1/3 of 787 kHz, near the 300 kHz second pole.
+  With Cc 2.2 pF and Cf 1.52 pF (the gain-4 Rf Cf), the two-pole estimate is a 394 kHz unity gain, a
+  457 kHz second pole and a crossover near 90 kHz (79 deg), and the scratch run gives 72.0, 74.2,
+  69.4 and 75.6 deg, with the closed loop at 27.8, 21.3, 37.1 and 21.0 kHz. At ss, 0.72 V, 0 C, at
+  ss, 0.72 V, 70 C and at ff, 0.72 V, 70 C it gives 66.7, 67.7 and 76.0 deg, and 20.8 kHz at the
+  last.
+- Gain 16 (Rin 1 unit, Rf 16 units, 1/17) with Cf 0.76 pF covers only 18.5, 15.5, 21.4 and 14.6 kHz.
+  The Rf Cf pole (26 kHz) and the loop (46 kHz at 1/17 of 787 kHz) together give about 23 kHz at tt
+  in the estimate. With Cf 0.38 pF the Rf Cf pole moves to 52 kHz, Cf/(Cf + Cin) is 0.069 against
+  1/17, and the loop crosses near 54 kHz. The scratch run gives 31.3, 27.6, 33.3 and 24.7 kHz with
+  81.7, 82.6, 82.0 and 88.3 deg, and 42.6, 37.5 and 23.8 kHz with 73.9, 80.1 and 89.6 deg at the
+  three crossings above. Cc stays at 1.1 pF.
+
+So the core carries Cc as two halves a side with one switched (1.1 pF always, 1.1 pF added at gain
+2), and Cf as a fixed 0.38 pF with switched parts (0.38 pF added at gain 4, 1.14 pF at gain 2). The
+switches are not drawn yet. A switch in series with the added Cc half sits at o1 and needs an
+on-resistance well below the 40 kOhm of Rz. The scratch runs used copies of lg_feedback with the
+unit counts above and `signoff sim signoff/launchgain.toml ol stab --corner tt,ss_cold,ff_hot,ss_hot
+--samples 0 --schematic` on commit 03f676f.
+
+With 20 pF loads and a 10 kOhm source on each input (scratch copy of the stability bench), the
+differential phase margin is 55.8, 60.1, 52.0 and 61.2 deg at tt, ss_cold, ff_hot and ss_hot, and
+50.5, 51.1 and 61.5 deg at ss, 0.72 V, 0 C, at ss, 0.72 V, 70 C and at ff, 0.72 V, 70 C. The CMFB
+loop reads 38 to 43 deg with these loads.
+
+### Attempts
+
+Each attempt was run as a scratch copy of the leaves with `signoff sim signoff/launchgain.toml ol
+stab --corner ... --samples 0 --schematic`, starting from commit b3e8aff. Figures marked est carry
+the o1 wiring estimate above.
+
+| attempt | gain (dB) tt / ff_hot | ugf (kHz) tt / ff_hot | other |
+|---|---|---|---|
+| b3e8aff as built | 64.5 / 60.7 | 158 / 143 | |
+| Xm6p L=2 W=150, 4 uA, Cc 1 pF | 60.6 / | 366 / | gds6 0.80 uS |
+| Xm6p L=3 W=225, Cc 0.8 pF, est | 62.3 / 58.6 | 310 / 275 | gain row missed at ff_hot |
+| Xm6p L=4 W=300, Cc 0.6 pF, est | 63.2 / 59.5 | 309 / 273 | pm_cm 40 deg at ff_hot |
+| Xm6p L=6 W=300, Cc 1 pF | 63.7 / 60.6 | 267 / 238 | THD -62.8 dBc and r 0.619 at ss_hot |
+| I1 doubled, bleeds 222 fingers, Xm6p L=4, est | 65.0 / 61.1 | 406 / 364 | pm_cm 19 deg |
+| I1 doubled, bleeds 222 fingers, Xm6p L=5, est | 65.6 / 62.2 | 380 / 340 | pm_cm 14 deg |
+| the same with Cc 1.1 pF and Cf 0.76 pF, est | 65.8 / 62.3 | 378 / 331 | 60.4 deg at ss, 0.72 V, 0 C |
+| fixed bleeds, commit 03f676f | 65.1 / 61.7 | 413 / 368 | as in the table above |
+
+### Failures and fixes
+
+- A shorter Xm6p cut the gain. At L=2 its gds is 0.20 uS a uA, and the gain fell to 60.6 dB at tt.
+  The second stage's gain depends only on L at a given inversion level, so L=5 was kept.
+- At L=6 with W/L 50 the stage-2 current density rose by half, which raised the o1 well's VSG. The
+  forward-biased source junction of Xm6p in the o1 well then pulled r to 0.619 at ss_hot, and THD
+  went to -62.8 dBc there. W/L 60 at L=5 keeps the VSG of before (AVDD - o1 is 322 mV at ss_hot
+  against 317).
+- Doubling the CMFB bleeds with I1 (222 fingers) broke the common-mode loop: 8 to 19 deg, because
+  the bleeds' gate area and transconductance both grew 2.4 times. The added current now flows in the
+  fixed bleeds, and the CMFB bleeds are as before.
+- The fixed bleeds' gds read as diode conductance in the load bench, whose r fell to 0.587 at ss_hot
+  while the devices' own ratio stayed 0.817. The bench now subtracts their gds with the others.
+- The oversized source-bias sink left the sense pair at 45 nA against 155 nA, which lowered vs by 34
+  mV, raised the input current at 70 C to 28 nA and cost 2 dB of THD at ss_hot. The sink is now 1.95
+  uA and the input current at 70 C 21.8 nA.
+
+### The CMFB loop lost its margin
+
+The faster second stage carries the common-mode loop too. Its crossover moved from 41 to about 63
+kHz, and its margin from 57 to 43 to 49 deg (43.0 deg at ss_hot and at ss, 0.72 V, 70 C), under the
+locked 45 deg. This loop is being replaced by a compensated CMFB amplifier, whose lead must be set
+for the new crossover. The output common-mode error (our own row, at most 20 mV) reads 18.7, 34.6,
+50.1 and 7.5 mV at the corners, against 19 to 26 mV before, because the fixed bleeds track I1 less
+closely over corners than the CMFB bleeds did. An integrating CMFB nulls it at DC.
+
+### What is still missed
+
+- THD at ss_hot: -71.0, -70.1 and -64.9 dBc at input common modes of 0.2, 0.4 and 0.6 V. The loop
+  gain at 1 kHz at 0.6 V is 5.5 dB lower than at 0.4 V, because the forward-biased input junctions
+  load the summing nodes (input current 21.8 nA at 70 C, 13.9 nA before). Ideal feedback resistors in place of the
+  kit's moved it by 0.5 dB, so the resistors are not the cause. On an earlier variant (Xm6p at L=4),
+  Xm6p at L=8 and twice the W gave 5 dB better at 0.6 V, at the cost of the unity gain. The
+  crossings at 0.72 V and 70 C miss too (-69.0, -67.3 and -69.1 dBc for tt, ss and ff), where the
+  drawn core read -67.5, -67.1 and -66.1 dBc before.
+- ol.gain_db at ff_hot is 61.7 dB and at ss, 0.72 V, 70 C 61.9 dB, under the 62 dB margin. Xm6p at
+  L=6 would give about 0.8 dB more and cost about 30 kHz of unity gain.
+- The CMFB phase margin, above.
+
 ## The real-number model
 
 ### Its first defaults were half the trim figures
