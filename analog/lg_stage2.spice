@@ -1,10 +1,9 @@
 .subckt lg_stage2 avdd vss o1p o1n vbsink eq outp outn
 
 * COMMON SOURCE
-* in the o1 n-wells with bulk on the gate, 240x the W/L of the load diode for 4 uA a side. L=5 is
-* the shortest that keeps 62 dB of open-loop gain at ff_hot, and a shorter gate cuts the o1 capacitance
-* that sets the second pole. Drains are the outer strips, so the source junction that the load VSG
-* forward-biases is the 150 shared inner strips only.
+* in the o1 n-wells with bulk on the gate, 4 uA a side. L=5 keeps about 62 dB of open-loop gain at
+* ff_hot with the least gate capacitance on o1. Drains are the outer strips, so the source junction
+* that the load VSG forward-biases is the 150 shared inner strips only.
 Xm6p outp o1p avdd o1p sky130_fd_pr__pfet_01v8_lvt w=300 l=5 nf=300 as=43.5 ad=43.79 ps=387 pd=389.58 ; 300 fingers of w=1, W/L 60
 Xm6n outn o1n avdd o1n sky130_fd_pr__pfet_01v8_lvt w=300 l=5 nf=300 as=43.5 ad=43.79 ps=387 pd=389.58 ; 300 fingers of w=1, W/L 60
 

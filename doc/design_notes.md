@@ -512,7 +512,7 @@ The gain stays near 62 dB at the hot corners because A1 is set by the input pair
 (about 28 at tt) and the other conductances at o1 scale with it, while A2 = (gm6/I)/(gds6/I +
 gds7/I) depends on L and not on the current. The sink's gds is 0.10 uS a uA at L=8 and 0.092 at
 L=16, so a longer sink gains nothing, and Xm6p at L=5 (0.07 uS a uA) is the shortest gate that keeps
-62 dB at ff_hot.
+about 62 dB at ff_hot (61.7 dB).
 
 Noise and offset: the input pair is not resized, so its flicker noise, which bulk drive raises by
 (gm/gmb)^2 (about 7), and its share of the offset are those of before. The doubled current halves
@@ -521,7 +521,7 @@ gate each and 10.9 mV um for the kit's pfet_01v8_lvt, one fixed bleed's sigma is
 about 1.1 nA, or 0.2 mV at the input through gmb1. The dynamic range is 62.3, 63.0, 61.3 and
 61.3 dB at the four corners on the schematic, against 60.5, 61.4, 59.3 and 59.8 dB extracted before.
 The trim bench over five samples at tt (`signoff sim signoff/launchgain.toml trim --corner tt
---samples 5 --schematic -j 1`, commit 03f676f) reads an offset before trim of -2.33 to 1.08 mV, a
+--samples 5 --schematic -j 1`, commit 8e51ac1) reads an offset before trim of -2.33 to 1.08 mV, a
 step of 1.13 to 1.16 mV, and trimmed offsets of at most 0.45, 0.47 and 0.82 mV at 27, 0 and 70 C.
 
 ### Figures at the corners and crossings
@@ -649,7 +649,8 @@ closely over corners than the CMFB bleeds did. An integrating CMFB nulls it at D
 
 - THD at ss_hot: -71.0, -70.1 and -64.9 dBc at input common modes of 0.2, 0.4 and 0.6 V. The loop
   gain at 1 kHz at 0.6 V is 5.5 dB lower than at 0.4 V, because the forward-biased input junctions
-  load the summing nodes (input current 21.8 nA at 70 C, 13.9 nA before). Ideal feedback resistors in place of the
+  load the summing nodes (input current 21.8 nA at ss_hot on the schematic, against 13.9 nA at ss,
+  0.72 V, 70 C on the drawn core before). Ideal feedback resistors in place of the
   kit's moved it by 0.5 dB, so the resistors are not the cause. On an earlier variant (Xm6p at L=4),
   Xm6p at L=8 and twice the W gave 5 dB better at 0.6 V, at the cost of the unity gain. The
   crossings at 0.72 V and 70 C miss too (-69.0, -67.3 and -69.1 dBc for tt, ss and ff), where the
