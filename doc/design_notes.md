@@ -505,8 +505,8 @@ o1 node and CL the 10 pF load with the feedback network. At tt on the schematic:
 | Cf / (Cf + Cin) | 0.14 | 0.13 |
 | loop crossover, beta gmb1 / (2 pi Cc) | | 102 kHz |
 | Rf Cf pole, passives nominal and high | 24.9, 20.0 kHz | 26.2, 21.1 kHz |
-| dynamic range (noise bench) | 60.5 dB (extracted) | 62.4 dB |
-| power at tt | 4.86 uW | 8.97 uW |
+| dynamic range (noise bench) | 60.5 dB (extracted) | 62.3 dB |
+| power at tt | 4.86 uW | 8.92 uW |
 
 The gain stays near 62 dB at the hot corners because A1 is set by the input pair's own gmb/gds
 (about 28 at tt) and the other conductances at o1 scale with it, while A2 = (gm6/I)/(gds6/I +
@@ -526,14 +526,11 @@ step of 1.13 to 1.16 mV, and trimmed offsets of at most 0.45, 0.47 and 0.82 mV a
 
 ### Figures at the corners and crossings
 
-Schematic, commit 03f676f, `signoff sim signoff/launchgain.toml ol stab thd cmsweep load startup
-trimrange --corner tt,ss_cold,ff_hot,ss_hot --samples 0 --schematic -j 2`, with noise and power from
-the same command at commit 55f0691 (the sink moved by 0.05 uA after it). The closed-loop -3 dB
-frequency is read from the ol bench's response (closed_loop_db against its value at 100 Hz).
-
-The twelve crossings come from `signoff sim crossings/crossings.toml ol stab load thd cmsweep noise
-trimrange startup --samples 0 --schematic -j 2` at commit 03f676f, which also ran the four corners.
-Power at tt is 8.97 uW (`power` at commit 55f0691).
+The table comes from the schematic at commit 03f676f, with `signoff sim crossings/crossings.toml ol
+stab load thd cmsweep noise trimrange startup --samples 0 --schematic -j 2`, which runs the four
+locked corners and the twelve crossings. The closed-loop -3 dB frequency is read from the ol bench's
+response (closed_loop_db against its value at 100 Hz). Power at tt is 8.92 uW (`signoff sim
+signoff/launchgain.toml power --corner tt --samples 0 --schematic`, commit 826642e).
 
 | corner | ugf (kHz) | gain (dB) | closed loop -3 dB (kHz) | pm_dm (deg) | pm_cm_true (deg) | r | THD (dBc) | DR (dB) | gain_vs_cm (dB) | trim range (mV) | start-up (us) | out CM error (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
