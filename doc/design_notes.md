@@ -523,6 +523,9 @@ about 1.1 nA, or 0.2 mV at the input through gmb1. The dynamic range is 62.3, 63
 The trim bench over five samples at tt (`signoff sim signoff/launchgain.toml trim --corner tt
 --samples 5 --schematic -j 1`, commit 8e51ac1) reads an offset before trim of -2.33 to 1.08 mV, a
 step of 1.13 to 1.16 mV, and trimmed offsets of at most 0.45, 0.47 and 0.82 mV at 27, 0 and 70 C.
+The whole-circuit bench at tt (`signoff sim signoff/launchgain.toml top --corner tt --samples 0
+--schematic -j 1`, commit 8e51ac1) ends its search at code 63 with 0.62 mV of offset and reads a gain
+of 3.9862 (0.34 % error).
 
 ### Figures at the corners and crossings
 
@@ -644,14 +647,14 @@ closely over corners than the CMFB bleeds did. An integrating CMFB nulls it at D
 
 ### What is still missed
 
-- THD at ss_hot: -71.0, -70.1 and -64.9 dBc at input common modes of 0.2, 0.4 and 0.6 V. The loop
-  gain at 1 kHz at 0.6 V is 5.5 dB lower than at 0.4 V, because the forward-biased input junctions
-  load the summing nodes (input current 21.8 nA at ss_hot on the schematic, against 13.9 nA at ss,
-  0.72 V, 70 C on the drawn core before). Ideal feedback resistors in place of the
-  kit's moved it by 0.5 dB, so the resistors are not the cause. On an earlier variant (Xm6p at L=4),
-  Xm6p at L=8 and twice the W gave 5 dB better at 0.6 V, at the cost of the unity gain. The
-  crossings at 0.72 V and 70 C miss too (-69.0, -67.3 and -69.1 dBc for tt, ss and ff), where the
-  drawn core read -67.5, -67.1 and -66.1 dBc before.
+- THD at ss_hot: -71.0, -70.1 and -64.9 dBc at input common modes of 0.2, 0.4 and 0.6 V, with the
+  outputs at the full 0.2 V a side (0.146 to 0.554 V). The loop gain at 1 kHz at 0.6 V is 5.5 dB
+  lower than at 0.4 V, because the forward-biased input junctions load the summing nodes (input
+  current 21.8 nA at ss_hot on the schematic, against 13.9 nA at ss, 0.72 V, 70 C on the drawn core
+  before). Ideal feedback resistors in place of the kit's moved it by 0.5 dB, so the resistors are
+  not the cause. On an earlier variant (Xm6p at L=4), Xm6p at L=8 and twice the W gave 5 dB better
+  at 0.6 V, at the cost of the unity gain. The crossings at 0.72 V and 70 C miss too (-69.0, -67.3
+  and -69.1 dBc for tt, ss and ff), where the drawn core read -67.5, -67.1 and -66.1 dBc before.
 - ol.gain_db at ff_hot is 61.7 dB and at ss, 0.72 V, 70 C 61.9 dB, under the 62 dB margin. Xm6p at
   L=6 would give about 0.8 dB more and cost about 30 kHz of unity gain.
 - The CMFB phase margin, above.
