@@ -656,7 +656,7 @@ closely over corners than the CMFB bleeds did. An integrating CMFB nulls it at D
   at 0.6 V, at the cost of the unity gain. The crossings at 0.72 V and 70 C miss too (-69.0, -67.3
   and -69.1 dBc for tt, ss and ff), where the drawn core read -67.5, -67.1 and -66.1 dBc before.
 - ol.gain_db at ff_hot is 61.7 dB and at ss, 0.72 V, 70 C 61.9 dB, under the 62 dB margin. Xm6p at
-  L=6 would give about 0.8 dB more and cost about 30 kHz of unity gain.
+  L=6 gave about 0.5 dB more and about 25 kHz less unity gain (attempts with the wiring estimate).
 - The CMFB phase margin, above.
 
 ## The real-number model
