@@ -4,14 +4,14 @@
 * bulk-driven, each in its own isolated p-well that is the input; W/L 100 keeps vg 0.2 V below AVDD,
 * L=4 because the Early voltage of shorter lvt devices took most of A1. Drains are the outer strips, so
 * the source junction that a high input common mode forward-biases is the eight shared inner strips.
-Xmip o1p vg vs vinp sky130_fd_pr__nfet_01v8_lvt w=400 l=4 nf=16 as=58 ad=65.25 ps=404.64 pd=455.22 ; 0.4 uA at VGS near 0.25 V
+Xmip o1p vg vs vinp sky130_fd_pr__nfet_01v8_lvt w=400 l=4 nf=16 as=58 ad=65.25 ps=404.64 pd=455.22 ; 0.8 uA at VGS near 0.27 V
 Xmin o1n vg vs vinn sky130_fd_pr__nfet_01v8_lvt w=400 l=4 nf=16 as=58 ad=65.25 ps=404.64 pd=455.22 ; matches Xmip
 
 * GATE REPLICAS
-* four fingers of the input's sixteen, at equal density, in the input wells, so vg tracks the common mode and I1 stays 4x the feed
-Xmrp vg vg vs vinp sky130_fd_pr__nfet_01v8_lvt w=100 l=4 nf=4 as=14.5 ad=21.75 ps=101.16 pd=151.74 ; 0.1 uA at the input density
+* four fingers of the input's sixteen, at equal density, in the input wells, so vg tracks the common mode and I1 stays 4x each replica
+Xmrp vg vg vs vinp sky130_fd_pr__nfet_01v8_lvt w=100 l=4 nf=4 as=14.5 ad=21.75 ps=101.16 pd=151.74 ; 0.2 uA at the input density
 Xmrn vg vg vs vinn sky130_fd_pr__nfet_01v8_lvt w=100 l=4 nf=4 as=14.5 ad=21.75 ps=101.16 pd=151.74 ; matches Xmrp
-Xmpr vg vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=256 l=16 nf=128 as=37.7 ad=37.12 ps=297.7 pd=293.12 ; 0.2 uA feed, 128 bias fingers
+Xmpr vg vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=512 l=16 nf=256 as=74.82 ad=74.24 ps=590.82 pd=586.24 ; 0.4 uA feed, 256 bias fingers
 
 * LOADS
 * o1p n-well: diode and the crossed device of the other side, bulks on o1p; fingers of w=1, l=20 and 19.5, r near 0.8.
@@ -24,17 +24,23 @@ Xmxp o1p o1n avdd o1n sky130_fd_pr__pfet_01v8_lvt w=4 l=19.5 nf=4 as=0.58 ad=0.8
 
 * BLEEDS
 * mirrors of the CMFB sense diode, 92 of its 64 fingers, so the common-mode loop sets how much of I1
-* is left for the loads (about 30 nA); bulk on gate as in the diode, in its well, not an o1 well
+* is left for the loads (about 14 nA); bulk on gate as in the diode, in its well, not an o1 well
 Xmbp o1p vcmfb avdd vcmfb sky130_fd_pr__pfet_01v8_lvt w=368 l=8 nf=92 as=53.36 ad=54.52 ps=394.68 pd=403.26 ; 0.29 uA
 Xmbn o1n vcmfb avdd vcmfb sky130_fd_pr__pfet_01v8_lvt w=368 l=8 nf=92 as=53.36 ad=54.52 ps=394.68 pd=403.26 ; 0.29 uA
+
+* FIXED BLEEDS
+* Bias mirrors take the share of I1 that doubled with the feed, so the CMFB bleeds keep the current,
+* gate area and loop gain that the common-mode loop was compensated for.
+Xmfp o1p vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=408 l=16 nf=204 as=59.74 ad=59.16 ps=471.74 pd=467.16 ; 204 bias fingers, 0.32 uA
+Xmfn o1n vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=408 l=16 nf=204 as=59.74 ad=59.16 ps=471.74 pd=467.16 ; matches Xmfp
 
 * EQUALISER
 Xmeq o1p eq o1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; DVDD gate, minimum
 
 * SOURCE BIAS LOOP
-* The fixed sink takes the input, replica and shift currents (1.04 uA) less 0.19 uA, which the vs half
-* of the sense pair carries, so the pair sits near balance and o1 - vs stays near the shift.
-Xmsf vs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=34 l=4 nf=8 as=6.16 ad=4.93 ps=45.4 pd=36.32 ; 0.85 uA at its VDS
+* The fixed sink takes the input, replica and shift currents (2.03 uA) less the 0.19 uA that the vs
+* half of the sense pair carries, so the pair sits near balance and o1 - vs stays near the shift.
+Xmsf vs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=73.6 l=4 nf=17 as=11.3 ad=11.3 ps=83.16 pd=83.16 ; 1.84 uA at its VDS
 Xmst vt vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 ; 0.4 uA sense tail, twice the sense pair's gm
 * sense pair: o1 common mode against vs + 0.17 V
 * The vs-side drains come out as vs_return, joined to vs in lg_ota, so that the loop can be broken
