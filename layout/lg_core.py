@@ -26,22 +26,24 @@ LAYERS = {
 # over it. Where the first device of a row has its drains outermost (ad above as in the netlist), the
 # row ends in drain strips of that device, or in turns of the first two when they have equal fingers.
 BANDS = [
-    {"mim": ["xstage2.xccp", "xinput.xcvs", "xinput.xcvsh", "xstage2.xccn"]},
-    {"res": [["xinput.xrsh1", "xinput.xrsh2"], ["xstage2.xrzp"], ["xstage2.xrzn"]]},
-    {"segments": [["xstage2.xm7p", "xcmfb.xmcd", "xstage2.xm7n"]]},
+    {"mim": ["xstage2.xccp", "xinput.xcvs", "xinput.xcvsh", "xstage2.xccn", "xcmfb.xci1", "xcmfb.xci2"]},
+    {"res": [["xinput.xrsh1", "xinput.xrsh2"], ["xstage2.xrzp"], ["xstage2.xrzn"], ["xcmfb.xrg"],
+             ["xcmfb.xrk"], ["xcmfb.xrl"], ["xcmfb.xro"], ["xcmfb.xrp"]]},
+    {"stack": ["xstage2.xm7p", "xcmfb.xmcd", "xstage2.xm7n"], "length": 340},
     {"segments": [["xinput.xmsf"], ["xinput.xmst", "xcmfb.xmta", "xcmfb.xmtb"],
                   ["xinput.xma1", "xinput.xma2", "xinput.xmb1", "xinput.xmb2"],
                   ["xinput.xmeq"], ["xstage2.xmeq"]]},
+    {"segments": [["xcmfb.xmk"], ["xcmfb.xml"], ["xcmfb.xmo"], ["xcmfb.xmp"], ["xcmfb.xmz"]]},
     {"isolated": [["xinput.xmrp:1/2", "xinput.xmip:1/2"], ["xinput.xmrn:1/2", "xinput.xmin:1/2"],
                   ["xinput.xmrn:1/2", "xinput.xmin:1/2"], ["xinput.xmrp:1/2", "xinput.xmip:1/2"]]},
     {"isolated": [["xcmfb.xmc1:1/2"], ["xcmfb.xmc2:1/2"], ["xcmfb.xmc3:1/2"], ["xcmfb.xmc4:1/2"],
                   ["xcmfb.xmc4:1/2"], ["xcmfb.xmc3:1/2"], ["xcmfb.xmc2:1/2"], ["xcmfb.xmc1:1/2"]]},
-    {"stack": ["xcmfb.xmx"], "length": 280},
-    {"stack": ["xcmfb.xmy"], "length": 280},
+    {"stack": ["xcmfb.xmx", "xcmfb.xmq"], "length": 280},
+    {"stack": ["xcmfb.xmy", "xcmfb.xmm"], "length": 280},
     {"stack": ["xstage2.xm6p", "xinput.xmdp", "xinput.xmxn"], "length": 440},
     {"stack": ["xstage2.xm6n", "xinput.xmdn", "xinput.xmxp"], "length": 440},
     {"stack": ["xinput.xmbp", "xinput.xmbn"], "length": 440},
-    {"stack": ["xinput.xmpr", "xinput.xmpsh", "xcmfb.xmsb"], "length": 440},
+    {"stack": ["xinput.xmpr", "xinput.xmpsh", "xcmfb.xmsb", "xinput.xmfp", "xinput.xmfn"], "length": 440},
 ]
 
 # RULES (um)
