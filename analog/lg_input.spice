@@ -38,10 +38,12 @@ Xmfn o1n vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=408 l=16 nf=204 as=59.74 ad
 Xmeq o1p eq o1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; DVDD gate, minimum
 
 * SOURCE BIAS LOOP
-* The fixed sink takes the input, replica and shift currents (2.03 uA) less the 0.19 uA that the vs
+* The fixed sink takes the input, replica and shift currents (2.03 uA) less the 0.38 uA that the vs
 * half of the sense pair carries, so the pair sits near balance and o1 - vs stays near the shift.
-Xmsf vs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=73.6 l=4 nf=17 as=11.3 ad=11.3 ps=83.16 pd=83.16 ; 1.84 uA at its VDS
-Xmst vt vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 ; 0.4 uA sense tail, twice the sense pair's gm
+* The loop gain is the impedance at vs times the pair's gm. The tail scales with the input current,
+* and the sink runs at L=8 to lower its drain conductance at vs.
+Xmsf vs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=130 l=8 nf=30 as=20.11 ad=18.85 ps=147.95 pd=138.7 ; 1.65 uA at its VDS
+Xmst vt vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=8 as=5.8 ad=4.64 ps=42.9 pd=34.32 ; 0.8 uA sense tail, doubled with the input current
 * sense pair: o1 common mode against vs + 0.17 V
 * The vs-side drains come out as vs_return, joined to vs in lg_ota, so that the loop can be broken
 * there. Every path of the loop ends in this one current, and the drains' impedance is far above that
