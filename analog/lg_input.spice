@@ -48,10 +48,10 @@ Xmst vt vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=8 as=5.8 ad=4.64 ps=
 * The vs-side drains come out as vs_return, joined to vs in lg_ota, so that the loop can be broken
 * there. Every path of the loop ends in this one current, and the drains' impedance is far above that
 * of vs, so the break leaves both sides' loading as it is.
-Xma1 avdd o1p vt vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 as=6.96 ad=4.64 ps=49.74 pd=33.16 ; W/L 16 at 0.2 uA a half, so that mb still sinks its share when o1 is low (0.72 V, 0 C)
-Xma2 avdd o1n vt vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 as=6.96 ad=4.64 ps=49.74 pd=33.16 ; matches Xma1
-Xmb1 vs_return vsh vt vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 as=6.96 ad=4.64 ps=49.74 pd=33.16 ; matches Xma1
-Xmb2 vs_return vsh vt vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 as=6.96 ad=4.64 ps=49.74 pd=33.16 ; matches Xma1
+Xma1 avdd o1p vt vss sky130_fd_pr__nfet_01v8_lvt w=128 l=2 nf=16 as=20.88 ad=18.56 ps=149.22 pd=132.64 ; W/L 64 at 0.4 uA a half, for the lowest VGS with o1 at 0.30 V (ss, 0.72 V, 0 C)
+Xma2 avdd o1n vt vss sky130_fd_pr__nfet_01v8_lvt w=128 l=2 nf=16 as=20.88 ad=18.56 ps=149.22 pd=132.64 ; matches Xma1
+Xmb1 vs_return vsh vt vss sky130_fd_pr__nfet_01v8_lvt w=128 l=2 nf=16 as=20.88 ad=18.56 ps=149.22 pd=132.64 ; matches Xma1
+Xmb2 vs_return vsh vt vss sky130_fd_pr__nfet_01v8_lvt w=128 l=2 nf=16 as=20.88 ad=18.56 ps=149.22 pd=132.64 ; matches Xma1
 * 0.17 V shift: 50 nA through 3.4 MOhm (7.38 kOhm/um body, 112 Ohm heads). 0.12 V left the inputs
 * at 0.09 V of VDS once the sense pair settled, where their gds (0.42 uS) took most of A1.
 Xmpsh vsh vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=64 l=16 nf=32 as=9.86 ad=9.28 ps=77.86 pd=73.28 ; 32 bias fingers, 50 nA
