@@ -1376,6 +1376,195 @@ changes the drawn core and has not been designed. The row stays open at its best
 The compensated amplifier is described in "The CMFB amplifier". On the schematic it holds the row
 within 1.6 mV at every crossing. The row stays open until the extracted core is rerun with it.
 
+## The three changes together
+
+The OTA resize, the CMFB amplifier and the source-bias loop of wip_a were made apart and meet in
+the merge e939119, with the layout bands of the new devices in c37c80e. On that circuit every
+bench below ran on the schematic at the four locked corners (`signoff sim signoff/launchgain.toml
+BENCH --corner tt,ss_cold,ff_hot,ss_hot --samples 0 --schematic -j 2`, commit c37c80e).
+
+| figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| stab.pm_dm_deg | 63.81 | 67.15 | 60.54 | 68.27 |
+| stab.pm_cm_deg | 69.11 | 71.45 | 62.27 | 69.21 |
+| stab.pm_source_loop_deg | 96.77 | 113.22 | none | 101.20 |
+| source loop at 1 Hz (dB, 0.2/0.4/0.6 V) | 6.0/6.8/7.1 | 3.4/4.4/4.8 | -5.3/-2.0/0.8 | 6.4/6.1/3.0 |
+| ol.gain_db | 64.93 | 65.11 | 61.47 | 63.16 |
+| ol.ugf_khz | 405.5 | 427.4 | 361.6 | 367.8 |
+| ol.f3db_khz | 30.05 | 22.70 | 41.48 | 22.34 |
+| thd.thd_dbc | -81.33 | -76.94 | -82.01 | -65.44 |
+| thd.cm_excursion_mv | 5.45 | 5.74 | 4.98 | 5.16 |
+| load.gm_ratio | 0.7980 | 0.8045 | 0.7645 | 0.6266 |
+| load.vsd_bleed_mv | 321.9 | 417.4 | 201.9 | 322.5 |
+| load.vds_input_mv | 171.2 | 140.1 | 158.4 | 176.8 |
+| cmsweep.gain_dev_db | 0.0031 | 0.0034 | 0.0022 | 0.0407 |
+| cmsweep.out_cm_error_mv | 1.10 | 2.74 | 2.36 | 0.46 |
+| noise.dr_db | 62.31 | 62.96 | 61.27 | 61.33 |
+| power.power_uw | 9.236 | 7.578 | 11.03 | 8.262 |
+| startup.settle_us | 351.1 | 385.4 | 254.8 | 342.2 |
+| startup.settle_slow_us | 1005 | 986.7 | 1007 | 1003.5 |
+| startup.settle_o1high_us | 203.2 | 269.4 | 174.8 | 244.1 |
+| startup.recover_us | 81.9 | 63.5 | 27.3 | 103.0 |
+| trimrange.range_mv | 57.60 | 49.29 | 72.87 | 62.89 |
+
+The source-bias loop has no unity crossing at ff_hot for input common modes of 0.2 and 0.4 V, and
+THD at ss_hot (0.6 V) misses the stretch limit of -70 dBc. The thd bench ran to its end at every
+corner on this circuit.
+
+### The source-bias loop after the merge
+
+The loop gain is the impedance at `vs` times the sense pair's transconductance. The doubled input
+current halved that impedance, so the loop lost about 6 dB and stopped crossing 0 dB at ff_hot
+(-5.3 dB at 1 Hz at 0.2 V). The crossings showed a second case that the corners do not. At ss, 0.72
+V, 0 C the merged circuit gives -1.07 dB at 0.2 V (`signoff sim crossings/crossings.toml stab
+--corner ss_072_0c --samples 0 --schematic`, commit c37c80e). There o1 sits at 0.30 V, below what
+the pair needs above a saturated tail.
+
+We tried these in scratch copies of the leaves with `signoff sim signoff/launchgain.toml stab
+--corner ff_hot --samples 0 --schematic` and, for the last three, `signoff sim
+crossings/crossings.toml stab --corner ss_072_0c --samples 0 --schematic`. The fixed sink always
+took the input, replica and shift currents less the vs half of the tail.
+
+| variant | tail, sense pair | fixed sink | source loop at 1 Hz, ff_hot (dB, 0.2/0.4/0.6 V) | ss_072_0c at 0.2 V (dB) | pm_cm_deg, ff_hot |
+|---|---|---|---|---|---|
+| merge c37c80e | 0.4 uA, W/L 16 | 1.84 uA, L=4 | -5.3/-2.0/0.8 | -1.07 | 62.3 |
+| A | 0.8 uA, W/L 16 | 1.65 uA, L=4 | -1.3/2.3/5.7 | | 56.3 |
+| B | 1.2 uA, W/L 16 | 1.46 uA, L=4 | 1.9/5.9/9.6 | | 51.2 |
+| B with 70 x 70 um at `vsh` | 1.2 uA, W/L 16 | 1.46 uA, L=4 | 1.9/5.9/9.6 | | 50.8 |
+| F | 0.4 uA, W/L 16 | 1.84 uA, L=8 | -4.9/-1.7/0.8 | | 65.5 |
+| G | 0.8 uA, W/L 16 | 1.65 uA, L=16 | 2.4/5.6/8.0 | | 61.6 |
+| D, commit 04d48d1 | 0.8 uA, W/L 16 | 1.65 uA, L=8 | 1.7/5.3/8.1 | -2.71 | 59.2 |
+| D with the pair at L=1 | 0.8 uA, W/L 32 | 1.65 uA, L=8 | | -3.07 | 58.9 |
+| D with the pair at W 64 um | 0.8 uA, W/L 32 | 1.65 uA, L=8 | 1.7/5.4/8.3 | 0.06 | 58.9 |
+| D with the pair at W 128 um, commit 141bd95 | 0.8 uA, W/L 64 | 1.65 uA, L=8 | 1.6/5.4/8.3 | 2.10 | 58.5 |
+
+- A larger tail raises the pair's gm, but it also raises the path from o1 through ma1 and ma2,
+  which the `vsh` lag does not reach, so the CMFB margin falls with it (B). A larger capacitor at
+  `vsh` does not help there.
+- The sink's drain conductance is a large part of what loads `vs`. At L=8 the loop gained 3 dB at
+  0.2 V over A. At L=16 (G) it gained more at ff_hot, but lost the loop at ss_cold (-14.1 dB at
+  0.2 V). The vbn reference is an L=4 device, and a sink of another length drifts from its ratio
+  over the corners. Even at L=8 the sink passes 1.83 uA instead of 1.65 uA at ss, 0.72 V, 0 C.
+- At ss, 0.72 V, 0 C the tail works in triode with 3 mV across it and passes about 0.08 uA of its
+  0.8 uA in variant D. A pair of W/L 64 needs less VGS, leaves the tail 8 mV and 0.19 to 0.21 uA
+  there, and gives the loop 2.1 dB. Its gates add capacitance on o1, which costs 1.6 deg of
+  differential margin at ss, 0.72 V, 0 C (57.08 against 58.72 deg) and 2.0 deg at ff_hot.
+
+Commit 141bd95 takes D with the W/L 64 pair. The layout script draws it (`make all` passes, the
+cell is 546.5 x 470.5 um), and `signoff run signoff/launchgain_core.toml --only drc,lvs` passes.
+
+### The THD stop at ff_hot
+
+A scratch merge stopped thd at ff_hot with the output common mode 0.44 V under vcm at 0.6 V of
+input common mode, after ngspice's dynamic gmin stepping failed. On the merge c37c80e and on the
+circuit of commit 141bd95 the bench runs to its end at every corner. Dynamic gmin stepping fails
+there too, and true gmin stepping then finds the normal point.
+
+To find out whether the circuit has a second state, we held o1p and o1n together at a swept
+voltage from a source and read that source's current in copies of the thd deck at ff_hot
+(commit 141bd95, plain `ngspice -b`, DC sweep of o1 from 0.3 to 0.88 V in 10 mV steps, every
+other loop left closed). Every operating point of the circuit with o1p equal to o1n is a zero of
+that current.
+
+- At 0.6 V and at 0.2 V of input common mode the current has one zero, between 0.67 and 0.68 V,
+  and it restores o1 on both sides (+0.89 uA at 0.67 V, -0.35 uA at 0.68 V). With o1 held near
+  AVDD the circuit pulls it down by 0.38 to 1.47 uA, so there is no state with the second stage off.
+  The merge c37c80e gives the same at 0.6 V.
+- At 0.2 V one point of the sweep (o1 at 0.60 V) came out at -0.32 uA between neighbours at
+  +1.16 and +1.10 uA. At that point the solver had left the CMFB integrator node `vint` at 0.22 V
+  instead of 0.85 V, with every other node as in its neighbours. The integrator node sits between
+  two high-impedance drains, so the solver can settle it at either end.
+
+The stop was therefore a false operating point, not a second state. The thd bench now starts
+`vint` at AVDD/2 in its `.nodeset` (commit 176c428), as the split integrator capacitor does at
+power-up.
+
+### THD and open-loop gain
+
+THD at ss_hot and the open-loop gain at ff_hot are still short of the stretch limit of -70 dBc and
+of our 62 dB target. Each attempt below is a scratch copy of the leaves, run with `signoff sim
+signoff/launchgain.toml ol|thd|stab --corner ff_hot,ss_hot --samples 0 --schematic -j 1`. The
+first two start from commit 04d48d1 (source-bias loop with the W/L 16 pair), the third from 176c428.
+
+| attempt | ol.gain_db ff_hot / ss_hot | ol.ugf_khz ff_hot / ss_hot | thd.thd_dbc ss_hot | stab.pm_dm_deg ff_hot / ss_hot | other |
+|---|---|---|---|---|---|
+| commit 176c428 as built | 61.94 / 63.81 | 350.4 / 358.3 | -64.22 | 58.62 / 67.03 | |
+| 1: Xm6p, Xm6n at L=6, W 360 um (W/L 60) | 62.67 / 64.03 | 334.5 / 342.3 | -63.81 | 56.92 / 65.80 | pm_cm 57.0 deg at ff_hot |
+| 2: as 1, shift 0.145 V (XRsh l=196.6) | 62.20 / 63.62 | 329.6 / 337.5 | -64.51 | | load.vds_input_mv 131.0 at ss_cold |
+| 3: as 1 on 176c428, Rz 50 kOhm (l=6.75) | 62.64 / 64.04 | 322.2 / 331.6 | -63.69 | 55.66 / 64.78 | |
+
+- The longer Xm6 gives the 62 dB at ff_hot, but its gate capacitance on o1 lowers the second pole,
+  and on the circuit with the W/L 64 sense pair it leaves 55.7 deg of differential margin at ff_hot
+  on the schematic. The extraction costs about 2 deg more, which puts the row under its 55 deg. A
+  larger Rz did not buy the margin back (55.7 deg with 50 kOhm against 56.9 deg with 40 kOhm on
+  the lighter o1 of attempt 1).
+- THD at ss_hot does not follow the DC gain. Attempt 3 has 0.23 dB more gain at ss_hot than the
+  circuit it starts from, 27 kHz less unity gain, which sets the loop gain at 1 kHz, and 0.5 dB
+  worse THD.
+- A shift of 0.145 V instead of 0.17 V lifts `vs` by about 25 mV and so lowers the forward bias of
+  the input source junctions at 0.6 V. It gains only 0.7 dB of THD over attempt 1, and the gain at
+  ff_hot falls by 0.5 dB. The junction current is therefore not the only cause at ss_hot.
+
+We keep commit 176c428. Its gain at ff_hot is 61.94 dB, 0.06 dB under our target and 1.94 dB over
+the specification's 60 dB. THD at ss_hot meets the specification's -60 dBc row and misses the
+stretch limit by 5.8 dB.
+
+### Figures at the corners
+
+Schematic, `signoff sim signoff/launchgain.toml BENCH --corner tt,ss_cold,ff_hot,ss_hot --samples 0
+--schematic -j 2` at commit 141bd95, and thd again at 176c428, which gave the same figures to the
+last digit. Beside each figure is the merge c37c80e from the first table.
+
+| figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| stab.pm_dm_deg | 61.93 (63.81) | 66.39 (67.15) | 58.62 (60.54) | 67.03 (68.27) |
+| stab.pm_cm_deg | 65.80 (69.11) | 59.43 (71.45) | 58.49 (62.27) | 57.44 (69.21) |
+| stab.pm_source_loop_deg | 75.35 (96.77) | 111.84 (113.22) | 79.38 (none) | 96.80 (101.20) |
+| source loop at 1 Hz (dB, 0.2/0.4/0.6 V) | 10.5/11.3/11.6 | 4.8/6.0/6.5 | 1.6/5.4/8.3 | 8.2/8.2/7.5 |
+| ol.gain_db | 65.64 (64.93) | 66.62 (65.11) | 61.94 (61.47) | 63.81 (63.16) |
+| ol.ugf_khz | 392.5 (405.5) | 421.6 (427.4) | 350.4 (361.6) | 358.3 (367.8) |
+| ol.f3db_khz | 30.38 (30.05) | 22.86 (22.70) | 42.27 (41.48) | 22.09 (22.34) |
+| thd.thd_dbc | -81.65 (-81.33) | -77.83 (-76.94) | -82.07 (-82.01) | -64.22 (-65.44) |
+| thd.cm_excursion_mv | 5.37 | 5.52 | 4.89 | 5.06 |
+| load.gm_ratio | 0.7980 | 0.8045 | 0.7645 | 0.6266 |
+| load.vsd_bleed_mv | 321.9 | 417.4 | 201.9 | 322.6 |
+| load.vds_input_mv | 198.9 (171.2) | 178.9 (140.1) | 177.1 (158.4) | 210.8 (176.8) |
+| cmsweep.gain_dev_db | 0.0032 | 0.0035 | 0.0032 | 0.0486 |
+| cmsweep.out_cm_error_mv | 0.70 | 1.94 | 1.85 | 1.54 |
+| noise.dr_db | 62.38 | 63.05 | 61.34 | 61.18 |
+| power.power_uw | 9.550 (9.236) | 7.686 (7.578) | 11.37 (11.03) | 8.541 (8.262) |
+| startup.settle_us | 395.4 (351.1) | 410.6 (385.4) | 296.0 (254.8) | 397.6 (342.2) |
+| startup.settle_slow_us | 1050 | 983.1 | 1037 | 1065 |
+| startup.settle_o1high_us | 205.5 | 257.4 | 159.3 | 244.1 |
+| startup.recover_us | 81.4 | 64.5 | 59.3 | 109.7 |
+| trimrange.range_mv | 55.98 | 47.04 | 71.11 | 66.08 |
+
+With 20 pF loads and 10 kOhm sources (`signoff sim signoff/launchgain.toml stab --corner
+tt,ss_cold,ff_hot,ss_hot --samples 0 --schematic -j 2 --at cload=20p --at rsource=10k`, commit
+176c428) the margins are these:
+
+| figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| stab.pm_dm_deg | 51.86 | 57.18 | 48.28 | 57.87 |
+| stab.pm_cm_deg | 55.44 | 52.53 | 47.97 | 50.23 |
+| stab.pm_source_loop_deg | 75.17 | 111.83 | 78.59 | 96.66 |
+
+Against the merge, the inputs have 19 to 39 mV more VDS and the DC gain is 0.5 to 1.5 dB higher.
+The stronger source-bias loop takes 3.3 to 12.0 deg from the CMFB margin, which stays at 57.4 deg or
+more with 10 pF and 48.0 deg or more with 20 pF and 10 kOhm. The differential margin is 0.8 to 1.9
+deg lower, from the larger sense gates on o1. Start-up from zero takes 25 to 55 us longer, THD at
+ss_hot is 1.2 dB worse, and the power at tt rises by 0.31 uW.
+
+### Still open
+
+- THD at ss_hot (-64.22 dBc) misses the stretch limit of -70 dBc, and the 0.72 V, 70 C crossings
+  as in the table above. Three attempts are recorded above.
+- ol.gain_db at ff_hot is 61.94 dB, 0.06 dB under our 62 dB target. Xm6 at L=6 reaches it, but
+  takes the differential margin at ff_hot to 55.7 deg on the schematic.
+- The differential margin at the ss crossings is 56.9 to 57.9 deg on the schematic, so the
+  extracted core, about 2 deg lower, stands close to the 55 deg row.
+- Every figure here is from the schematic. The extracted core has not been run on this circuit.
+
 ## Run times
 
 On this 8-core machine the whole `signoff run` of `signoff/launchgain.toml` on the merged extraction
