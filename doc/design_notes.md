@@ -1378,7 +1378,7 @@ within 1.6 mV at every crossing. The row stays open until the extracted core is 
 
 ## The three changes together
 
-The OTA resize, the CMFB amplifier and the source-bias loop of wip_a were made apart and meet in
+The OTA resize, the CMFB amplifier and the new source-bias loop were made apart and meet in
 the merge e939119, with the layout bands of the new devices in c37c80e. On that circuit every
 bench below ran on the schematic at the four locked corners (`signoff sim signoff/launchgain.toml
 BENCH --corner tt,ss_cold,ff_hot,ss_hot --samples 0 --schematic -j 2`, commit c37c80e).
@@ -1555,10 +1555,42 @@ more with 10 pF and 48.0 deg or more with 20 pF and 10 kOhm. The differential ma
 deg lower, from the larger sense gates on o1. Start-up from zero takes 25 to 55 us longer, THD at
 ss_hot is 1.2 dB worse, and the power at tt rises by 0.31 uW.
 
+### Figures at the crossings, trim and the whole circuit
+
+Schematic, `signoff sim crossings/crossings.toml BENCH --corner <the twelve> --samples 0
+--schematic`, stab with `-j 2` at commit 141bd95 and ol, thd, cmsweep and load with `-j 3` at commit
+176c428, whose circuit is the same.
+
+| crossing | pm_dm (deg) | pm_cm (deg) | pm_source_loop (deg) | source loop at 1 Hz, lowest (dB) | gain (dB) | ugf (kHz) | f3db (kHz) | THD (dBc) | r | vds_input (mV) | vsd_bleed (mV) | gain_vs_cm (dB) | out CM error (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_072_0c | 61.62 | 61.96 | 89.59 | 9.4 | 66.03 | 424.5 | 30.66 | -77.26 | 0.8064 | 188.7 | 358.5 | 0.0034 | 1.17 |
+| tt_072_70c | 62.73 | 60.86 | 80.02 | 8.8 | 63.98 | 359.0 | 30.60 | -69.66 | 0.7510 | 191.6 | 261.4 | 0.0150 | 0.77 |
+| tt_088_0c | 62.43 | 68.14 | 75.75 | 10.1 | 65.98 | 414.2 | 30.03 | -88.44 | 0.8046 | 203.0 | 360.9 | 0.0033 | 1.02 |
+| tt_088_70c | 62.59 | 64.28 | 72.03 | 9.4 | 64.14 | 351.1 | 30.08 | -83.68 | 0.7514 | 201.7 | 263.5 | 0.0032 | 0.58 |
+| ss_072_0c | 57.08 | 57.05 | 118.60 | 2.1 | 65.06 | 429.6 | 44.74 | -77.25 | 0.8045 | 146.5 | 417.4 | 0.0033 | 1.90 |
+| ss_072_70c | 57.81 | 56.09 | 87.90 | 7.4 | 62.58 | 366.4 | 44.53 | -66.08 | 0.6267 | 173.3 | 322.5 | 0.0342 | 0.39 |
+| ss_088_0c | 56.91 | 63.98 | 91.75 | 6.9 | 66.03 | 424.9 | 43.69 | -89.17 | 0.7988 | 190.9 | 419.9 | 0.0033 | 1.17 |
+| ss_088_70c | 57.91 | 60.51 | 77.59 | 9.5 | 62.65 | 358.1 | 43.93 | -82.69 | 0.6265 | 186.7 | 324.6 | 0.0037 | 0.49 |
+| ff_072_0c | 65.41 | 67.31 | 76.96 | 11.1 | 65.83 | 415.0 | 22.45 | -76.48 | 0.8045 | 209.2 | 298.6 | 0.0035 | 0.96 |
+| ff_072_70c | 66.97 | 60.26 | 88.10 | 6.0 | 62.89 | 350.8 | 22.36 | -70.20 | 0.7629 | 207.3 | 199.9 | 0.0058 | 1.24 |
+| ff_088_0c | 66.55 | 71.72 | 68.89 | 11.3 | 65.73 | 404.2 | 22.12 | -87.64 | 0.8048 | 218.6 | 301.0 | 0.0034 | 0.84 |
+| ff_088_70c | 66.73 | 64.83 | 76.43 | 6.8 | 63.16 | 343.4 | 22.05 | -82.49 | 0.7645 | 217.4 | 202.0 | 0.0034 | 0.79 |
+
+The source-bias loop crosses once at every crossing, with 68.9 deg or more, where the merge had no
+crossing at ss, 0.72 V, 0 C. The open-loop gain is 62.58 dB or more at every crossing. THD misses
+the stretch limit at tt, 0.72 V, 70 C (-69.66 dBc) and at ss, 0.72 V, 70 C (-66.08 dBc).
+
+The trim bench over five samples at tt (`signoff sim signoff/launchgain.toml trim --corner tt
+--samples 5 --schematic -j 1`, commit 176c428) reads codes 62 to 65, an offset before trim of -2.45
+to 0.95 mV, a step of 1.093 to 1.117 mV and trimmed offsets of at most 0.42, 0.66 and 0.76 mV at
+27, 0 and 70 C. The whole-circuit bench at tt (`signoff sim signoff/launchgain.toml top --corner tt
+--samples 0 --schematic -j 1`, the same commit) ends its search at code 63 with 0.60 mV of offset
+and reads a gain of 3.9869 (0.33 % error).
+
 ### Still open
 
-- THD at ss_hot (-64.22 dBc) misses the stretch limit of -70 dBc, and the 0.72 V, 70 C crossings
-  as in the table above. Three attempts are recorded above.
+- THD misses the stretch limit of -70 dBc at ss_hot (-64.22 dBc), at tt, 0.72 V, 70 C (-69.66
+  dBc) and at ss, 0.72 V, 70 C (-66.08 dBc). Three attempts are recorded above.
 - ol.gain_db at ff_hot is 61.94 dB, 0.06 dB under our 62 dB target. Xm6 at L=6 reaches it, but
   takes the differential margin at ff_hot to 55.7 deg on the schematic.
 - The differential margin at the ss crossings is 56.9 to 57.9 deg on the schematic, so the
