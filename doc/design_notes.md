@@ -1421,8 +1421,8 @@ V, 0 C the merged circuit gives -1.07 dB at 0.2 V (`signoff sim crossings/crossi
 the pair needs above a saturated tail.
 
 We tried these in scratch copies of the leaves with `signoff sim signoff/launchgain.toml stab
---corner ff_hot --samples 0 --schematic` and, for the last three, `signoff sim
-crossings/crossings.toml stab --corner ss_072_0c --samples 0 --schematic`. The fixed sink always
+--corner ff_hot --samples 0 --schematic` and, where the table gives a figure at ss_072_0c, `signoff
+sim crossings/crossings.toml stab --corner ss_072_0c --samples 0 --schematic`. The fixed sink always
 took the input, replica and shift currents less the vs half of the tail.
 
 | variant | tail, sense pair | fixed sink | source loop at 1 Hz, ff_hot (dB, 0.2/0.4/0.6 V) | ss_072_0c at 0.2 V (dB) | pm_cm_deg, ff_hot |
@@ -1430,7 +1430,8 @@ took the input, replica and shift currents less the vs half of the tail.
 | merge c37c80e | 0.4 uA, W/L 16 | 1.84 uA, L=4 | -5.3/-2.0/0.8 | -1.07 | 62.3 |
 | A | 0.8 uA, W/L 16 | 1.65 uA, L=4 | -1.3/2.3/5.7 | | 56.3 |
 | B | 1.2 uA, W/L 16 | 1.46 uA, L=4 | 1.9/5.9/9.6 | | 51.2 |
-| B with 70 x 70 um at `vsh` | 1.2 uA, W/L 16 | 1.46 uA, L=4 | 1.9/5.9/9.6 | | 50.8 |
+| C, B with 70 x 70 um at `vsh` | 1.2 uA, W/L 16 | 1.46 uA, L=4 | 1.9/5.9/9.6 | | 50.8 |
+| E | 1.0 uA, W/L 16 | 1.55 uA, L=8 | 2.6/6.5/9.6 | | 55.8 |
 | F | 0.4 uA, W/L 16 | 1.84 uA, L=8 | -4.9/-1.7/0.8 | | 65.5 |
 | G | 0.8 uA, W/L 16 | 1.65 uA, L=16 | 2.4/5.6/8.0 | | 61.6 |
 | D, commit 04d48d1 | 0.8 uA, W/L 16 | 1.65 uA, L=8 | 1.7/5.3/8.1 | -2.71 | 59.2 |
@@ -1438,9 +1439,9 @@ took the input, replica and shift currents less the vs half of the tail.
 | D with the pair at W 64 um | 0.8 uA, W/L 32 | 1.65 uA, L=8 | 1.7/5.4/8.3 | 0.06 | 58.9 |
 | D with the pair at W 128 um, commit 141bd95 | 0.8 uA, W/L 64 | 1.65 uA, L=8 | 1.6/5.4/8.3 | 2.10 | 58.5 |
 
-- A larger tail raises the pair's gm, but it also raises the path from o1 through ma1 and ma2,
-  which the `vsh` lag does not reach, so the CMFB margin falls with it (B). A larger capacitor at
-  `vsh` does not help there.
+- A larger tail raises the pair's gm, and the CMFB margin falls with it (A, E, B). A larger
+  capacitor at `vsh` does not bring it back (C), so the coupling is probably the path from o1
+  through ma1 and ma2, which the `vsh` lag does not reach.
 - The sink's drain conductance is a large part of what loads `vs`. At L=8 the loop gained 3 dB at
   0.2 V over A. At L=16 (G) it gained more at ff_hot, but lost the loop at ss_cold (-14.1 dB at
   0.2 V). The vbn reference is an L=4 device, and a sink of another length drifts from its ratio
