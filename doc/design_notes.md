@@ -1473,12 +1473,14 @@ that current.
   The merge c37c80e gives the same at 0.6 V.
 - At 0.2 V one point of the sweep (o1 at 0.60 V) came out at -0.32 uA between neighbours at
   +1.16 and +1.10 uA. At that point the solver had left the CMFB integrator node `vint` at 0.22 V
-  instead of 0.85 V, with every other node as in its neighbours. The integrator node sits between
-  two high-impedance drains, so the solver can settle it at either end.
+  instead of 0.85 V, with the outputs and `vs` as in its neighbours. The integrator node sits
+  between two high-impedance drains, so the solver can settle it at either end.
 
-The stop was therefore a false operating point, not a second state. The thd bench now starts
-`vint` at AVDD/2 in its `.nodeset` (commit 176c428), as the split integrator capacitor does at
-power-up.
+We therefore take the stop for an operating point that ngspice failed to find, not a second state
+of the circuit. The thd bench now starts `vint` at AVDD/2 in its `.nodeset` (commit 176c428), as
+the split integrator capacitor does at power-up. It gives the same figures at the four corners to
+the last digit. The stop itself has not come back on this circuit, so the nodeset is a precaution
+that we could not test against it.
 
 ### THD and open-loop gain
 
