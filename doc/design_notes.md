@@ -1585,10 +1585,28 @@ the stretch limit at tt, 0.72 V, 70 C (-69.66 dBc) and at ss, 0.72 V, 70 C (-66.
 
 The trim bench over five samples at tt (`signoff sim signoff/launchgain.toml trim --corner tt
 --samples 5 --schematic -j 1`, commit 176c428) reads codes 62 to 65, an offset before trim of -2.45
-to 0.95 mV, a step of 1.093 to 1.117 mV and trimmed offsets of at most 0.42, 0.66 and 0.76 mV at
+to 0.95 mV, a step of 1.0932 to 1.1165 mV and trimmed offsets of at most 0.42, 0.66 and 0.76 mV at
 27, 0 and 70 C. The whole-circuit bench at tt (`signoff sim signoff/launchgain.toml top --corner tt
 --samples 0 --schematic -j 1`, the same commit) ends its search at code 63 with 0.60 mV of offset
 and reads a gain of 3.9869 (0.33 % error).
+
+### The extracted core
+
+`make all` draws and extracts the core of commit 141bd95, and the stability bench then runs on its
+extraction (`signoff sim signoff/launchgain.toml stab --corner ... --samples 0 -j 2`, no
+`--schematic`). The merge c37c80e was drawn and run the same way in a copy of its tree.
+
+| figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| stab.pm_dm_deg, commit 176c428 | 53.75 | 58.50 | 50.28 | 59.93 |
+| stab.pm_dm_deg, merge c37c80e | 55.26 | | 51.87 | |
+| stab.pm_cm_deg, commit 176c428 | 66.71 | 64.73 | 59.64 | 61.81 |
+| stab.pm_source_loop_deg, commit 176c428 | 80.05 | 109.79 | 86.74 | 96.71 |
+
+At the twelve crossings with 20 pF and 10 kOhm (`signoff sim crossings/crossings.toml stab --corner
+<the twelve> --samples 0 --schematic -j 2 --at cload=20p --at rsource=10k`, commit 176c428) the CMFB
+margin is 47.24 deg or more (lowest at ss, 0.72 V, 70 C) and the source-bias margin 68.79 deg or
+more. The differential margin there is 46.44 to 57.57 deg.
 
 ### Still open
 
@@ -1596,9 +1614,12 @@ and reads a gain of 3.9869 (0.33 % error).
   dBc) and at ss, 0.72 V, 70 C (-66.08 dBc). Three attempts are recorded above.
 - ol.gain_db at ff_hot is 61.94 dB, 0.06 dB under our 62 dB target. Xm6 at L=6 reaches it, but
   takes the differential margin at ff_hot to 55.7 deg on the schematic.
-- The differential margin at the ss crossings is 56.9 to 57.9 deg on the schematic, so the
-  extracted core, about 2 deg lower, stands close to the 55 deg row.
-- Every figure here is from the schematic. The extracted core has not been run on this circuit.
+- The differential margin misses its 55 deg row on the extracted core, at tt and ff_hot, and
+  already did so on the merge c37c80e (table above). The drawn core of the merge costs 7 to 9 deg
+  against the schematic, not the 2 deg of the older core, so the o1 wiring of the larger cell needs
+  a look before the compensation is retuned. At the ss crossings the schematic gives only 56.9 to
+  57.9 deg.
+- Apart from the one extracted stab table, every figure here is from the schematic.
 
 ## Run times
 
