@@ -1598,13 +1598,13 @@ extraction (`signoff sim signoff/launchgain.toml stab --corner ... --samples 0 -
 
 | figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
-| stab.pm_dm_deg, commit 176c428 | 53.75 | 58.50 | 50.28 | 59.93 |
+| stab.pm_dm_deg, commit 141bd95 | 53.75 | 58.50 | 50.28 | 59.93 |
 | stab.pm_dm_deg, merge c37c80e | 55.26 | | 51.87 | |
-| stab.pm_cm_deg, commit 176c428 | 66.71 | 64.73 | 59.64 | 61.81 |
-| stab.pm_source_loop_deg, commit 176c428 | 80.05 | 109.79 | 86.74 | 96.71 |
+| stab.pm_cm_deg, commit 141bd95 | 66.71 | 64.73 | 59.64 | 61.81 |
+| stab.pm_source_loop_deg, commit 141bd95 | 80.05 | 109.79 | 86.74 | 96.71 |
 
 At the twelve crossings with 20 pF and 10 kOhm (`signoff sim crossings/crossings.toml stab --corner
-<the twelve> --samples 0 --schematic -j 2 --at cload=20p --at rsource=10k`, commit 176c428) the CMFB
+<the twelve> --samples 0 --schematic -j 2 --at cload=20p --at rsource=10k`, circuit of commit 141bd95) the CMFB
 margin is 47.24 deg or more (lowest at ss, 0.72 V, 70 C) and the source-bias margin 68.79 deg or
 more. The differential margin there is 46.44 to 57.57 deg.
 
