@@ -1608,7 +1608,7 @@ At the twelve crossings with 20 pF and 10 kOhm (`signoff sim crossings/crossings
 margin is 47.24 deg or more (lowest at ss, 0.72 V, 70 C) and the source-bias margin 68.79 deg or
 more. The differential margin there is 46.44 to 57.57 deg.
 
-The extraction of commit 141bd95 (build/layout/lg_core_extracted.spice) puts 1.29 pF between o1p
+The merged extraction of commit 141bd95 puts 1.29 pF between o1p
 and o1n, which a differential signal sees twice, 0.74 pF from o1p and 0.37 pF from o1n to vbsink,
 about 0.5 pF to AVDD and 0.66 pF to ground on each side, and 0.2 pF from each o1 to its own output.
 The merge c37c80e has 1.27 pF between o1p and o1n. The o1 nets of the larger cell, and their run
