@@ -28,7 +28,14 @@ Rsource_p source_p inp 1k
 Rsource_n source_n inn 1k
 
 * AMPLIFIER, FEEDBACK AND LOADS
-xota avdd 0 dvdd iref vinp vinn eq code0 code1 code2 code3 code4 code5 code6 tie_en vcm outp outn lg_ota
+* The OTA is wired from its blocks as in lg_ota, with the core at the top of the deck, because signoff
+* renames the inner nets of an extracted cell only below an instance at the top, and the CMFB
+* integrator node is set by name below.
+xcore avdd 0 vbn vbp vinp vinn eq vcm o1p o1n outp outn vcmfb vcmfb vs vs lg_core
+xpwells avdd vinp vinn outp outn vcm lg_pwells
+xbias avdd 0 iref vbn vbp lg_bias
+xvcm avdd 0 vcm lg_vcm
+xdac avdd 0 dvdd vbp code0 code1 code2 code3 code4 code5 code6 tie_en o1p o1n lg_trimdac
 xfeedback inp inn feedback_p feedback_n vinp vinn vcm fb_en tie_en 0 lg_feedback
 Cload_p outp 0 10p
 Cload_n outn 0 10p
@@ -42,8 +49,8 @@ Vinject_n feedback_n outn dc 0 ac 0
 Iinject_p 0 outp dc 0 ac 0
 Iinject_n 0 outn dc 0 ac 0
 
-.nodeset v(outp)=0.4 v(outn)=0.4 v(vcm)=0.4 v(vinp)=0.4 v(vinn)=0.4 v(xota.o1p)={vdd-0.3} v(xota.o1n)={vdd-0.3}
-+ v(xota.vcmfb)={vdd-0.25}
+.nodeset v(outp)=0.4 v(outn)=0.4 v(vcm)=0.4 v(vinp)=0.4 v(vinn)=0.4 v(o1p)={vdd-0.3} v(o1n)={vdd-0.3}
++ v(vcmfb)={vdd-0.25} v(xcore.xcmfb.vint)={vdd/2}
 
 .include $ROOT/analog/lg_core.spice
 .include $ROOT/analog/lg_ota.spice
@@ -56,7 +63,7 @@ Iinject_n 0 outn dc 0 ac 0
 .control
 set num_threads=1
 option noinit
-save avdd outp outn vcm xota.o1p xota.o1n feedback_p feedback_n vinject_p#branch vinject_n#branch
+save avdd outp outn vcm o1p o1n feedback_p feedback_n vinject_p#branch vinject_n#branch
 
 let pm_dm_worst = 360
 let op_failures = 0
@@ -73,7 +80,7 @@ foreach common_mode 0.2 0.4 0.6
   * to 0.6 V below AVDD, which rules out a false state of res_xhigh_po and a parked output.
   op
   let out_cm_error = abs((v(outp) + v(outn))/2 - v(vcm))
-  let o1_headroom = v(avdd) - (v(xota.o1p) + v(xota.o1n))/2
+  let o1_headroom = v(avdd) - (v(o1p) + v(o1n))/2
   let op_good = (min(v(outp), v(outn)) gt 0.1) & (max(v(outp), v(outn)) lt v(avdd) - 0.1) & (o1_headroom gt 0.05) & (o1_headroom lt 0.6)
   echo "input common mode $common_mode V: output common mode off vcm by $&out_cm_error V, AVDD - o1 = $&o1_headroom V"
   set op_good = $&op_good

@@ -34,7 +34,14 @@ Rsource_p source_p inp 1k
 Rsource_n source_n inn 1k
 
 * AMPLIFIER
-Xota avdd 0 dvdd iref vinp vinn eq code0 code1 code2 code3 code4 code5 code6 tie_en vcm outp outn lg_ota
+* The OTA is wired from its blocks as in lg_ota, with the core at the top of the deck, because signoff
+* renames the inner nets of an extracted cell only below an instance at the top, and the CMFB
+* integrator node is set by name below.
+Xcore avdd 0 vbn vbp vinp vinn eq vcm o1p o1n outp outn vcmfb vcmfb vs vs lg_core
+Xpwells avdd vinp vinn outp outn vcm lg_pwells
+Xbias avdd 0 iref vbn vbp lg_bias
+Xvcm avdd 0 vcm lg_vcm
+Xdac avdd 0 dvdd vbp code0 code1 code2 code3 code4 code5 code6 tie_en o1p o1n lg_trimdac
 Xfeedback inp inn outp outn vinp vinn vcm fb_en tie_en 0 lg_feedback
 Cload_p outp 0 10p
 Cload_n outn 0 10p
@@ -43,8 +50,8 @@ Cload_n outn 0 10p
 * The CMFB integrator node sits between two high-impedance drains, and a solve can leave it at the
 * wrong end, so it starts at AVDD/2 as it does at power-up.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(vcm)={vdd/2} v(vinp)=0.4 v(vinn)=0.4
-+ v(xota.o1p)={vdd-0.3} v(xota.o1n)={vdd-0.3} v(xota.vcmfb)={vdd-0.25}
-+ v(xota.xcore.xcmfb.vint)={vdd/2}
++ v(o1p)={vdd-0.3} v(o1n)={vdd-0.3} v(vcmfb)={vdd-0.25}
++ v(xcore.xcmfb.vint)={vdd/2}
 
 .control
 set num_threads=1

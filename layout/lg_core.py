@@ -43,7 +43,9 @@ BANDS = [
     {"stack": ["xstage2.xm6p", "xinput.xmdp", "xinput.xmxn"], "length": 440},
     {"stack": ["xstage2.xm6n", "xinput.xmdn", "xinput.xmxp"], "length": 440},
     {"stack": ["xinput.xmbp", "xinput.xmbn"], "length": 440},
-    {"stack": ["xinput.xmpr", "xinput.xmpsh", "xcmfb.xmsb", "xinput.xmfp", "xinput.xmfn"], "length": 440},
+    {"stack": ["xinput.xmpr", "xinput.xmpsh", "xcmfb.xmsb"], "length": 440},
+    {"stack": ["xinput.xmfp"], "length": 440},
+    {"stack": ["xinput.xmfn"], "length": 440},
 ]
 
 # RULES (um)
