@@ -47,7 +47,7 @@ Xmp ny vint npr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 
 XRp npr vss vss sky130_fd_pr__res_xhigh_po_0p35 l=135.5 ; matches XRo
 
 * SINK BIAS
-* fixed, so the stage-2 current is 20x the 0.2 uA of msb at every corner
+* fixed, so the stage-2 current is 25x the 0.2 uA of msb at every corner
 Xmsb vbsink vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=256 l=16 nf=128 as=37.7 ad=37.12 ps=297.7 pd=293.12 ; 128 bias fingers, 0.2 uA
 Xmcd vbsink vbsink vss vss sky130_fd_pr__nfet_01v8 w=28.8 l=8 nf=2 as=8.352 ad=4.176 ps=58.76 pd=29.38 ; two fingers of the stage-2 sink
 .ends
