@@ -1627,6 +1627,44 @@ beside each other and beside vbsink, are the likely cause of the lost margin.
   57.9 deg.
 - Apart from the one extracted stab table, every figure here is from the schematic.
 
+### The o1 wiring and the second stage on the extracted core
+
+The 1.29 pF between o1p and o1n came from the layout's band table, which had put the fixed bleeds
+Xmfp and Xmfn in the bias stack with Xmpr, Xmpsh and Xmsb. A stack carries every drain net of its
+devices as a met2 line over each row, so o1p, o1n and vbsink ran side by side 0.14 um apart over
+every row of that stack. Each fixed bleed now has a stack of its own, whose rows carry only its o1
+node, AVDD and vbp. The extraction of commit 0828b3d then gives 0.18 pF between o1p and o1n and
+1 fF from each o1 to vbsink, and core.pm_dm_deg is 59.4, 63.9, 56.0 and 64.9 deg at tt, ss_cold,
+ff_hot and ss_hot (`signoff sim signoff/launchgain_core.toml core --corner tt,ss_cold,ff_hot,ss_hot
+-j 4`). The same extraction gives ol.ugf_khz of 319, 342, 286 and 295 kHz, so the o1 node's
+capacitance to the wells and supplies (about 0.66 pF to ground and 0.55 pF to AVDD a side) still
+cost the unity gain at the hot corners.
+
+The core bench at ss_cold then printed its figure, but ngspice had reported an overflow in the
+behavioural body of an extracted segment of XRp during dynamic gmin stepping, which voids the run.
+The CMFB integrator node vint sits between two high-impedance drains, and starting it at AVDD/2
+removes the overflow without moving the figure (63.95 deg either way). The core and THD benches now
+wire the OTA from its blocks with the core at the top of the deck, as the stability bench does,
+because signoff renames the inner nets of an extracted cell only below a top-level instance, and a
+nodeset on xota.xcore.xcmfb.vint was a syntax error on the extraction.
+
+We then tried five second stages on the extraction, each drawn and extracted again (`make all`, then
+`signoff sim signoff/launchgain.toml ol` and `signoff sim signoff/launchgain_core.toml core` at the
+four corners, scratch copies of commit 0828b3d):
+
+| attempt | ol.ugf_khz (tt, ss_cold, ff_hot, ss_hot) | core.pm_dm_deg | ol.gain_db at ff_hot | power at tt |
+|---|---|---|---|---|
+| as merged: Xm6 L=5, 4 uA, Rz 40 kOhm | 319, 342, 286, 295 | 59.4, 63.9, 56.0, 64.9 | 61.94 | 9.55 uW |
+| Rz 80 kOhm | 326, 352, 289, 303 | 60.2, 65.0, 56.5, 65.8 | 61.94 | |
+| Xm6 L=4, 240 fingers (4 uA) | 348, 373, 313, 323 | 60.5, 64.9, 57.2, 66.0 | 60.87 | |
+| 5 uA (Xm6 376 fingers at L=5, sinks 50 fingers) | 331, 353, 295, 305 | 62.0, 66.3, 58.6, 67.3 | 62.24 | |
+| 5 uA at L=5 and Rz 80 kOhm | 338, 365, 299, 313 | 62.8, 67.3, 59.1, 68.1 | 62.24 | 11.15 uW |
+| 5 uA with Xm6 at L=4 (300 fingers) and Rz 80 kOhm | 374, 406, 332, 348 | 65.1, 69.4, 61.5, 70.2 | 61.13 | 11.16 uW |
+
+The last is kept. It is the one that holds both the 300 kHz stretch row and our 60 deg target at
+every corner on the extraction, and it gives up 0.8 dB of open-loop gain at ff_hot against the
+5 uA stage at L=5, which missed 300 kHz at ff_hot. The power at tt is 11.16 uW of the 12 allowed.
+
 ## Run times
 
 On this 8-core machine the whole `signoff run` of `signoff/launchgain.toml` on the merged extraction
