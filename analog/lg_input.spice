@@ -16,15 +16,16 @@ Xmpr vg vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=512 l=16 nf=256 as=74.82 ad=
 * LOADS
 * o1p n-well: diode and the crossed device of the other side, bulks on o1p; fingers of w=1, l=20 and 19.5, r near 0.8.
 * L=20 instead of 8 cuts the load current at the same VSG, and with it the diode conductance that sets A1.
-Xmdp o1p o1p avdd o1p sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=5 as=0.87 ad=0.87 ps=7.74 pd=7.74 ; 17 nA at VSG near 0.32 V, which puts vs low enough for vg
+Xmdp o1p o1p avdd o1p sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=5 as=0.87 ad=0.87 ps=7.74 pd=7.74 ; 13 nA at VSG near 0.32 V, which puts vs low enough for vg
 Xmxn o1n o1p avdd o1p sky130_fd_pr__pfet_01v8_lvt w=4 l=19.5 nf=4 as=0.58 ad=0.87 ps=5.16 pd=7.74 ; r = 0.8
 * o1n n-well
-Xmdn o1n o1n avdd o1n sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=5 as=0.87 ad=0.87 ps=7.74 pd=7.74 ; 17 nA at VSG near 0.32 V, which puts vs low enough for vg
+Xmdn o1n o1n avdd o1n sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=5 as=0.87 ad=0.87 ps=7.74 pd=7.74 ; 13 nA at VSG near 0.32 V, which puts vs low enough for vg
 Xmxp o1p o1n avdd o1n sky130_fd_pr__pfet_01v8_lvt w=4 l=19.5 nf=4 as=0.58 ad=0.87 ps=5.16 pd=7.74 ; r = 0.8
 
 * BLEEDS
-* mirrors of the CMFB sense diode, 92 of its 64 fingers, so the common-mode loop sets how much of I1
-* is left for the loads (about 14 nA); bulk on gate as in the diode, in its well, not an o1 well
+* mirrors of the CMFB sense diode, 92 fingers against its 96, so the common-mode loop sets how much
+* of I1 is left for the loads (about 24 nA a node with the crossed device); bulk on gate as in the
+* diode, in its well, not an o1 well
 Xmbp o1p vcmfb avdd vcmfb sky130_fd_pr__pfet_01v8_lvt w=368 l=8 nf=92 as=53.36 ad=54.52 ps=394.68 pd=403.26 ; 0.29 uA
 Xmbn o1n vcmfb avdd vcmfb sky130_fd_pr__pfet_01v8_lvt w=368 l=8 nf=92 as=53.36 ad=54.52 ps=394.68 pd=403.26 ; 0.29 uA
 

@@ -4,9 +4,10 @@ launchgain is a hard analog macro on SKY130 for the 0.8 V analog domain of a mic
 sensor front end. It is a DC-coupled, fully differential amplifier with a closed-loop gain of 4,
 built around a bulk-driven pseudo-differential OTA whose load is a diode pair in parallel with a
 cross-coupled pair, gates and bulks crossed, so that partial positive feedback raises the
-first-stage gain. A Miller-compensated class-A second stage drives 10 pF on each side, a
-bulk-driven differential-difference CMFB holds the outputs at AVDD/2, and res_xhigh_po resistors
-set the gain. A 7-bit current DAC in the first-stage loads removes offset. In test mode a StrongARM
+first-stage gain. A Miller-compensated class-A second stage drives 10 pF on each side. A CMFB
+amplifier holds the outputs at AVDD/2: bulk-driven differential-difference pairs sense the outputs,
+a proportional path with a phase-lead resistor sets the bleed current into the first-stage loads,
+and an integrator beside it removes the remaining error. res_xhigh_po resistors set the gain. A 7-bit current DAC in the first-stage loads removes offset. In test mode a StrongARM
 comparator reads the open-loop output sign for a successive-approximation FSM, and the code it finds
 is fused.
 

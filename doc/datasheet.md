@@ -5,9 +5,9 @@ end, on SKY130. It is a DC-coupled, fully differential amplifier with a closed-l
 sensor signals whose common mode runs from 0.2 V to 0.6 V. The OTA has a bulk-driven
 pseudo-differential input stage whose load is a diode-connected pfet pair in parallel with a
 cross-coupled pair (gates and bulks crossed), so partial positive feedback raises the first-stage
-gain without latching. A Miller-compensated class-A second stage drives 10 pF on each output, a
-bulk-driven differential-difference CMFB holds the outputs at AVDD/2, and res_xhigh_po resistors
-set the gain. A 7-bit current DAC in the first-stage loads removes the input offset. The code is
+gain without latching. A Miller-compensated class-A second stage drives 10 pF on each output. A
+CMFB amplifier with bulk-driven differential-difference pairs, a proportional path and an
+integrator holds the outputs at AVDD/2, and res_xhigh_po resistors set the gain. A 7-bit current DAC in the first-stage loads removes the input offset. The code is
 found in production by a successive-approximation FSM that reads the open-loop output sign through
 a StrongARM comparator, and it is then fused.
 
@@ -27,11 +27,11 @@ a StrongARM comparator, and it is then fused.
 
 | block | function |
 |---|---|
-| lg_core | the drawn OTA: bulk-driven input with diode and cross-coupled loads, second stage with Miller compensation, CMFB |
+| lg_core | the drawn OTA: bulk-driven input with diode and cross-coupled loads, second stage with Miller compensation, CMFB amplifier with integrator |
 | lg_bias | bias mirrors from the 100 nA reference |
 | lg_vcm | AVDD/2 reference for the CMFB and the test-mode tie |
 | lg_trimdac | 7-bit trim current DAC into o1p and o1n, with a half-LSB unit used during the search |
-| lg_feedback | Rin 2 MOhm and Rf 8 MOhm of res_xhigh_po a side, Cf 0.8 pF, feedback and tie switches |
+| lg_feedback | Rin 2 MOhm and Rf 8 MOhm of res_xhigh_po a side, Cf 0.76 pF, feedback and tie switches |
 | lg_comparator, lg_lsup | StrongARM comparator on AVDD and its level shifter to DVDD |
 | lg_trim_fsm | successive-approximation search, synthesised on sky130_fd_sc_hd |
 
