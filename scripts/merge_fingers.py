@@ -8,6 +8,7 @@ from collections import OrderedDict
 from pathlib import Path
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+RESISTOR = re.compile(r"sky130_fd_pr__res_\w+")
 
 
 def logical_lines(text):
@@ -148,9 +149,77 @@ def merge(extracted_text, schematic):
             f"{name} {drain} {gate} {source} {bulk} {model} w={short(group['w'])} l={short(l)} "
             f"nf={int(round(group['nf']))} ad={short(group['ad'])} as={short(group['as'])} "
             f"pd={short(group['pd'])} ps={short(group['ps'])}")
+    ports = {net.lower() for line in header if line.split()[:1] == [".subckt"] for net in line.split()[2:]}
+    others, segments, chains = merge_resistors(others, lines, ports)
     summary = (f"* {sum(g['count'] for g in groups.values())} extracted fingers in {len(groups)} devices, "
-               f"{dropped} dummies with source, drain and bulk on one net left out")
+               f"{dropped} dummies with source, drain and bulk on one net left out, "
+               f"{segments} resistor segments in {chains} resistors")
     return "\n".join(["* Fingers merged by scripts/merge_fingers.py"] + header + [summary] + lines + others + footer) + "\n"
+
+
+def merge_resistors(others, devices, ports):
+    """Joins the segments that the layout draws of one poly resistor. A node between two segments
+    of the same model, bulk and parameters, with no other device and no port on it, is dropped;
+    the chain becomes one device of the summed length, and a capacitor on a dropped node moves to
+    the nearer end of its chain. Returns the lines, the segments seen and the resistors made."""
+    resistors, rest = [], []
+    for line in others:
+        words = line.split()
+        if words[0].lower().startswith("x") and len(words) > 4 and RESISTOR.fullmatch(words[4]):
+            values = parameters(words[5:])
+            if "l" not in values:
+                raise ValueError(f"resistor without a length: {line}")
+            resistors.append({"name": words[0], "ends": [words[1].lower(), words[2].lower()],
+                              "bulk": words[3].lower(), "model": words[4], "l": number(values.pop("l")),
+                              "rest": tuple(sorted(values.items()))})
+        else:
+            rest.append(line)
+    elsewhere = {net.lower() for line in devices + [line for line in rest if not line[0] in "Cc"]
+                 for net in line.split()[1:5]}
+    touching = {}
+    for index, resistor in enumerate(resistors):
+        for net in resistor["ends"]:
+            touching.setdefault(net, []).append(index)
+
+    def kind(index):
+        resistor = resistors[index]
+        return (resistor["model"], resistor["bulk"], resistor["rest"])
+
+    inner = {net for net, found in touching.items()
+             if len(found) == 2 and found[0] != found[1] and kind(found[0]) == kind(found[1])
+             and net not in ports and net not in elsewhere}
+    moved, merged, done = {}, [], set()
+    for start, resistor in enumerate(resistors):
+        if start in done or all(net in inner for net in resistor["ends"]):
+            continue
+        outer = next((net for net in resistor["ends"] if net not in inner), resistor["ends"][0])
+        chain, nodes, index, net = [], [], start, outer
+        while True:
+            done.add(index)
+            chain.append(resistors[index])
+            ends = resistors[index]["ends"]
+            net = ends[1] if ends[0] == net else ends[0]
+            if net not in inner:
+                break
+            nodes.append(net)
+            index = next(other for other in touching[net] if other != index)
+        for position, node in enumerate(nodes, start=1):
+            moved[node] = outer if 2 * position <= len(chain) else net
+        values = " ".join(f"{name}={value}" for name, value in chain[0]["rest"])
+        merged.append(f"{chain[0]['name']} {outer} {net} {chain[0]['bulk']} {chain[0]['model']} "
+                      f"l={short(sum(one['l'] for one in chain))}" + (f" {values}" if values else ""))
+    if len(done) != len(resistors):
+        raise ValueError("a resistor chain closes on itself")
+    lines = []
+    for line in rest:
+        words = line.split()
+        if words[0][0] in "Cc":
+            a, b = (moved.get(net.lower(), net) for net in words[1:3])
+            if a.lower() == b.lower():
+                continue
+            line = " ".join([words[0], a, b] + words[3:])
+        lines.append(line)
+    return merged + lines, len(resistors), len(merged)
 
 
 def summary_line(text):

@@ -57,3 +57,35 @@ def test_an_unknown_element_stops_the_merge(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "merge_fingers.py"), str(bad),
                              str(CASE / "schematic.spice"), str(tmp_path / "out.spice")], capture_output=True)
     assert result.returncode != 0
+
+
+def merged_chain(tmp_path):
+    output = tmp_path / "chain.spice"
+    subprocess.run([sys.executable, str(ROOT / "scripts" / "merge_fingers.py"), str(CASE / "resistor_chain.spice"),
+                    str(CASE / "resistor_schematic.spice"), str(output)], check=True, capture_output=True)
+    return output.read_text()
+
+
+def test_resistor_segments_become_one_resistor(tmp_path):
+    text = merged_chain(tmp_path)
+    # o1p to the port tap through four segments of 10, 20, 30 and 40 um
+    assert "X1 o1p tap vss sky130_fd_pr__res_xhigh_po_0p35 l=100" in text
+    assert "* 1 extracted fingers in 1 devices, 0 dummies with source, drain and bulk on one net left out, " \
+           "7 resistor segments in 4 resistors" in text
+
+
+def test_segments_stop_at_a_port_a_device_or_another_model(tmp_path):
+    text = merged_chain(tmp_path)
+    assert "X5 tap gate_end vss sky130_fd_pr__res_xhigh_po_0p35 l=5" in text
+    assert "X6 gate_end far vss sky130_fd_pr__res_xhigh_po_0p35 l=6" in text
+    assert "X8 far wide vss sky130_fd_pr__res_xhigh_po_0p69 l=7" in text
+
+
+def test_capacitance_of_a_dropped_node_moves_to_the_nearer_end(tmp_path):
+    text = merged_chain(tmp_path)
+    # of the three inner nodes of four segments, mid_1 and mid_2 go to o1p and mid_3 to tap, so C2
+    # joins o1p to itself and goes
+    assert "C0 o1p vss 1e-15" in text
+    assert "C1 tap vss 3e-15" in text
+    assert "C3 o1p avdd 4e-15" in text
+    assert "C2 " not in text and "mid_" not in text

@@ -1,0 +1,2 @@
+.subckt lg_core avdd vss o1p tap
+.ends
