@@ -23,17 +23,19 @@ Xmdn o1n o1n avdd o1n sky130_fd_pr__pfet_01v8_lvt w=5 l=20 nf=5 as=0.87 ad=0.87 
 Xmxp o1p o1n avdd o1n sky130_fd_pr__pfet_01v8_lvt w=4 l=19.5 nf=4 as=0.58 ad=0.87 ps=5.16 pd=7.74 ; r = 0.8
 
 * BLEEDS
-* mirrors of the CMFB sense diode, 92 fingers against its 96, so the common-mode loop sets how much
-* of I1 is left for the loads (about 24 nA a node with the crossed device); bulk on gate as in the
-* diode, in its well, not an o1 well
-Xmbp o1p vcmfb avdd vcmfb sky130_fd_pr__pfet_01v8_lvt w=368 l=8 nf=92 as=53.36 ad=54.52 ps=394.68 pd=403.26 ; 0.29 uA
-Xmbn o1n vcmfb avdd vcmfb sky130_fd_pr__pfet_01v8_lvt w=368 l=8 nf=92 as=53.36 ad=54.52 ps=394.68 pd=403.26 ; 0.29 uA
+* mirrors of the CMFB sense diode, 64 fingers against its 96, so the common-mode loop sets how much
+* of I1 is left for the loads (about 24 nA a node with the crossed device); two thirds of the
+* diode's current lowers the CMFB loop gain and crossover, which with XRg 0.8 MOhm lifts its phase
+* margin above 55 deg at ss_hot; bulk on gate as in the diode, in its well, not an o1 well
+Xmbp o1p vcmfb avdd vcmfb sky130_fd_pr__pfet_01v8_lvt w=256 l=8 nf=64 as=37.12 ad=38.28 ps=274.56 pd=283.14 ; 0.2 uA
+Xmbn o1n vcmfb avdd vcmfb sky130_fd_pr__pfet_01v8_lvt w=256 l=8 nf=64 as=37.12 ad=38.28 ps=274.56 pd=283.14 ; 0.2 uA
 
 * FIXED BLEEDS
-* Bias mirrors take the share of I1 that doubled with the feed, so the CMFB bleeds keep the current,
-* gate area and loop gain that the common-mode loop was compensated for.
-Xmfp o1p vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=408 l=16 nf=204 as=59.74 ad=59.16 ps=471.74 pd=467.16 ; 204 bias fingers, 0.32 uA
-Xmfn o1n vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=408 l=16 nf=204 as=59.74 ad=59.16 ps=471.74 pd=467.16 ; matches Xmfp
+* Bias mirrors take the share of I1 that doubled with the feed and the share that the 64-finger CMFB
+* bleeds gave up, so the CMFB bleeds keep the current and gate area that the common-mode loop was
+* compensated for.
+Xmfp o1p vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=524 l=16 nf=262 as=76.56 ad=75.98 ps=604.56 pd=599.98 ; 262 bias fingers, 0.41 uA
+Xmfn o1n vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=524 l=16 nf=262 as=76.56 ad=75.98 ps=604.56 pd=599.98 ; matches Xmfp
 
 * EQUALISER
 Xmeq o1p eq o1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; DVDD gate, minimum

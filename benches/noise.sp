@@ -55,8 +55,13 @@ Xnoise_rf_p outn xfeedback.sump res_thermal_noise r={rf_noise}
 Xnoise_rf_n outp xfeedback.sumn res_thermal_noise r={rf_noise}
 
 * The kit's poly bodies allow a false operating point, so the solve starts near the real one.
+* The CMFB integrator node sits between two high-impedance drains, and a solve can leave it at the
+* wrong end, so it starts at AVDD/2 as it does at power-up. The node is named
+* xota.xcore.xcmfb.vint in the schematic and xota.xcore.xcmfb_vint in the extracted core; ngspice
+* warns about the name that is absent and ignores it.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(vcm)={vdd/2} v(vinp)=0.4 v(vinn)=0.4
 + v(xota.o1p)={vdd-0.3} v(xota.o1n)={vdd-0.3} v(xota.vcmfb)={vdd-0.25}
++ v(xota.xcore.xcmfb.vint)={vdd/2} v(xota.xcore.xcmfb_vint)={vdd/2}
 
 .control
 set num_threads=1

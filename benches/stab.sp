@@ -61,8 +61,13 @@ Iinject_cm 0 vcmfb_cmfb dc 0 ac 0
 Vinject_source vs vs_return dc 0 ac 0
 Iinject_source 0 vs_return dc 0 ac 0
 
+* The CMFB integrator node sits between two high-impedance drains, and a solve can leave it at the
+* wrong end, so it starts at AVDD/2 as it does at power-up. The node is named
+* xcore.xcmfb.vint in the schematic and xcore.xcmfb_vint in the extracted core; ngspice
+* warns about the name that is absent and ignores it.
 .nodeset v(outp)=0.4 v(outn)=0.4 v(vcm)=0.4 v(vinp)=0.4 v(vinn)=0.4 v(o1p)={vdd-0.3} v(o1n)={vdd-0.3}
 + v(vcmfb_cmfb)={vdd-0.25} v(vcmfb_bleed)={vdd-0.25}
++ v(xcore.xcmfb.vint)={vdd/2} v(xcore.xcmfb_vint)={vdd/2}
 
 .include $ROOT/analog/lg_core.spice
 .include $ROOT/analog/lg_ota.spice
@@ -76,6 +81,10 @@ save avdd outp outn vcm o1p o1n feedback_p feedback_n vcmfb_bleed vcmfb_cmfb vs 
 let pm_worst_1 = 360
 let pm_worst_2 = 360
 let pm_worst_3 = 360
+* worst gain margins, 1000 dB where the phase never reaches -180 deg in the sweep
+let gm_worst_1 = 1000
+let gm_worst_2 = 1000
+let gm_worst_3 = 1000
 let loop_failures_1 = 0
 let loop_failures_2 = 0
 let loop_failures_3 = 0
@@ -200,6 +209,28 @@ foreach common_mode 0.2 0.4 0.6
       end
       echo "  $name: $&low_db dB at 1 Hz, |T| at most $&peak_db dB, crosses at $&crossing Hz, phase margin $&pm deg (voltage break alone $voltage_break)"
       let pm_worst_$loop = min(pm_worst_$loop, pm)
+
+      * GAIN MARGIN
+      * The unwrapped phase is shifted by the whole turns taken off the margin above, so that it reads
+      * 180 deg at low frequency and 0 where the loop turns positive; the gain margin is -|T| in dB at
+      * its first fall through 0. A fall below the unity crossing would make the loop conditionally
+      * stable, and is reported as such.
+      let turns = pm - (180 + phase_$&index)
+      let margin_phase = 180 + loop_phase + turns
+      if vecmin(margin_phase) lt 0
+        meas ac turn_$&index when margin_phase=0 fall=1 > /dev/null
+        meas ac gm_$&index find loop_db when margin_phase=0 fall=1 > /dev/null
+        let gm = -gm_$&index
+        let turn = turn_$&index
+        if turn gt crossing
+          echo "  $name: phase through -180 deg at $&turn Hz, gain margin $&gm dB"
+        else
+          echo "  $name: phase through -180 deg at $&turn Hz, below the unity crossing, gain margin $&gm dB"
+        end
+        let gm_worst_$loop = min(gm_worst_$loop, gm)
+      else
+        echo "  $name: phase stays above -180 deg to 100 MHz, gain margin unbounded in the sweep"
+      end
     else
       echo "  $name: $&low_db dB at 1 Hz, |T| at most $&peak_db dB, crosses 0 dB $&crossings times, no phase margin"
       let loop_failures_$loop = loop_failures_$loop + 1
@@ -213,16 +244,19 @@ end
 if op_failures = 0
   if loop_failures_1 = 0
     echo "pm_dm_deg = $&pm_worst_1"
+    echo "gm_dm_db = $&gm_worst_1"
   else
     echo "no figure: differential loop without a single falling unity crossing at $&loop_failures_1 common modes"
   end
   if loop_failures_2 = 0
     echo "pm_cm_deg = $&pm_worst_2"
+    echo "gm_cm_db = $&gm_worst_2"
   else
     echo "no figure: CMFB loop without a single falling unity crossing at $&loop_failures_2 common modes"
   end
   if loop_failures_3 = 0
     echo "pm_source_loop_deg = $&pm_worst_3"
+    echo "gm_source_loop_db = $&gm_worst_3"
   else
     echo "no figure: source-bias loop without a single falling unity crossing at $&loop_failures_3 common modes"
   end
