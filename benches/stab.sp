@@ -62,12 +62,11 @@ Vinject_source vs vs_return dc 0 ac 0
 Iinject_source 0 vs_return dc 0 ac 0
 
 * The CMFB integrator node sits between two high-impedance drains, and a solve can leave it at the
-* wrong end, so it starts at AVDD/2 as it does at power-up. The node is named
-* xcore.xcmfb.vint in the schematic and xcore.xcmfb_vint in the extracted core; ngspice
-* warns about the name that is absent and ignores it.
+* wrong end, so it starts at AVDD/2 as it does at power-up. signoff gives the node its extracted
+* name, xcore.xcmfb_vint, when the bench runs on the extracted core.
 .nodeset v(outp)=0.4 v(outn)=0.4 v(vcm)=0.4 v(vinp)=0.4 v(vinn)=0.4 v(o1p)={vdd-0.3} v(o1n)={vdd-0.3}
 + v(vcmfb_cmfb)={vdd-0.25} v(vcmfb_bleed)={vdd-0.25}
-+ v(xcore.xcmfb.vint)={vdd/2} v(xcore.xcmfb_vint)={vdd/2}
++ v(xcore.xcmfb.vint)={vdd/2}
 
 .include $ROOT/analog/lg_core.spice
 .include $ROOT/analog/lg_ota.spice

@@ -41,12 +41,13 @@ Cload_n outn 0 10p
 
 * The kit's poly bodies allow a false operating point, so the solve starts near the real one.
 * The CMFB integrator node sits between two high-impedance drains, and a solve can leave it at the
-* wrong end, so it starts at AVDD/2 as it does at power-up. The node is named
-* xota.xcore.xcmfb.vint in the schematic and xota.xcore.xcmfb_vint in the extracted core; ngspice
-* warns about the name that is absent and ignores it.
+* wrong end, so it starts near AVDD/2 as it does at power-up. Inside lg_ota the node keeps its
+* schematic name, xota.xcore.xcmfb.vint, on the schematic and is xota.xcore.xcmfb_vint on the
+* extracted core, so both are set; ngspice warns about the absent one and ignores it. The value is
+* a number, because this ngspice reads an expression after an absent node as a syntax error.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(vcm)={vdd/2} v(vinp)=0.4 v(vinn)=0.4
 + v(xota.o1p)={vdd-0.3} v(xota.o1n)={vdd-0.3} v(xota.vcmfb)={vdd-0.25}
-+ v(xota.xcore.xcmfb.vint)={vdd/2} v(xota.xcore.xcmfb_vint)={vdd/2}
++ v(xota.xcore.xcmfb.vint)=0.4 v(xota.xcore.xcmfb_vint)=0.4
 
 .csparam dvdd_level={dvdd}
 

@@ -65,8 +65,10 @@ Cload_n outn 0 10p
 Xcomparator avdd 0 cmp_clk outp outn q qb lg_comparator
 
 * The kit's poly bodies allow a false operating point, so the solve starts near the real one.
+* The CMFB integrator node sits between two high-impedance drains and starts at AVDD/2, as at
+* power-up.
 .nodeset v(outp)={half} v(outn)={half} v(vcm)={half} v(vinp)=0.4 v(vinn)=0.4
-+ v(xota.o1p)={o1} v(xota.o1n)={o1} v(xota.vcmfb)={vcmfb}
++ v(xota.o1p)={o1} v(xota.o1n)={o1} v(xota.vcmfb)={vcmfb} v(xota.xcore.{integrator})={half}
 """
 
 CLOSED_LOOP_DECK = """{title}
@@ -165,11 +167,17 @@ def control_pin_lines(dvdd, code=64, feedback=True):
     return "\n".join(lines)
 
 
+def integrator_node(netlist_text):
+    """The CMFB integrator node inside lg_core: flat on the extracted core, in xcmfb on the schematic."""
+    return "xcmfb_vint" if re.search(r"\bxcmfb_vint\b", netlist_text) else "xcmfb.vint"
+
+
 def circuit(setup, pin_common_mode, code=64, feedback=True, ota_drive=""):
     vdd = setup["vdd"]
     return CIRCUIT.format(
         header=setup["header"], netlist=setup["netlist"], root=ROOT, vdd=vdd, dvdd=setup["dvdd"], half=vdd / 2,
         o1=vdd - 0.3, vcmfb=vdd - 0.25, pin_common_mode=pin_common_mode, ota_drive=ota_drive,
+        integrator=integrator_node(Path(setup["netlist"]).read_text()),
         control_pins=control_pin_lines(setup["dvdd"], code, feedback))
 
 

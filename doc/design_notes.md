@@ -1665,6 +1665,55 @@ The last is kept. It is the one that holds both the 300 kHz stretch row and our 
 every corner on the extraction, and it gives up 0.8 dB of open-loop gain at ff_hot against the
 5 uA stage at L=5, which missed 300 kHz at ff_hot. The power at tt is 11.16 uW of the 12 allowed.
 
+### The CMFB margin at ss_hot with the 5 uA second stage
+
+The whole run of commit c3c5c20 read the CMFB loop by double injection at 66.8, 61.7, 61.0 and
+48.5 deg at tt, ss_cold, ff_hot and ss_hot on the extraction, so our row pm_cmfb_margin (55 deg)
+missed at ss_hot, where the loop crosses at 80 to 86 kHz against 61 kHz for the differential loop.
+The faster second stage raised the common-mode loop's crossover with the differential one. The
+stability bench now also prints each loop's gain margin (-|T| where the phase reaches -180 deg), and
+the design review's reading of 5 to 6 dB for the CMFB loop (RV18) is the reason for the row
+gm_cmfb_margin (10 dB).
+
+The attempts were drawn and extracted again and run with `signoff sim signoff/launchgain.toml stab
+--corner tt,ss_cold,ff_hot,ss_hot --samples 0` on scratch copies. The first is on commit 0828b3d
+with the second stage of commit 603ba1c; the others on commit 5056a11 with the nodeset of the next
+section. "Bleeds" is CMFB bleed fingers / fixed bleed fingers a side, whose currents add up to the
+same 0.61 uA.
+
+| attempt | bleeds | XRg | pm_cm_deg (tt, ss_cold, ff_hot, ss_hot) | gm_cm_db (same) |
+|---|---|---|---|---|
+| circuit of c3c5c20 | 92 / 204 | 0.63 MOhm | 66.8, 61.7, 61.0, 48.5 | 5.3 to 6.4 (review) |
+| 1 | 92 / 204 | 0.8 MOhm | 39.6, 35.0, 54.7, none | |
+| 2 | 64 / 262 | 0.63 MOhm | 67.6, 66.6, none, 67.1 | |
+| 3, kept | 64 / 262 | 0.8 MOhm | 75.1, 73.8, 65.8, 75.0 | 7.9, 8.1, 9.2, 6.7 |
+| 4 | 64 / 262 | 0.25 MOhm | 52.6, 50.2, 46.5, 49.0 | |
+| 5 | 48 / 294 | 0.8 MOhm | 62.3, 65.7, 52.0, 66.4 | 10.3, 10.6, 11.7, 9.1 |
+| 6 | 48 / 294 | 1.0 MOhm | 70.0, 73.6, 58.5, 75.7 | 8.6, 9.1, 10.1, 7.4 |
+
+Attempt 1 alone peaks the sense path, as the review of the changed plan warned: the lead resistor
+needs the lower loop gain of fewer bleed fingers. Attempt 2's "none" at ff_hot came from a run
+without the integrator nodeset on the extraction (next section); it was not run again, and attempt
+3, with the same bleeds, holds at ff_hot with the nodeset. Fewer bleed fingers lower the loop's
+crossover and raise the gain margin, but the lead of XRg then sits too far above the crossover and
+the phase margin falls (attempt 5); a larger XRg brings the lead back at the cost of the gain
+margin (attempt 6). Attempt 3 is kept: it holds 55 deg with margin at every corner, also with 20 pF
+loads and a 10 kOhm source (68.9, 67.5, 60.1 and 68.2 deg). Its gain margin is 6.7 dB at ss_hot
+(5.9 dB with the heavy load), so gm_cmfb_margin stands in the pending list with its figures. At tt
+the loop crosses at 42 kHz and its phase reaches -180 deg at 174 kHz, where |T| is only 8 dB
+lower, because the lead of XRg flattens |T| above the crossover. The remaining fix is to move the
+poles beyond the crossover (the sense diode's node with the bleed gates, and o1) higher, rather
+than to trade the lead against the loop gain.
+
+### The integrator nodeset named a net absent from the extraction
+
+The core and THD benches started the CMFB integrator node at AVDD/2 by its schematic name,
+xcore.xcmfb.vint, and the other benches did not start it at all. The extracted core is flat and
+names the net xcmfb_vint, so on the extraction ngspice warned about a nodeset on a non-existent
+node and ignored it, and a solve could leave the integrator at a rail; the "none" of attempt 2
+above is most likely such a state. Every bench that solves the core now names both nets; ngspice
+warns about the absent one and ignores it.
+
 ## Run times
 
 On this 8-core machine the whole `signoff run` of `signoff/launchgain.toml` on the merged extraction
