@@ -581,32 +581,44 @@ unity gain then drops by about 11 %, and the differential phase margin moves by 
 
 ### Gain settings
 
-The later gain settings need Cc and Cf to switch, because one OTA cannot serve both ends with the
-same capacitors:
+The choice: Cf switches with gain[1:0] so that Rf Cf stays near 26 kHz or above, and Cc stays a
+fixed 1.1 pF. The modes keep the 500 kOhm unit: gain 2 is Rin 4 units and Rf 8 units (feedback
+factor 1/3) with Cf 1.52 pF, gain 4 as built, and gain 16 is Rin 1 unit and Rf 16 units (1/17)
+with Cf 0.38 pF. The Cf switches sit at the summing nodes, not at o1, so the core is not drawn
+again for the modes.
 
-- Gain 2 (Rin 4 units, Rf 8 units, feedback factor 1/3) with Cc 1.1 pF and Cf 0.76 pF gives 52.5,
-  57.6, 46.5 and 57.9 deg at tt, ss_cold, ff_hot and ss_hot. Cf/(Cf + Cin) is 0.13, but below the Rf
-  Cf zero the loop sees 1/3, and it crosses at up to 1/3 of 787 kHz, near the 300 kHz second pole.
-  With Cc 2.2 pF and Cf 1.52 pF (the gain-4 Rf Cf), the two-pole estimate is a 394 kHz unity gain, a
-  457 kHz second pole and a crossover near 90 kHz (79 deg), and the scratch run gives 72.0, 74.2,
-  69.4 and 75.6 deg, with the closed loop at 27.8, 21.3, 37.1 and 21.0 kHz. At ss, 0.72 V, 0 C, at
-  ss, 0.72 V, 70 C and at ff, 0.72 V, 70 C it gives 66.7, 67.7 and 76.0 deg, and 20.8 kHz at the
-  last.
-- Gain 16 (Rin 1 unit, Rf 16 units, 1/17) with Cf 0.76 pF covers only 18.5, 15.5, 21.4 and 14.6 kHz.
-  The Rf Cf pole (26 kHz) and the loop (46 kHz at 1/17 of 787 kHz) together give about 23 kHz at tt
-  in the estimate. With Cf 0.38 pF the Rf Cf pole moves to 52 kHz, Cf/(Cf + Cin) is 0.069 against
-  1/17, and the loop crosses near 54 kHz. The scratch run gives 31.3, 27.6, 33.3 and 24.7 kHz with
-  81.7, 82.6, 82.0 and 88.3 deg, and 42.6, 37.5 and 23.8 kHz with 73.9, 80.1 and 89.6 deg at the
-  three crossings above. Cc stays at 1.1 pF.
+The two-pole estimate: the differential loop crosses near fc = beta_hf f_u, with f_u the OTA's
+unity gain (376 kHz at tt) and beta_hf the feedback factor at the crossover, between Cf/(Cf + Cin)
+and Rin/(Rin + Rf), and its margin is about 90 deg - atan(fc/p2). The gain-4 loop of commit 10cefa2
+crosses at 67 to 71 kHz at tt with 65 to 68 deg, which puts the effective second pole p2 near
+155 kHz. At gain 2 the loop crosses near 116 kHz and the estimate gives 53 deg; at gain 16 it
+crosses near 30 kHz and the closed loop is set by the Rf Cf pole at 52 kHz and the loop together.
 
-So the core carries Cc as two halves a side with one switched (1.1 pF always, 1.1 pF added at gain
-2), and Cf as a fixed 0.38 pF with switched parts (0.38 pF added at gain 4, 1.14 pF at gain 2). The
-switches are not drawn yet. A switch in series with the added Cc half sits at o1 and needs an
-on-resistance well below the 40 kOhm of Rz. The scratch runs used copies of lg_feedback with the
-unit counts above and `signoff sim signoff/launchgain.toml ol stab --corner tt,ss_cold,ff_hot,ss_hot
---samples 0 --schematic` on commit 03f676f.
+The scratch runs are copies of commit 10cefa2 with lg_feedback changed as above (and, for the
+second row, Cc 2.2 pF, w=l=33.1 um, drawn and extracted again), run with `signoff sim
+signoff/launchgain.toml ol stab --corner tt,ss_cold,ff_hot,ss_hot --samples 0` on the extracted
+core; each figure is the worst of input common modes 0.2, 0.4 and 0.6 V.
 
-With 20 pF loads and a 10 kOhm source on each input (scratch copy of the stability bench), the
+| mode | pm_dm_deg (tt, ss_cold, ff_hot, ss_hot) | pm_dm_deg, 20 pF and 10 kOhm | pm_cm_deg | ol.f3db_khz | ol.ugf_khz |
+|---|---|---|---|---|---|
+| gain 4 as built | 65.0, 69.4, 61.5, 70.2 | 56.0, 61.1, 52.3, 62.2 | 75.1, 73.8, 65.8, 75.0 | 30.7, 23.1, 41.6, 22.2 | 374, 406, 331, 348 |
+| gain 2, Cf 1.52 pF | 57.3, 59.7, 55.3, 61.8 | 46.7, 49.5, 44.6, 51.8 | 60.1, 54.9, 46.9, 59.0 | 28.9, 21.8, 40.7, 21.6 | 376, 407, 334, 350 |
+| gain 2, Cf 1.52 pF, Cc 2.2 pF | 72.0, 75.3, 68.8, 76.6 | 64.8, 68.5, 61.3, 70.2 | 48.5, 58.7, 38.2, 58.1 | 28.3, 21.7, 37.4, 21.0 | 308, 343, 268, 287 |
+| gain 16, Cf 0.38 pF | 80.5, 84.3, 81.2, 87.6 | 74.5, 78.9, 75.2, 82.7 | 85.0, 89.6, 76.6, 87.4 | 29.0, 26.4, 29.8, 22.9 | 372, 406, 330, 348 |
+
+Gain 16 covers the 20 kHz band at every corner with Cf 0.38 pF. Gain 2 holds the locked 55 deg with
+Cc 1.1 pF (55.3 deg at ff_hot), and doubling Cc buys 13 deg there, but it takes the unity gain
+under 300 kHz and the CMFB loop to 38.2 deg at ff_hot: the CMFB loop crosses at 18 kHz instead of
+28 kHz, below the lead of XRg. So Cc stays fixed. Two items are left to the modes at gain 2: the
+differential margin with 20 pF and 10 kOhm (44.6 deg at ff_hot against our 45) and the CMFB margin
+(46.9 deg at ff_hot against our 55); the heavier output load of Cf 1.52 pF lowers the CMFB loop's
+crossover from 36 to 28 kHz at ff_hot. The source-bias loop also falls, to 52.8 deg at tt at gain 2
+against 72.5 deg at gain 4.
+
+The section as first written (commit 03f676f, second stage of that time) chose to switch Cc as
+well; the 5 uA second stage and the compensated CMFB loop changed that.
+
+On commit 03f676f, with 20 pF loads and a 10 kOhm source on each input (scratch copy of the stability bench), the
 differential phase margin is 55.8, 60.1, 52.0 and 61.2 deg at tt, ss_cold, ff_hot and ss_hot, and
 50.5, 51.1 and 61.5 deg at ss, 0.72 V, 0 C, at ss, 0.72 V, 70 C and at ff, 0.72 V, 70 C. The CMFB
 loop reads 38 to 43 deg with these loads.
@@ -1667,19 +1679,20 @@ every corner on the extraction, and it gives up 0.8 dB of open-loop gain at ff_h
 
 ### The CMFB margin at ss_hot with the 5 uA second stage
 
-The whole run of commit c3c5c20 read the CMFB loop by double injection at 66.8, 61.7, 61.0 and
-48.5 deg at tt, ss_cold, ff_hot and ss_hot on the extraction, so our row pm_cmfb_margin (55 deg)
-missed at ss_hot, where the loop crosses at 80 to 86 kHz against 61 kHz for the differential loop.
-The faster second stage raised the common-mode loop's crossover with the differential one. The
-stability bench now also prints each loop's gain margin (-|T| where the phase reaches -180 deg), and
-the design review's reading of 5 to 6 dB for the CMFB loop (RV18) is the reason for the row
+The whole run of commit c3c5c20 read the CMFB loop by double injection at 66.8, 61.7, 61.0 and 48.5
+deg at tt, ss_cold, ff_hot and ss_hot on the extraction, so our row pm_cmfb_margin (55 deg) missed
+at ss_hot, where the loop crosses at 80 to 86 kHz against 61 kHz for the differential loop. The
+faster second stage raised the common-mode loop's crossover with the differential one. The stability
+bench now also prints each loop's gain margin (-|T| where the phase reaches -180 deg), and the
+design review's reading of 5 to 6 dB for the CMFB loop (RV18) is the reason for the row
 gm_cmfb_margin (10 dB).
 
 The attempts were drawn and extracted again and run with `signoff sim signoff/launchgain.toml stab
---corner tt,ss_cold,ff_hot,ss_hot --samples 0` on scratch copies. The first is on commit 0828b3d
-with the second stage of commit 603ba1c; the others on commit 5056a11 with the nodeset of the next
-section. "Bleeds" is CMFB bleed fingers / fixed bleed fingers a side, whose currents add up to the
-same 0.61 uA.
+--corner tt,ss_cold,ff_hot,ss_hot --samples 0` on scratch copies: attempt 1 of commit 0828b3d with
+the second stage of commit 603ba1c, attempt 2 of an earlier copy without the integrator nodeset,
+attempts 3 and 4 of commit 5056a11 and attempts 5 and 6 of commit 10cefa2, these four with the
+integrator nodeset (next section) in the stability bench. "Bleeds" is CMFB bleed fingers / fixed
+bleed fingers a side, whose currents add up to the same 0.61 uA.
 
 | attempt | bleeds | XRg | pm_cm_deg (tt, ss_cold, ff_hot, ss_hot) | gm_cm_db (same) |
 |---|---|---|---|---|
@@ -1694,25 +1707,29 @@ same 0.61 uA.
 Attempt 1 alone peaks the sense path, as the review of the changed plan warned: the lead resistor
 needs the lower loop gain of fewer bleed fingers. Attempt 2's "none" at ff_hot came from a run
 without the integrator nodeset on the extraction (next section); it was not run again, and attempt
-3, with the same bleeds, holds at ff_hot with the nodeset. Fewer bleed fingers lower the loop's
-crossover and raise the gain margin, but the lead of XRg then sits too far above the crossover and
-the phase margin falls (attempt 5); a larger XRg brings the lead back at the cost of the gain
-margin (attempt 6). Attempt 3 is kept: it holds 55 deg with margin at every corner, also with 20 pF
-loads and a 10 kOhm source (68.9, 67.5, 60.1 and 68.2 deg). Its gain margin is 6.7 dB at ss_hot
-(5.9 dB with the heavy load), so gm_cmfb_margin stands in the pending list with its figures. At tt
-the loop crosses at 42 kHz and its phase reaches -180 deg at 174 kHz, where |T| is only 8 dB
-lower, because the lead of XRg flattens |T| above the crossover. The remaining fix is to move the
-poles beyond the crossover (the sense diode's node with the bleed gates, and o1) higher, rather
-than to trade the lead against the loop gain.
+3, with the same bleeds, holds at ff_hot with the integrator nodeset in the stability bench. Fewer
+bleed fingers lower the loop's crossover and raise the gain margin, but the lead of XRg then sits
+too far above the crossover and the phase margin falls (attempt 5); a larger XRg brings the lead
+back at the cost of the gain margin (attempt 6). Attempt 3 is kept: it holds 55 deg with margin at
+every corner, also with 20 pF loads and a 10 kOhm source (68.9, 67.5, 60.1 and 68.2 deg). Its gain
+margin is 6.7 dB at ss_hot (5.9 dB with the heavy load), so gm_cmfb_margin stands in the pending
+list with its figures. At tt the loop crosses at 42 kHz and its phase reaches -180 deg at 174 kHz,
+where |T| is only 8 dB lower, because the lead of XRg flattens |T| above the crossover. The
+remaining fix is to move the poles beyond the crossover (the sense diode's node with the bleed
+gates, and o1) higher, rather than to trade the lead against the loop gain.
 
-### The integrator nodeset named a net absent from the extraction
+### The integrator nodeset inside lg_ota
 
-The core and THD benches started the CMFB integrator node at AVDD/2 by its schematic name,
-xcore.xcmfb.vint, and the other benches did not start it at all. The extracted core is flat and
-names the net xcmfb_vint, so on the extraction ngspice warned about a nodeset on a non-existent
-node and ignored it, and a solve could leave the integrator at a rail; the "none" of attempt 2
-above is most likely such a state. Every bench that solves the core now names both nets; ngspice
-warns about the absent one and ignores it.
+The core and THD benches, which place lg_core at the top as xcore, started the CMFB integrator node
+at AVDD/2 by its schematic name, xcore.xcmfb.vint, and signoff gives it the extracted name,
+xcore.xcmfb_vint, when the bench runs on the extraction (read in the run decks). The benches that
+place lg_ota (ol, cmsweep, noise, start-up, trim range and the model bench) did not start the node,
+so a solve could leave the integrator at a rail; the "none" of attempt 2 above is most likely such a
+state. Inside lg_ota the name is not mapped, and a first try that named both nodes with `{vdd/2}`
+stopped every such run with ".nodeset syntax error": this ngspice warns about an absent node, and
+then fails on an expression after it (a number after it is read). Those benches now name both nodes
+with 0.4 V, and the model bench picks the name that its netlist holds. Stability, load and THD name
+the schematic node.
 
 ## Run times
 
