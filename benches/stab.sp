@@ -27,8 +27,10 @@ Rcode0 low_source code0 1k
 .param cload=10p rsource=1k
 
 * INPUTS
-Vinp source_p 0 dc 0.4
-Vinn source_n 0 dc 0.4
+* input_cm is stepped by the control block, and the solve starts from it at each step
+.param input_cm=0.4
+Vinp source_p 0 dc {input_cm}
+Vinn source_n 0 dc {input_cm}
 Rsource_p source_p inp {rsource}
 Rsource_n source_n inn {rsource}
 
@@ -64,7 +66,11 @@ Iinject_source 0 vs_return dc 0 ac 0
 * The CMFB integrator node sits between two high-impedance drains, and a solve can leave it at the
 * wrong end, so it starts at AVDD/2 as it does at power-up. signoff gives the node its extracted
 * name, xcore.xcmfb_vint, when the bench runs on the extracted core.
-.nodeset v(outp)=0.4 v(outn)=0.4 v(vcm)=0.4 v(vinp)=0.4 v(vinn)=0.4 v(o1p)={vdd-0.3} v(o1n)={vdd-0.3}
+* The pins and OTA inputs start at the input common mode and the outputs at AVDD/2: without the pins
+* a solve at ss, 0.88 V, 70 C with the input at 0.6 V found a state with inn at -2.9 V and the
+* outputs at 2.7 V, held by the poly bodies of the feedback network.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(feedback_p)={vdd/2} v(feedback_n)={vdd/2} v(vcm)={vdd/2}
++ v(inp)={input_cm} v(inn)={input_cm} v(vinp)={input_cm} v(vinn)={input_cm} v(o1p)={vdd-0.3} v(o1n)={vdd-0.3}
 + v(vcmfb_cmfb)={vdd-0.25} v(vcmfb_bleed)={vdd-0.25}
 + v(xcore.xcmfb.vint)={vdd/2}
 
@@ -91,8 +97,8 @@ let op_failures = 0
 let index = 0
 
 foreach common_mode 0.2 0.4 0.6
-  alter vinp dc = $common_mode
-  alter vinn dc = $common_mode
+  alterparam input_cm = $common_mode
+  reset
 
   * OPERATING POINT CHECK
   * Figures are printed only when both outputs are 0.1 V or more from the rails and o1 sits 0.05

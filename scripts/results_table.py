@@ -74,7 +74,8 @@ def holds(spec, value):
 
 
 def cell(values, corner):
-    chosen = [value for where, value in values if where == corner or where.startswith(corner + " sample")]
+    """The figure at a corner; a row with samples or with bench settings (`at`) names the corner first."""
+    chosen = [value for where, value in values if where == corner or where.startswith(corner + " ")]
     if not chosen:
         return ""
     if len(chosen) == 1:
