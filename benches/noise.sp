@@ -54,23 +54,41 @@ Xnoise_rin_n inn xfeedback.sumn res_thermal_noise r={rin_noise}
 Xnoise_rf_p outn xfeedback.sump res_thermal_noise r={rf_noise}
 Xnoise_rf_n outp xfeedback.sumn res_thermal_noise r={rf_noise}
 
-* The kit's poly bodies allow a false operating point, so the solve starts near the real one.
-* The CMFB integrator node sits between two high-impedance drains, and a solve can leave it at the
+* The kit's poly bodies allow a false operating point, so the solve starts near the real one, with
+* the source-bias node vs and vbp where the corners put them. The CMFB integrator node sits between two high-impedance drains, and a solve can leave it at the
 * wrong end, so it starts near AVDD/2 as it does at power-up. Inside lg_ota the node keeps its
 * schematic name, xota.xcore.xcmfb.vint, on the schematic and is xota.xcore.xcmfb_vint on the
 * extracted core, so both are set; ngspice warns about the absent one and ignores it. The value is
 * a number, because this ngspice reads an expression after an absent node as a syntax error.
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(vcm)={vdd/2} v(vinp)=0.4 v(vinn)=0.4
-+ v(xota.o1p)={vdd-0.3} v(xota.o1n)={vdd-0.3} v(xota.vcmfb)={vdd-0.25}
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(vcm)={vdd/2} v(vinp)=0.4 v(vinn)=0.4 v(inp)=0.4 v(inn)=0.4
++ v(xota.o1p)={vdd-0.3} v(xota.o1n)={vdd-0.3} v(xota.vcmfb)={vdd-0.25} v(xota.vs)={vdd-0.5} v(xota.vbp)={vdd-0.35}
 + v(xota.xcore.xcmfb.vint)=0.4 v(xota.xcore.xcmfb_vint)=0.4
 
 .control
 set num_threads=1
 
 * OPERATING POINT
-* A short transient from the operating point must stay there, or the operating point
-* was not the real one.
+* Both outputs must be 0.1 V or more from the rails and o1 0.05 to 0.6 V below AVDD, as in the other
+* benches; a false state of the poly bodies (at ss_cold, the pin inp at 2.2 V and outn at -0.37 V)
+* is stable and passed the transient check below alone. A short transient from the operating point
+* must then stay there, or the operating point was not the real one.
+* Where the first solve lands outside the window, the solve is repeated once with gmin at 1e-15 S
+* (true gmin stepping instead of the dynamic one, which ends in the false state at ss_cold), and
+* the noise and transient runs below keep that setting.
 op
+let o1_headroom = v(avdd) - (v(xota.o1p) + v(xota.o1n))/2
+let op_good = (min(v(outp), v(outn)) gt 0.1) & (max(v(outp), v(outn)) lt v(avdd) - 0.1) & (o1_headroom gt 0.05) & (o1_headroom lt 0.6)
+if op_good = 0
+  echo "first solve outside its window: outputs at $&v(outp) and $&v(outn) V, AVDD - o1 = $&o1_headroom V; solved again with gmin 1e-15 S"
+  option gmin=1e-15
+  op
+  let o1_headroom = v(avdd) - (v(xota.o1p) + v(xota.o1n))/2
+  let op_good = (min(v(outp), v(outn)) gt 0.1) & (max(v(outp), v(outn)) lt v(avdd) - 0.1) & (o1_headroom gt 0.05) & (o1_headroom lt 0.6)
+end
+if op_good = 0
+  echo "error: operating point outside its window: outputs at $&v(outp) and $&v(outn) V, AVDD - o1 = $&o1_headroom V"
+  quit 1
+end
 let op_common = (v(outp) + v(outn)) / 2
 let op_diff = v(outp) - v(outn)
 set op_common = "$&op_common"
@@ -85,12 +103,15 @@ if abs(tran_common - $op_common) > 1m or abs(tran_diff - $op_diff) > 1m
 end
 
 * NOISE
+* The analysis leaves its integrated plot current and the density plot just before it; their
+* numbers depend on what ran before (the repeated solve adds plots), so they are not named.
 noise v(outp,outn) Vsignal_p dec 20 10 20k
-setplot noise1
+set integrated = $curplot
+setplot previous
 set wr_singlescale
 set wr_vecnames
 wrdata noise_density.dat onoise_spectrum
-setplot noise2
+setplot $integrated
 print onoise_total
 let vn_rms_total = onoise_total
 let dr_db = 20 * log10(0.2828 / vn_rms_total)

@@ -165,7 +165,7 @@ def reported_table(spec):
         raise DataError(f"{spec / 'trim'}: no samples")
     offsets = np.array([figures(run / "command.log", ["offset_before_mv"])["offset_before_mv"] for run in runs])
     lines = ["| figure | " + " | ".join(REPORTED_CORNERS) + " | unit |", "|---" * (len(REPORTED_CORNERS) + 2) + "|",
-             "| OTA input current at 70 C, largest over input common modes 0.2 to 0.6 V | "
+             "| OTA input current at 70 C with the corner's process and AVDD, largest over input common modes 0.2 to 0.6 V | "
              + " | ".join(f"{value:.4g}" for value in currents) + " | nA |",
              "",
              "| figure | samples | mean | sigma | largest magnitude | unit |", "|---" * 6 + "|",

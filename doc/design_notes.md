@@ -1731,6 +1731,27 @@ then fails on an expression after it (a number after it is read). Those benches 
 with 0.4 V, and the model bench picks the name that its netlist holds. Stability, load and THD name
 the schematic node.
 
+### Start-up with the larger fixed bleeds
+
+`make crossings` of commit 1734799 read startup.settle_us at 530.7 us at ss, 0.88 V, 0 C, over the
+specification's 500 us, and 449 to 450 us at tt, ss_cold and ss_hot (395 to 411 us on commit
+c3c5c20). A rerun of that crossing's deck with the internal nodes saved showed the cause: vbp
+falls from AVDD to its 0.39 V over about 320 us, and o1 and the source-bias loop wait for it. The
+vbp diode's 200 nA alone pulls down the gates on vbp, and the 262-finger fixed bleeds of attempt 3
+added about 3,700 um^2 to them. The vbp diode now takes 400 nA in 256 fingers (lg_bias), so every
+mirror keeps its 1.56 nA a finger and the charging current doubles for 13 % more gate. With
+`signoff sim crossings/crossings.toml startup --corner ss_088_0c,tt,ss_072_0c --samples 0` the
+start-up reads 383.5, 338.8 and 299.1 us, and the power at tt rises from 11.15 to 11.31 uW.
+
+### A false state of the stability bench at ss, 0.88 V, 70 C
+
+The same crossings gave no stability figures at ss, 0.88 V, 70 C: with the input at 0.6 V the
+solve found outputs at 2.7 V and inn at -2.9 V (a rerun of the deck with every node printed), a
+state of the feedback network's poly bodies. The stability bench started only the OTA inputs at
+0.4 V. It now steps the input common mode as a parameter, resets the circuit for each step, and
+starts the pins, OTA inputs and outputs at the input common mode and AVDD/2; the figures at tt are
+unchanged to the last digit printed, and the crossing reads 60.7 deg differential and 69.7 deg CMFB.
+
 ## Run times
 
 On this 8-core machine the whole `signoff run` of `signoff/launchgain.toml` on the merged extraction
