@@ -133,7 +133,8 @@ def by_corner(config, values):
     for corner in corners:
         cells = []
         for spec in specs:
-            found = [value for where, value in values[spec["name"]] if where == corner]
+            found = [value for where, value in values[spec["name"]]
+                     if where == corner or where.startswith(corner + " ") and "sample" not in where]
             if not found:
                 cells.append("")
                 continue

@@ -1339,26 +1339,36 @@ common-mode responses at tt and ff_hot. None rings. The largest overshoot past t
 `make crossings` runs the shortest bench of each block once at every combination of process (tt,
 ss, ff), AVDD (0.72 and 0.88 V) and temperature (0 and 70 C). The passives run against the
 transistors (ss with res and cap low, ff with them high), and DVDD sits at the other end of its
-range from AVDD. The table below is from `make crossings` at commit 0d9b84b on the extracted core
-(11 min with `-j 3`). Every locked row holds at every crossing. Our own row on the output
-common-mode error (at most 20 mV) is missed at four crossings, marked with an asterisk, and stands in
-the pending list. The differential phase margin is lowest slow and cold with the passives low
-(57.5 deg at 0.72 V).
+range from AVDD. The table below is from `make crossings` at commit 4636599 on the extracted core
+(`-j 6`); the columns after output_cm_error are closed_loop_bandwidth and the rows of our own
+(the heavy-load margins, pm_cmfb_margin, gm_cmfb_margin and the comparator at the DVDD ends), and a
+figure outside its row is marked with an asterisk. Every locked row holds at every crossing. The
+output common-mode error is 2.2 mV or less everywhere, so our row on it is met. Our row
+gm_cmfb_margin (10 dB) is missed at every crossing, as at the corners, and at ss, 0.72 V, 70 C with
+the input at 0.6 V the CMFB loop's phase passes -180 deg at 5 kHz, where |T| is 34 dB, below its
+unity crossing at 41 kHz: |T| peaks by 1.3 dB near 3 kHz and the phase returns to -110 deg at the
+crossing (a rerun of the crossing's deck with the loop written out). The loop is stable there
+(70.9 deg of phase margin, no encirclement), but a loop that touches -180 deg with gain in hand is
+conditionally stable, and the bench prints it as a gain margin of -34.1 dB. The differential phase
+margin is lowest slow and cold with the passives low (59.4 deg at ss, 0.72 V, 0 C).
 
-| corner | dc_gain | pm_closed_loop | pm_cmfb | gm_ratio | thd | dynamic_range | gain_vs_cm | trim_range | startup | comparator_decisions | comparator_time | startup_slow_ramp | startup_o1_high | overload_recovery | pm_source_loop | headroom_bleed | headroom_input | output_cm_error | comparator_decisions_dvdd_high | comparator_time_dvdd_high | comparator_decisions_dvdd_low | comparator_time_dvdd_low |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_072_0c | 64.55 | 63.06 | 59.95 | 0.8122 | -75.75 | 61.32 | 0.004334 | 46.85 | 403 | 0 | 2.862 | 1024 | 92.36 | 59.68 | 76.35 | 355.8 | 147.4 | 5.671 |  |  |  |  |
-| tt_072_70c | 62.57 | 66.45 | 58.9 | 0.7614 | -67.5 | 59.69 | 0.01171 | 57.88 | 335.1 | 0 | 0.5383 | 1039 | 101.3 | 59.9 | 76.35 | 255.7 | 155.7 | 21* |  |  |  |  |
-| tt_088_0c | 64.95 | 65.1 | 59.96 | 0.8117 | -86.06 | 61.09 | 0.004241 | 50.88 | 426.2 | 0 | 0.6048 | 1039 | 91.24 | 60.12 | 76.35 | 358.3 | 173.1 | 5.863 |  |  |  |  |
-| tt_088_70c | 62.72 | 66.17 | 59.37 | 0.762 | -81.34 | 59.44 | 0.004128 | 62.66 | 359.2 | 0 | 0.4458 | 1042 | 92.93 | 54.39 | 76.35 | 257.9 | 169.1 | 19.34 |  |  |  |  |
-| ss_072_0c | 61.52 | 57.52 | 63.67 | 0.8062 | -74.14 | 61.36 | 0.002782 | 47.1 | 440.9 | 0 | 4.445 | 1024 | 69.69 | 51.05 | 76.35 | 414.2 | 102.3 | 22.7* |  |  |  |  |
-| ss_072_70c | 60.25 | 61.42 | 57.12 | 0.6359 | -67.11 | 59.73 | 0.03378 | 56.89 | 375.5 | 0 | 0.6492 | 1042 | 102.8 | 61.77 | 76.35 | 316.2 | 139 | 7.79 |  |  |  |  |
-| ss_088_0c | 64.6 | 58.84 | 59.36 | 0.8033 | -86.68 | 61.2 | 0.004158 | 49.19 | 479 | 0 | 0.7053 | 1060 | 91.28 | 54.68 | 76.35 | 416.9 | 162.3 | 13.59 |  |  |  |  |
-| ss_088_70c | 60.31 | 61.24 | 58.06 | 0.6364 | -81.27 | 59.5 | 0.004907 | 60.8 | 410.5 | 0 | 0.4644 | 1054 | 96.91 | 57.93 | 76.35 | 318.4 | 158 | 8.245 |  |  |  |  |
-| ff_072_0c | 65.05 | 68.4 | 60.75 | 0.8135 | -74.72 | 61.38 | 0.004665 | 47.71 | 355.8 | 0 | 1.906 | 1025 | 98.18 | 67.47 | 76.35 | 296.3 | 172.9 | 18.28 |  |  |  |  |
-| ff_072_70c | 62.1 | 71.55 | 61.34 | 0.7828 | -66.14 | 59.79 | 0.004438 | 59.53 | 288.8 | 0 | 0.4711 | 1032 | 88.76 | 55.79 | 76.35 | 194.6 | 166.6 | 27.75* |  |  |  |  |
-| ff_088_0c | 64.97 | 70.54 | 61.69 | 0.8137 | -85.26 | 61.13 | 0.004438 | 52.49 | 375.6 | 0 | 0.5375 | 1029 | 89.05 | 61 | 76.35 | 298.8 | 185.1 | 15.38 |  |  |  |  |
-| ff_088_70c | 62.37 | 71.27 | 61.68 | 0.784 | -80.29 | 59.55 | 0.004313 | 64.6 | 304.7 | 0 | 0.4504 | 1032 | 79.79 | 45.4 | 76.35 | 196.7 | 179.7 | 24.32* |  |  |  |  |
+| corner | dc_gain | pm_closed_loop | pm_cmfb | gm_ratio | thd | dynamic_range | gain_vs_cm | trim_range | startup | comparator_decisions | comparator_time | startup_slow_ramp | startup_o1_high | overload_recovery | pm_source_loop | headroom_bleed | headroom_input | output_cm_error | closed_loop_bandwidth | pm_closed_loop_heavy | pm_cmfb_heavy | pm_cmfb_margin | gm_cmfb_margin | comparator_decisions_dvdd_high | comparator_time_dvdd_high | comparator_decisions_dvdd_low | comparator_time_dvdd_low |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_072_0c | 65.24 | 64.51 | 72.78 | 0.805 | -75.54 | 63 | 0.003676 | 49.45 | 335.6 | 0 | 2.862 | 1055 | 230.6 | 103.9 | 84.04 | 353.8 | 190.4 | 1.385 | 31.08 | 55.42 | 66.21 | 72.78 | 8.251* | 0 | 2.862 | 0 | 2.789 |
+| tt_072_70c | 63.09 | 65.75 | 72.77 | 0.7504 | -68.36 | 61.38 | 0.01541 | 61.49 | 285.9 | 0 | 0.5383 | 1060 | 229.2 | 96.48 | 75.09 | 258 | 192.3 | 1.155 | 30.75 | 57.01 | 66.36 | 72.77 | 7.585* | 0 | 0.5383 | 0 | 0.5982 |
+| tt_088_0c | 65.25 | 65.53 | 76.64 | 0.8032 | -86.39 | 62.74 | 0.003509 | 54.69 | 366.8 | 0 | 0.6048 | 1060 | 232.3 | 96.1 | 71.65 | 356.1 | 203.8 | 1.249 | 30.39 | 56.51 | 70.61 | 76.64 | 8.37* | 0 | 0.5347 | 0 | 0.6048 |
+| tt_088_70c | 63.35 | 65.77 | 74.6 | 0.7509 | -81.85 | 61.15 | 0.00338 | 66.07 | 298.9 | 0 | 0.4458 | 1060 | 225.4 | 91.82 | 67.23 | 259.9 | 202.4 | 0.7776 | 30.22 | 56.95 | 68.67 | 74.6 | 7.743* | 0 | 0.3742 | 0 | 0.4458 |
+| ss_072_0c | 64.36 | 59.39 | 68.67 | 0.8043 | -75.61 | 63.29 | 0.00352 | 48.95 | 299.1 | 0 | 4.445 | 988.1 | 208 | 79.79 | 113.1 | 413 | 148.5 | 2.183 | 44.47 | 50.2 | 62.74 | 68.67 | 9.781* | 0 | 4.445 | 0 | 4.291 |
+| ss_072_70c | 61.85 | 60.5 | 67.07 | 0.6293 | -65.21 | 61.61 | 0.03441 | 61.37 | 298 | 0 | 0.6492 | 1056 | 202.1 | 92.52 | 82.02 | 319.4 | 173.3 | 0.6493 | 43.42 | 51.45 | 60.65 | 67.07 | -34.14* | 0 | 0.6492 | 0 | 0.7075 |
+| ss_088_0c | 65.32 | 59.65 | 72.25 | 0.7979 | -87.1 | 63.08 | 0.003478 | 52.68 | 383.5 | 0 | 0.7053 | 1064 | 206.3 | 94.03 | 87.03 | 415.4 | 190.6 | 1.384 | 43.54 | 50.24 | 66.13 | 72.25 | 9.121* | 0 | 0.6419 | 0 | 0.7053 |
+| ss_088_70c | 62.02 | 60.72 | 69.76 | 0.629 | -81.1 | 61.45 | 0.003867 | 64.14 | 322.3 | 0 | 0.4644 | 1057 | 200.9 | 88.46 | 72.42 | 321.4 | 186.4 | 0.8045 | 42.94 | 51.67 | 63.87 | 69.76 | 8.39* | 0 | 0.3933 | 0 | 0.4644 |
+| ff_072_0c | 64.98 | 68.76 | 78.04 | 0.8025 | -74.77 | 62.81 | 0.003746 | 51.07 | 332.1 | 0 | 1.906 | 1063 | 261.7 | 107.6 | 71.71 | 293.6 | 210.6 | 1.338 | 22.74 | 59.91 | 71.52 | 78.04 | 7.682* | 0 | 1.906 | 0 | 1.887 |
+| ff_072_70c | 61.8 | 70.32 | 74.27 | 0.7576 | -68.62 | 61.26 | 0.006022 | 62.66 | 246.7 | 0 | 0.4711 | 1066 | 254.1 | 102.1 | 84.44 | 196.1 | 208.6 | 2.058 | 22.57 | 62.01 | 67.64 | 74.27 | 7.638* | 0 | 0.4711 | 0 | 0.5352 |
+| ff_088_0c | 64.97 | 70.01 | 80.33 | 0.8028 | -85.63 | 62.56 | 0.003572 | 56.47 | 340 | 0 | 0.5375 | 1061 | 258.1 | 99.02 | 65.17 | 295.8 | 220 | 1.089 | 22.38 | 61.29 | 74.43 | 80.33 | 7.964* | 0 | 0.4685 | 0 | 0.5375 |
+| ff_088_70c | 62.19 | 70.23 | 77.45 | 0.7594 | -80.58 | 61.02 | 0.003651 | 67.93 | 281.7 | 0 | 0.4504 | 1068 | 247.4 | 96.16 | 72.02 | 198 | 218.6 | 0.9876 | 22.24 | 61.83 | 71.22 | 77.45 | 7.879* | 0 | 0.3745 | 0 | 0.4504 |
+
+Before the CMFB amplifier, `make crossings` at commit 0d9b84b read the output common-mode error
+at up to 27.8 mV, missed at four crossings.
 
 The output common-mode error is a loop-gain figure, not an offset. In the schematic run of the same
 crossings (commit 10f025c, `--schematic`) it moves by 15 mV over the input common-mode range at ff,
@@ -1751,6 +1761,61 @@ state of the feedback network's poly bodies. The stability bench started only th
 0.4 V. It now steps the input common mode as a parameter, resets the circuit for each step, and
 starts the pins, OTA inputs and outputs at the input common mode and AVDD/2; the figures at tt are
 unchanged to the last digit printed, and the crossing reads 60.7 deg differential and 69.7 deg CMFB.
+
+### A false state that the noise bench took for the real one
+
+The whole run of commit 60bb1f6 read the dynamic range at ss_cold as 68.94 dB against 62.91 dB on
+commit 1734799, with half the output noise. The noise bench's operating point there had the pin
+inp at 2.2 V, outn at -0.37 V and o1 above AVDD, a state of the poly bodies; it is stable, so the
+bench's only check, that a transient from the operating point stays there, passed it. The
+nodesets did not help: ngspice's dynamic gmin stepping ends in that state whatever the start. The
+noise bench now checks the operating point against the window of the other benches (outputs 0.1 V
+from the rails, o1 0.05 to 0.6 V below AVDD) and fails outside it, and where the first solve lands
+outside, it solves once more with gmin at 1e-15 S, where ngspice's true gmin stepping finds the
+real state; the noise and transient runs keep that setting. ss_cold then reads 62.91 dB again and
+the other corners are unchanged. The repeated solve adds plots, so the noise plots are now found
+from the current one instead of by name.
+
+### Margins at the corners and crossings
+
+The design review (RV15) asks for margins beyond the rows: open-loop gain at least 62 dB,
+differential phase margin at least 60 deg and gm_ratio between 0.62 and 0.83, at every corner and
+crossing. The table reads them, with the other loop figures, from `signoff run
+signoff/launchgain.toml` (corners) and `make crossings` (crossings), both of commit 4636599 on the
+extracted core; each target is in brackets, the heavy columns are 20 pF loads with a 10 kOhm
+source, and thd is the worst of input common modes 0.2, 0.4 and 0.6 V.
+
+| corner | gain dB (62) | pm_dm (60) | gm_ratio (0.62-0.83) | pm_cm (55) | gm_cm dB (10) | pm_dm heavy (45) | pm_cm heavy (45) | pm_source (45) | f3db kHz (20) | ugf kHz (300) | thd dBc (-70) | cm error mV (20) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 64.8 | 65.0 | 0.797 | 75.3 | 7.9 | 56.0 | 69.1 | 70.3 | 30.7 | 373.6 | -79.8 | 0.86 |
+| ss_cold | 65.8 | 69.4 | 0.804 | 74.1 | 8.2 | 61.1 | 67.9 | 107.0 | 23.1 | 406.7 | -76.1 | 2.1 |
+| ff_hot | 61.1 | 61.5 | 0.759 | 66.1 | 9.2 | 52.2 | 60.4 | 75.4 | 41.6 | 330.4 | -80.3 | 2.5 |
+| ss_hot | 63.0 | 70.2 | 0.629 | 75.2 | 6.7 | 62.2 | 68.3 | 91.7 | 22.2 | 348.7 | -63.2 | 2.3 |
+| ff 072 0c | 65.0 | 68.8 | 0.803 | 78.0 | 7.7 | 59.9 | 71.5 | 71.7 | 22.7 | 395.9 | -74.8 | 1.3 |
+| ff 072 70c | 61.8 | 70.3 | 0.758 | 74.3 | 7.6 | 62.0 | 67.6 | 84.4 | 22.6 | 337.5 | -68.6 | 2.1 |
+| ff 088 0c | 65.0 | 70.0 | 0.803 | 80.3 | 8 | 61.3 | 74.4 | 65.2 | 22.4 | 386.7 | -85.6 | 1.1 |
+| ff 088 70c | 62.2 | 70.2 | 0.759 | 77.5 | 7.9 | 61.8 | 71.2 | 72.0 | 22.2 | 330.2 | -80.6 | 0.99 |
+| ss 072 0c | 64.4 | 59.4 | 0.804 | 68.7 | 9.8 | 50.2 | 62.7 | 113.1 | 44.5 | 404.0 | -75.6 | 2.2 |
+| ss 072 70c | 61.9 | 60.5 | 0.629 | 67.1 | -34.1 | 51.5 | 60.6 | 82.0 | 43.4 | 349.1 | -65.2 | 0.65 |
+| ss 088 0c | 65.3 | 59.6 | 0.798 | 72.3 | 9.1 | 50.2 | 66.1 | 87.0 | 43.5 | 400.4 | -87.1 | 1.4 |
+| ss 088 70c | 62.0 | 60.7 | 0.629 | 69.8 | 8.4 | 51.7 | 63.9 | 72.4 | 42.9 | 341.6 | -81.1 | 0.8 |
+| tt 072 0c | 65.2 | 64.5 | 0.805 | 72.8 | 8.3 | 55.4 | 66.2 | 84.0 | 31.1 | 401.6 | -75.5 | 1.4 |
+| tt 072 70c | 63.1 | 65.8 | 0.75 | 72.8 | 7.6 | 57.0 | 66.4 | 75.1 | 30.8 | 343.3 | -68.4 | 1.2 |
+| tt 088 0c | 65.2 | 65.5 | 0.803 | 76.6 | 8.4 | 56.5 | 70.6 | 71.6 | 30.4 | 392.6 | -86.4 | 1.2 |
+| tt 088 70c | 63.3 | 65.8 | 0.751 | 74.6 | 7.7 | 57.0 | 68.7 | 67.2 | 30.2 | 335.8 | -81.8 | 0.78 |
+
+- gm_ratio holds 0.629 to 0.805 everywhere.
+- The open-loop gain misses 62 dB at ff_hot (61.1 dB), at ff, 0.72 V, 70 C (61.8 dB) and at ss,
+  0.72 V, 70 C (61.9 dB). It is set by the second stage at L=4; L=5 and L=6 reach 62 dB at ff_hot
+  but take the unity gain under 300 kHz or the differential margin at ff_hot to 55.7 deg
+  ("THD and open-loop gain" and "The o1 wiring and the second stage on the extracted core"
+  above), so the gain is the margin given up for the stretch unity gain.
+- The differential margin misses 60 deg at ss, 0.72 V, 0 C (59.4 deg) and ss, 0.88 V, 0 C (59.6
+  deg), slow and cold with the passives low, where Cf is smallest and gives the least lead. A
+  larger Cf would give more lead there and less closed-loop band at ss_hot (22.2 kHz against 20),
+  the trade measured in "The closed loop misses 20 kHz at the slow corners" above; it was not run
+  again on this circuit.
+- Both stand in the pending list.
 
 ## Run times
 
