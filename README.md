@@ -7,9 +7,9 @@ cross-coupled pair, gates and bulks crossed, so that partial positive feedback r
 first-stage gain. A Miller-compensated class-A second stage drives 10 pF on each side. A CMFB
 amplifier holds the outputs at AVDD/2: bulk-driven differential-difference pairs sense the outputs,
 a proportional path with a phase-lead resistor sets the bleed current into the first-stage loads,
-and an integrator beside it removes the remaining error. res_xhigh_po resistors set the gain. A 7-bit current DAC in the first-stage loads removes offset. In test mode a StrongARM
-comparator reads the open-loop output sign for a successive-approximation FSM, and the code it finds
-is fused.
+and an integrator beside it removes the remaining error. res_xhigh_po resistors set the gain. A
+7-bit current DAC in the first-stage loads removes offset. In test mode a StrongARM comparator reads
+the open-loop output sign for a successive-approximation FSM, and the code it finds is fused.
 
 ```
  inp --Rin--+--[fb_en]-- vinp --+------------------------------------------+
@@ -28,39 +28,40 @@ is fused.
 The datasheet, `doc/datasheet.md`, gives the electrical characteristics as minimum, typical and
 maximum with the main curves, the trim procedure, the model and the layout.
 
-The figures below are from `signoff run signoff/launchgain.toml` of commit 25cc3ea on 2026-12-25,
+The figures below are from `signoff run signoff/launchgain.toml` of commit 4636599 on 2026-12-25,
 at the corners tt (0.80 V, 27 C), ss_cold (ss, 0.72 V, 0 C), ff_hot (ff, 0.88 V, 70 C) and ss_hot
 (ss, 0.72 V, 70 C, passives high). Rows marked "extracted lg_core" simulate the drawn core from its
 extraction (Magic's capacitance, one device a schematic instance) with the other blocks as
 schematics; rows marked "schematic" simulate the comparator and level shifter, which are not drawn.
 The model rows run the real-number model with parameters that its bench takes from the extracted
 core at each corner. Rows with samples ran fixed-seed mismatch at tt. The logic and flow rows run
-once. Every row of the specification is met. One row of our own is missed: the closed-loop -3 dB
-frequency at the slow corners with the passives high (model_bandwidth_slow), which stands in
-`signoff/pending` with its figures and the attempts made, so the run ends SIGNOFF OPEN. The rows
-after flow_hold_slack are the project's own cases, and pm_source_loop is a floor estimate from the
-overshoot of a step. The table was typed out by `scripts/results_table.py` from the run.
+once. Every row of the specification is met, and the stretch row ugf too. The stretch row
+thd_stretch is missed at ss_hot, and our own row gm_cmfb_margin (the CMFB loop's gain margin) at
+every corner; both stand in `signoff/pending` with their figures and the attempts made, so the run
+ends SIGNOFF OPEN. The rows after flow_hold_slack are the project's own cases. Every phase margin
+is read by double injection at a break in its loop (Middlebrook). The table was typed out by
+`scripts/results_table.py` from the run.
 
 | row | figure | limit | tt | ss_cold | ff_hot | ss_hot | from | status |
 |---|---|---|---|---|---|---|---|---|
-| dc_gain | ol.gain_db | at least 60 dB | 64.48 | 64.29 | 60.66 | 62.04 | extracted lg_core | met |
-| pm_closed_loop | stab.pm_dm_deg | at least 55 deg | 64.37 | 67.03 | 63.14 | 70.69 | extracted lg_core | met |
-| pm_cmfb | stab.pm_cm_deg | at least 45 deg | 59.18 | 63.51 | 58.13 | 59.76 | extracted lg_core | met |
-| gm_ratio | load.gm_ratio | at least 0.6 and at most 0.85 | 0.8044 | 0.8056 | 0.781 | 0.6342 | extracted lg_core | met |
-| ugf | ol.ugf_khz | at least 300 kHz | 134.1 | 137 | 120.4 | 120.4 | extracted lg_core | missed (stretch) |
-| thd | thd.thd_dbc | at most -60 dBc | -79.93 | -74.72 | -81.16 | -65.14 | extracted lg_core | met |
-| thd_stretch | thd.thd_dbc | at most -70 dBc | -79.93 | -74.72 | -81.16 | -65.14 | extracted lg_core | missed (stretch) |
-| dynamic_range | noise.dr_db | at least 56 dB | 60.53 | 61.38 | 59.28 | 59.81 | extracted lg_core | met |
-| gain_vs_cm | cmsweep.gain_dev_db | at most 0.5 dB | 0.004131 | 0.004677 | 0.003104 | 0.05297 | extracted lg_core | met |
-| power | power.power_uw | at most 12 uW | 4.859 |  |  |  | extracted lg_core | met |
-| trim_range | trimrange.range_mv | at least 40 mV | 55.12 | 48.12 | 69.56 | 59.76 | extracted lg_core | met |
-| offset_trimmed_27c | trim.offset_27c_mv | at most 1 mV | 0.012 to 0.6306 (40 samples) |  |  |  | extracted lg_core | met |
-| offset_trimmed_0c | trim.offset_0c_mv | at most 5 mV | 0.0356 to 0.7146 (40 samples) |  |  |  | extracted lg_core | met |
-| offset_trimmed_70c | trim.offset_70c_mv | at most 5 mV | 0.0568 to 0.8615 (40 samples) |  |  |  | extracted lg_core | met |
-| function_trim_typical | top.offset_after_trim_mv | at most 1 mV | 0.1423 to 0.6083 (5 samples) |  |  |  | extracted lg_core | met |
-| function_gain | top.gain_err_pct | at most 1 % | 0.3405 | 0.4027 | 0.4791 | 0.5578 | extracted lg_core | met |
-| startup | startup.settle_us | at most 500 us | 339.2 | 375.2 | 272.8 | 300.5 | extracted lg_core | met |
-| model_agreement | model.f3db_err_pct | at most 15 % | 0.0126 | 0.8067 | 0.8954 | 2.809 | model, parameters from extracted lg_core | met |
+| dc_gain | ol.gain_db | at least 60 dB | 64.84 | 65.8 | 61.12 | 62.97 | extracted lg_core | met |
+| pm_closed_loop | stab.pm_dm_deg | at least 55 deg | 65.02 | 69.4 | 61.46 | 70.23 | extracted lg_core | met |
+| pm_cmfb | stab.pm_cm_deg | at least 45 deg | 75.31 | 74.13 | 66.08 | 75.18 | extracted lg_core | met |
+| gm_ratio | load.gm_ratio | at least 0.6 and at most 0.85 | 0.7967 | 0.8043 | 0.7594 | 0.6292 | extracted lg_core | met |
+| ugf | ol.ugf_khz | at least 300 kHz | 373.6 | 406.7 | 330.4 | 348.7 | extracted lg_core | met (stretch) |
+| thd | thd.thd_dbc | at most -60 dBc | -79.79 | -76.1 | -80.3 | -63.17 | extracted lg_core | met |
+| thd_stretch | thd.thd_dbc | at most -70 dBc | -79.79 | -76.1 | -80.3 | -63.17 | extracted lg_core | missed (stretch) |
+| dynamic_range | noise.dr_db | at least 56 dB | 62.23 | 62.91 | 61.19 | 61.08 | extracted lg_core | met |
+| gain_vs_cm | cmsweep.gain_dev_db | at most 0.5 dB | 0.003422 | 0.003746 | 0.003401 | 0.0519 | extracted lg_core | met |
+| power | power.power_uw | at most 12 uW | 11.31 |  |  |  | extracted lg_core | met |
+| trim_range | trimrange.range_mv | at least 40 mV | 56.12 | 47.09 | 71.2 | 65.58 | extracted lg_core | met |
+| offset_trimmed_27c | trim.offset_27c_mv | at most 1 mV | 0.0265 to 0.6331 (40 samples) |  |  |  | extracted lg_core | met |
+| offset_trimmed_0c | trim.offset_0c_mv | at most 5 mV | 0.1164 to 0.7275 (40 samples) |  |  |  | extracted lg_core | met |
+| offset_trimmed_70c | trim.offset_70c_mv | at most 5 mV | 0.062 to 1.105 (40 samples) |  |  |  | extracted lg_core | met |
+| function_trim_typical | top.offset_after_trim_mv | at most 1 mV | 0.02313 to 0.3291 (5 samples) |  |  |  | extracted lg_core | met |
+| function_gain | top.gain_err_pct | at most 1 % | 0.3512 | 0.3775 | 0.4729 | 0.5471 | extracted lg_core | met |
+| startup | startup.settle_us | at most 500 us | 338.7 | 319.3 | 251.1 | 303.9 | extracted lg_core | met |
+| model_agreement | model.f3db_err_pct | at most 15 % | 0.3968 | 0.3195 | 0.73 | 2.357 | model, parameters from extracted lg_core | met |
 | logic_bench | logic.failures | at most 0 | 0 |  |  |  | RTL and gates in Icarus | met |
 | logic_reset | logic.unknown_outputs | at most 0 | 0 |  |  |  | RTL and gates in Icarus | met |
 | flow_violations | flow.violations | at most 0 | 0 |  |  |  | routed FSM in OpenROAD | met |
@@ -69,36 +70,49 @@ overshoot of a step. The table was typed out by `scripts/results_table.py` from 
 | dr10_close_decision | top_dr10.trim_code | at least 64 and at most 64 | 64 |  |  |  | extracted lg_core | met |
 | comparator_decisions | cmp.errors | at most 0 | 0 | 0 | 0 | 0 | schematic | met |
 | comparator_time | cmp.decide_us | at most 30 us | 0.6131 | 4.291 | 0.3745 | 0.7075 | schematic | met |
-| startup_slow_ramp | startup.settle_slow_us | at most 1500 us | 1028 | 1015 | 1017 | 1026 | extracted lg_core | met |
-| startup_o1_high | startup.settle_o1high_us | at most 500 us | 89.88 | 86.48 | 52.79 | 115.4 | extracted lg_core | met |
-| overload_recovery | startup.recover_us | at most 500 us | 62.61 | 63.1 | 45.6 | 77.9 | extracted lg_core | met |
-| dc_gain_mismatch | ol.gain_db | at least 60 dB | 63.59 to 64.82 (5 samples) |  |  |  | extracted lg_core | met |
-| pm_closed_loop_mismatch | stab.pm_dm_deg | at least 55 deg | 64.33 to 64.69 (5 samples) |  |  |  | extracted lg_core | met |
-| gm_ratio_mismatch | load.gm_ratio | at least 0.6 and at most 0.85 | 0.7877 to 0.8053 (5 samples) |  |  |  | extracted lg_core | met |
-| pm_source_loop | stab.pm_source_loop_deg | at least 45 deg | 76.35 | 76.35 | 76.35 | 76.35 | extracted lg_core | met |
-| headroom_bleed | load.vsd_bleed_mv | at least 150 mV | 318.1 | 414.7 | 196.2 | 316.7 | extracted lg_core | met |
-| headroom_input | load.vds_input_mv | at least 94 mV | 167 | 124.8 | 151.8 | 165.2 | extracted lg_core | met |
-| output_cm_error | cmsweep.out_cm_error_mv | at most 20 mV | 9.56 | 19.02 | 15.37 | 13.15 | extracted lg_core | met |
-| function_gain_mismatch | top.gain_err_pct | at most 1 % | 0.1183 to 0.4718 (5 samples) |  |  |  | extracted lg_core | met |
-| model_bandwidth | model.f3db_khz | at least 20 kHz | 23.46 |  | 26.96 |  | model, parameters from extracted lg_core | met |
-| model_bandwidth_slow | model.f3db_khz | at least 20 kHz |  | 19.19 |  | 18.59 | model, parameters from extracted lg_core | missed |
-| comparator_decisions_dvdd_high | cmp.errors | at most 0 |  |  |  |  | schematic | met |
-| comparator_time_dvdd_high | cmp.decide_us | at most 30 us |  |  |  |  | schematic | met |
-| comparator_decisions_dvdd_low | cmp.errors | at most 0 |  |  |  |  | schematic | met |
-| comparator_time_dvdd_low | cmp.decide_us | at most 30 us |  |  |  |  | schematic | met |
+| startup_slow_ramp | startup.settle_slow_us | at most 1500 us | 1060 | 1051 | 1054 | 1067 | extracted lg_core | met |
+| startup_o1_high | startup.settle_o1high_us | at most 500 us | 231 | 275.1 | 180 | 264.8 | extracted lg_core | met |
+| overload_recovery | startup.recover_us | at most 500 us | 97.22 | 84.85 | 77.87 | 120.8 | extracted lg_core | met |
+| dc_gain_mismatch | ol.gain_db | at least 60 dB | 64.71 to 65.16 (5 samples) |  |  |  | extracted lg_core | met |
+| pm_closed_loop_mismatch | stab.pm_dm_deg | at least 55 deg | 64.96 to 65.26 (5 samples) |  |  |  | extracted lg_core | met |
+| gm_ratio_mismatch | load.gm_ratio | at least 0.6 and at most 0.85 | 0.7903 to 0.8095 (5 samples) |  |  |  | extracted lg_core | met |
+| pm_source_loop | stab.pm_source_loop_deg | at least 45 deg | 70.33 | 107 | 75.36 | 91.74 | extracted lg_core | met |
+| headroom_bleed | load.vsd_bleed_mv | at least 150 mV | 317.6 | 413.1 | 198 | 319.5 | extracted lg_core | met |
+| headroom_input | load.vds_input_mv | at least 94 mV | 199.6 | 181.5 | 178.8 | 211 | extracted lg_core | met |
+| output_cm_error | cmsweep.out_cm_error_mv | at most 20 mV | 0.861 | 2.099 | 2.506 | 2.31 | extracted lg_core | met |
+| function_gain_mismatch | top.gain_err_pct | at most 1 % | 0.1591 to 0.4742 (5 samples) |  |  |  | extracted lg_core | met |
+| model_bandwidth | model.f3db_khz | at least 20 kHz | 30.58 | 23.13 | 41.57 | 23.13 | model, parameters from extracted lg_core | met |
+| closed_loop_bandwidth | ol.f3db_khz | at least 20 kHz | 30.69 | 23.15 | 41.57 | 22.24 | extracted lg_core | met |
+| pm_closed_loop_heavy | stab.pm_dm_deg | at least 45 deg | 55.98 | 61.12 | 52.23 | 62.17 | extracted lg_core | met |
+| pm_cmfb_heavy | stab.pm_cm_deg | at least 45 deg | 69.08 | 67.86 | 60.35 | 68.31 | extracted lg_core | met |
+| pm_cmfb_margin | stab.pm_cm_deg | at least 55 deg | 75.31 | 74.13 | 66.08 | 75.18 | extracted lg_core | met |
+| gm_cmfb_margin | stab.gm_cm_db | at least 10 dB | 7.904 | 8.157 | 9.158 | 6.677 | extracted lg_core | missed |
+| comparator_decisions_dvdd_high | cmp.errors | at most 0 |  | 0 |  | 0 | schematic | met |
+| comparator_time_dvdd_high | cmp.decide_us | at most 30 us |  | 4.445 |  | 0.6492 | schematic | met |
+| comparator_decisions_dvdd_low | cmp.errors | at most 0 |  |  | 0 |  | schematic | met |
+| comparator_time_dvdd_low | cmp.decide_us | at most 30 us |  |  | 0.4504 |  | schematic | met |
+
+The specification reports two figures without a limit. `scripts/datasheet_plots.py --reported`
+types them out from the same run: the OTA's own input current (the probes between the feedback
+switches and the OTA) at 70 C with each corner's process and AVDD, and the input offset of the 40
+fixed-seed samples at tt before trim.
+
+| figure | tt | ss_cold | ff_hot | ss_hot | unit |
+|---|---|---|---|---|---|
+| OTA input current at 70 C with the corner's process and AVDD, largest over input common modes 0.2 to 0.6 V | 3.735 | 34.85 | 0.04284 | 34.85 | nA |
+
+| figure | samples | mean | sigma | largest magnitude | unit |
+|---|---|---|---|---|---|
+| input offset before trim at 27 C | 40 | -0.436 | 1.13 | 2.59 | mV |
 
 The drawn core's own configuration, `signoff run signoff/launchgain_core.toml` of the same commit,
 ends SIGNOFF PASS: DRC (KLayout and Magic) and LVS clean, extraction, the planted layout fault caught
-by LVS, and core.pm_dm_deg of 64.4, 67.0, 63.1 and 70.7 deg at tt, ss_cold, ff_hot and ss_hot on the
-extraction (at least 55). The layout is now 487 x 334 um:
+by LVS, and core.pm_dm_deg of 65.0, 69.4, 61.5 and 70.2 deg at tt, ss_cold, ff_hot and ss_hot on the
+extraction (at least 55). The layout is 546.5 x 503.0 um:
 
 ![lg_core layout](doc/lg_core_layout.png)
 
-Outside CI, `make crossings` ran the short benches at the twelve crossings of the ranges on the
-extracted core, and `make trim300` ran the trim bench over 300 samples on the extracted core (300 of
-300 within every trimmed-offset limit, worst 0.78 mV at 27 C). The records on the model (`make
-model-trim300`, `make model-gain-amplitude`, `make model-spectrum`) ran too. All are recorded in
-`doc/design_notes.md`.
+@OUTSIDE@
 
 ## Commands
 

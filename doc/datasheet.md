@@ -5,11 +5,12 @@ end, on SKY130. It is a DC-coupled, fully differential amplifier with a closed-l
 sensor signals whose common mode runs from 0.2 V to 0.6 V. The OTA has a bulk-driven
 pseudo-differential input stage whose load is a diode-connected pfet pair in parallel with a
 cross-coupled pair (gates and bulks crossed), so partial positive feedback raises the first-stage
-gain without latching. A Miller-compensated class-A second stage drives 10 pF on each output. A
-CMFB amplifier with bulk-driven differential-difference pairs, a proportional path and an
-integrator holds the outputs at AVDD/2, and res_xhigh_po resistors set the gain. A 7-bit current DAC in the first-stage loads removes the input offset. The code is
-found in production by a successive-approximation FSM that reads the open-loop output sign through
-a StrongARM comparator, and it is then fused.
+gain without latching. A Miller-compensated class-A second stage drives 10 pF on each output. A CMFB
+amplifier with bulk-driven differential-difference pairs, a proportional path and an integrator
+holds the outputs at AVDD/2, and res_xhigh_po resistors set the gain. A 7-bit current DAC in the
+first-stage loads removes the input offset. The code is found in production by a
+successive-approximation FSM that reads the open-loop output sign through a StrongARM comparator,
+and it is then fused.
 
 ## Block diagram
 
@@ -70,33 +71,33 @@ DVDD 1.60 V, passives high), ff_hot (ff, 0.88 V, 70 C, DVDD 1.95 V, passives low
 The table gives the minimum, typical and maximum of every row of the specification and of our own
 rows, over the four corners, or over the fixed-seed mismatch samples at tt where the row has them.
 Typical is tt without mismatch, or the median of the samples. It was typed out by
-`scripts/results_table.py --datasheet` from `signoff run signoff/launchgain.toml` of commit 25cc3ea. The
-column "from" says what each figure simulates: "extracted lg_core" is the drawn core from Magic's
-extraction with the other blocks as schematics, "schematic" the comparator and level shifter alone,
-and "model" rows run the real-number model with parameters from the extracted core. Rows of the
-logic and the flow run once, in Icarus and in OpenROAD. The closed-loop bandwidth at the slow
-corners is the one open row (see Open items).
+`scripts/results_table.py --datasheet` from `signoff run signoff/launchgain.toml` of commit
+4636599. The column "from" says what each figure simulates: "extracted lg_core" is the drawn core
+from Magic's extraction with the other blocks as schematics, "schematic" the comparator and level
+shifter alone, and "model" rows run the real-number model with parameters from the extracted core.
+Rows of the logic and the flow run once, in Icarus and in OpenROAD. THD at ss_hot misses the
+stretch limit of -70 dBc and the CMFB loop's gain margin misses our own 10 dB (see Open items).
 
 | parameter | row | min | typ | max | limit | from |
 |---|---|---|---|---|---|---|
-| open-loop DC gain, loaded by the feedback network and 10 pF | dc_gain | 60.66 | 64.48 | 64.48 | at least 60 dB | extracted lg_core, 4 corners |
-| phase margin of the differential loop, gain of 4, 10 pF loads | pm_closed_loop | 63.14 | 64.37 | 70.69 | at least 55 deg | extracted lg_core, 4 corners |
-| phase margin of the CMFB loop | pm_cmfb | 58.13 | 59.18 | 63.51 | at least 45 deg | extracted lg_core, 4 corners |
-| cross-coupled to diode load transconductance ratio | gm_ratio | 0.6342 | 0.8044 | 0.8056 | at least 0.6 and at most 0.85 | extracted lg_core, 4 corners |
-| OTA unity-gain frequency (stretch, gates nothing) | ugf | 120.4 | 134.1 | 137 | at least 300 kHz | extracted lg_core, 4 corners |
-| 0.8 Vpp differential output at 1 kHz | thd | -81.16 | -79.93 | -65.14 | at most -60 dBc | extracted lg_core, 4 corners |
-| 0.8 Vpp differential output at 1 kHz (stretch, gates nothing) | thd_stretch | -81.16 | -79.93 | -65.14 | at most -70 dBc | extracted lg_core, 4 corners |
-| full-scale rms over output noise from .noise, 10 Hz to 20 kHz | dynamic_range | 59.28 | 60.53 | 61.38 | at least 56 dB | extracted lg_core, 4 corners |
-| closed-loop gain at 1 kHz against its mid-range value, input common mode 0.2 to 0.6 V | gain_vs_cm | 0.003104 | 0.004131 | 0.05297 | at most 0.5 dB | extracted lg_core, 4 corners |
-| power | power | 4.859 | 4.859 | 4.859 | at most 12 uW | extracted lg_core, 1 corner |
-| trim span on each side, referred to the OTA input | trim_range | 48.12 | 55.12 | 69.56 | at least 40 mV | extracted lg_core, 4 corners |
-| input offset after trim at 27 C, worst of 0.72, 0.80 and 0.88 V | offset_trimmed_27c | 0.012 | 0.3186 | 0.6306 | at most 1 mV | extracted lg_core, 40 samples |
-| input offset after trim at 0 C, worst of 0.72, 0.80 and 0.88 V | offset_trimmed_0c | 0.0356 | 0.3827 | 0.7146 | at most 5 mV | extracted lg_core, 40 samples |
-| input offset after trim at 70 C, worst of 0.72, 0.80 and 0.88 V | offset_trimmed_70c | 0.0568 | 0.5153 | 0.8615 | at most 5 mV | extracted lg_core, 40 samples |
-| whole circuit with its FSM: input offset after the trim search, fuse and release | function_trim_typical | 0.1423 | 0.4412 | 0.6083 | at most 1 mV | extracted lg_core, 5 samples |
-| whole circuit after its trim search: 1 kHz gain against 4 | function_gain | 0.3405 | 0.3405 | 0.5578 | at most 1 % | extracted lg_core, 4 corners |
-| supplies ramped from zero: output common mode and differential output settled | startup | 272.8 | 339.2 | 375.2 | at most 500 us | extracted lg_core, 4 corners |
-| closed-loop -3 dB frequency of the real-number model against the transistors | model_agreement | 0.0126 | 0.0126 | 2.809 | at most 15 % | model, parameters from extracted lg_core, 4 corners |
+| open-loop DC gain, loaded by the feedback network and 10 pF | dc_gain | 61.12 | 64.84 | 65.8 | at least 60 dB | extracted lg_core, 4 corners |
+| phase margin of the differential loop, gain of 4, 10 pF loads | pm_closed_loop | 61.46 | 65.02 | 70.23 | at least 55 deg | extracted lg_core, 4 corners |
+| phase margin of the CMFB loop | pm_cmfb | 66.08 | 75.31 | 75.31 | at least 45 deg | extracted lg_core, 4 corners |
+| cross-coupled to diode load transconductance ratio | gm_ratio | 0.6292 | 0.7967 | 0.8043 | at least 0.6 and at most 0.85 | extracted lg_core, 4 corners |
+| OTA unity-gain frequency (stretch, gates nothing) | ugf | 330.4 | 373.6 | 406.7 | at least 300 kHz | extracted lg_core, 4 corners |
+| 0.8 Vpp differential output at 1 kHz | thd | -80.3 | -79.79 | -63.17 | at most -60 dBc | extracted lg_core, 4 corners |
+| 0.8 Vpp differential output at 1 kHz (stretch, gates nothing) | thd_stretch | -80.3 | -79.79 | -63.17 | at most -70 dBc | extracted lg_core, 4 corners |
+| full-scale rms over output noise from .noise, 10 Hz to 20 kHz | dynamic_range | 61.08 | 62.23 | 62.91 | at least 56 dB | extracted lg_core, 4 corners |
+| closed-loop gain at 1 kHz against its mid-range value, input common mode 0.2 to 0.6 V | gain_vs_cm | 0.003401 | 0.003422 | 0.0519 | at most 0.5 dB | extracted lg_core, 4 corners |
+| power | power | 11.31 | 11.31 | 11.31 | at most 12 uW | extracted lg_core, 1 corner |
+| trim span on each side, referred to the OTA input | trim_range | 47.09 | 56.12 | 71.2 | at least 40 mV | extracted lg_core, 4 corners |
+| input offset after trim at 27 C, worst of 0.72, 0.80 and 0.88 V | offset_trimmed_27c | 0.0265 | 0.335 | 0.6331 | at most 1 mV | extracted lg_core, 40 samples |
+| input offset after trim at 0 C, worst of 0.72, 0.80 and 0.88 V | offset_trimmed_0c | 0.1164 | 0.4228 | 0.7275 | at most 5 mV | extracted lg_core, 40 samples |
+| input offset after trim at 70 C, worst of 0.72, 0.80 and 0.88 V | offset_trimmed_70c | 0.062 | 0.5247 | 1.105 | at most 5 mV | extracted lg_core, 40 samples |
+| whole circuit with its FSM: input offset after the trim search, fuse and release | function_trim_typical | 0.02313 | 0.1018 | 0.3291 | at most 1 mV | extracted lg_core, 5 samples |
+| whole circuit after its trim search: 1 kHz gain against 4 | function_gain | 0.3512 | 0.3512 | 0.5471 | at most 1 % | extracted lg_core, 4 corners |
+| supplies ramped from zero: output common mode and differential output settled | startup | 251.1 | 338.7 | 338.7 | at most 500 us | extracted lg_core, 4 corners |
+| closed-loop -3 dB frequency of the real-number model against the transistors | model_agreement | 0.3195 | 0.3968 | 2.357 | at most 15 % | model, parameters from extracted lg_core, 4 corners |
 | logic bench | logic_bench | 0 | 0 | 0 | at most 0 | RTL and gates in Icarus, one run |
 | logic reset | logic_reset | 0 | 0 | 0 | at most 0 | RTL and gates in Icarus, one run |
 | flow violations | flow_violations | 0 | 0 | 0 | at most 0 | routed FSM in OpenROAD, one run |
@@ -105,23 +106,41 @@ corners is the one open row (see Open items).
 | search ends on the right code when its decision is 0.1 LSB from the boundary | dr10_close_decision | 64 | 64 | 64 | at least 64 and at most 64 | extracted lg_core, 1 corner |
 | wrong decisions at +-2 mV and +-20 mV | comparator_decisions | 0 | 0 | 0 | at most 0 | schematic, 4 corners |
 | decision within one clock high phase | comparator_time | 0.3745 | 0.6131 | 4.291 | at most 30 us | schematic, 4 corners |
-| AVDD ramped over 1 ms, from the start of the ramp | startup_slow_ramp | 1015 | 1028 | 1028 | at most 1500 us | extracted lg_core, 4 corners |
-| o1p and o1n held at AVDD with the supplies up, from release | startup_o1_high | 52.79 | 89.88 | 115.4 | at most 500 us | extracted lg_core, 4 corners |
-| 0.3 V differential input for 50 us, from release | overload_recovery | 45.6 | 62.61 | 77.9 | at most 500 us | extracted lg_core, 4 corners |
-| dc gain mismatch | dc_gain_mismatch | 63.59 | 64.4 | 64.82 | at least 60 dB | extracted lg_core, 5 samples |
-| pm closed loop mismatch | pm_closed_loop_mismatch | 64.33 | 64.41 | 64.69 | at least 55 deg | extracted lg_core, 5 samples |
-| gm ratio mismatch | gm_ratio_mismatch | 0.7877 | 0.7998 | 0.8053 | at least 0.6 and at most 0.85 | extracted lg_core, 5 samples |
-| source-bias loop of lg_input, estimated from the overshoot of a step at vs | pm_source_loop | 76.35 | 76.35 | 76.35 | at least 45 deg | extracted lg_core, 4 corners |
-| AVDD minus o1 (bleed and DAC VSD), input common mode 0.55 V | headroom_bleed | 196.2 | 318.1 | 414.7 | at least 150 mV | extracted lg_core, 4 corners |
-| input device VDS, four UT at 0 C, input common mode 0.55 V | headroom_input | 124.8 | 167 | 167 | at least 94 mV | extracted lg_core, 4 corners |
-| output common mode off vcm, worst over input common modes 0.2 to 0.6 V | output_cm_error | 9.56 | 9.56 | 19.02 | at most 20 mV | extracted lg_core, 4 corners |
-| function gain mismatch | function_gain_mismatch | 0.1183 | 0.3056 | 0.4718 | at most 1 % | extracted lg_core, 5 samples |
-| closed-loop -3 dB frequency of the model covers the 20 kHz band of the dynamic range | model_bandwidth | 23.46 | 23.46 | 26.96 | at least 20 kHz | model, parameters from extracted lg_core, 2 corners |
-| closed-loop -3 dB frequency of the model covers the 20 kHz band of the dynamic range | model_bandwidth_slow | 18.59 |  | 19.19 | at least 20 kHz | model, parameters from extracted lg_core, 2 corners |
+| AVDD ramped over 1 ms, from the start of the ramp | startup_slow_ramp | 1051 | 1060 | 1067 | at most 1500 us | extracted lg_core, 4 corners |
+| o1p and o1n held at AVDD with the supplies up, from release | startup_o1_high | 180 | 231 | 275.1 | at most 500 us | extracted lg_core, 4 corners |
+| 0.3 V differential input for 50 us, from release | overload_recovery | 77.87 | 97.22 | 120.8 | at most 500 us | extracted lg_core, 4 corners |
+| dc gain mismatch | dc_gain_mismatch | 64.71 | 64.89 | 65.16 | at least 60 dB | extracted lg_core, 5 samples |
+| differential loop by double injection between the outputs and the feedback network | pm_closed_loop_mismatch | 64.96 | 65.19 | 65.26 | at least 55 deg | extracted lg_core, 5 samples |
+| gm ratio mismatch | gm_ratio_mismatch | 0.7903 | 0.8066 | 0.8095 | at least 0.6 and at most 0.85 | extracted lg_core, 5 samples |
+| source-bias loop of lg_input by double injection between vs and the sense pair's return; no figure without one falling unity crossing | pm_source_loop | 70.33 | 70.33 | 107 | at least 45 deg | extracted lg_core, 4 corners |
+| AVDD minus o1 (bleed and DAC VSD), input common mode 0.55 V | headroom_bleed | 198 | 317.6 | 413.1 | at least 150 mV | extracted lg_core, 4 corners |
+| input device VDS, four UT at 0 C, input common mode 0.55 V | headroom_input | 178.8 | 199.6 | 211 | at least 94 mV | extracted lg_core, 4 corners |
+| output common mode off vcm, worst over input common modes 0.2 to 0.6 V | output_cm_error | 0.861 | 0.861 | 2.506 | at most 20 mV | extracted lg_core, 4 corners |
+| function gain mismatch | function_gain_mismatch | 0.1591 | 0.4233 | 0.4742 | at most 1 % | extracted lg_core, 5 samples |
+| closed-loop -3 dB frequency of the model covers the 20 kHz band of the dynamic range | model_bandwidth | 23.13 | 30.58 | 41.57 | at least 20 kHz | model, parameters from extracted lg_core, 4 corners |
+| closed-loop -3 dB frequency of the transistors covers the 20 kHz band of the dynamic range | closed_loop_bandwidth | 22.24 | 30.69 | 41.57 | at least 20 kHz | extracted lg_core, 4 corners |
+| differential loop by double injection, 20 pF loads and a 10 kOhm source on each input | pm_closed_loop_heavy | 52.23 |  | 62.17 | at least 45 deg | extracted lg_core, 4 corners |
+| CMFB loop by double injection, 20 pF loads and a 10 kOhm source on each input | pm_cmfb_heavy | 60.35 |  | 69.08 | at least 45 deg | extracted lg_core, 4 corners |
+| CMFB loop by double injection, with the margin beyond the specification's 45 deg | pm_cmfb_margin | 66.08 | 75.31 | 75.31 | at least 55 deg | extracted lg_core, 4 corners |
+| CMFB loop by double injection, -|T| where its phase reaches -180 deg (worst of 0.2, 0.4, 0.6 V) | gm_cmfb_margin | 6.677 | 7.904 | 9.158 | at least 10 dB | extracted lg_core, 4 corners |
 | wrong decisions at +-2 mV and +-20 mV | comparator_decisions_dvdd_high | 0 |  | 0 | at most 0 | schematic, 2 corners |
 | decision within one clock high phase | comparator_time_dvdd_high | 0.6492 |  | 4.445 | at most 30 us | schematic, 2 corners |
 | wrong decisions at +-2 mV and +-20 mV | comparator_decisions_dvdd_low | 0 |  | 0 | at most 0 | schematic, 1 corner |
 | decision within one clock high phase | comparator_time_dvdd_low | 0.4504 |  | 0.4504 | at most 30 us | schematic, 1 corner |
+
+### Reported figures
+
+The specification reports these without a limit. `scripts/datasheet_plots.py --reported` types them
+out from the same run: the OTA's own input current at 70 C with each corner's process and AVDD
+(cmsweep), and the input offset of the 40 fixed-seed samples at tt before trim (trim).
+
+| figure | tt | ss_cold | ff_hot | ss_hot | unit |
+|---|---|---|---|---|---|
+| OTA input current at 70 C with the corner's process and AVDD, largest over input common modes 0.2 to 0.6 V | 3.735 | 34.85 | 0.04284 | 34.85 | nA |
+
+| figure | samples | mean | sigma | largest magnitude | unit |
+|---|---|---|---|---|---|
+| input offset before trim at 27 C | 40 | -0.436 | 1.13 | 2.59 | mV |
 
 ## Typical curves
 
@@ -238,39 +257,41 @@ The parameters below are from the model bench in the run of the electrical table
 
 | parameter | name | unit | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|---|
-| open-loop DC gain | A0 | V/V | 1674 | 1648 | 1078 | 1266 |
-| dominant pole | FP1 | Hz | 102.2 | 103.6 | 144 | 118.6 |
-| second pole | FP2 | kHz | 123.1 | 130.1 | 110.8 | 114.9 |
-| OTA input capacitance, each side | CIN | pF | 5.145 | 5.622 | 4.626 | 5.508 |
-| output slew rate, each side | SLEW | V/us | 0.1666 | 0.1511 | 0.1829 | 0.1625 |
-| output swing from the common mode, each side | VSWING | V | 0.2538 | 0.2133 | 0.2797 | 0.1902 |
-| gain change against OTA input common mode | GAIN_CM1 | 1/V | 0.5506 | 0.5499 | 0.2115 | 0.1327 |
-| gain change, second order | GAIN_CM2 | 1/V^2 | 0.4454 | 0.4156 | 0.1455 | -2.251 |
-| output common mode off AVDD/2 | VOCM0 | mV | 3.855 | -13.88 | -5.059 | 11.95 |
-| output common mode against input common mode | VOCM1 | V/V | 0.03411 | 0.03163 | 0.06399 | 0.01365 |
+| open-loop DC gain | A0 | V/V | 1747 | 1963 | 1134 | 1417 |
+| dominant pole | FP1 | Hz | 329.1 | 305.1 | 456.6 | 362.5 |
+| second pole | FP2 | kHz | 244.7 | 276.9 | 215.5 | 240.6 |
+| OTA input capacitance, each side | CIN | pF | 5.226 | 5.824 | 4.676 | 5.618 |
+| output slew rate, each side | SLEW | V/us | 0.4502 | 0.413 | 0.4904 | 0.443 |
+| output swing from the common mode, each side | VSWING | V | 0.243 | 0.2138 | 0.2688 | 0.1902 |
+| gain change against OTA input common mode | GAIN_CM1 | 1/V | 0.647 | 0.7961 | 0.3902 | 0.4797 |
+| gain change, second order | GAIN_CM2 | 1/V^2 | 0.5739 | 0.7466 | 0.3657 | -0.6278 |
+| output common mode off AVDD/2 | VOCM0 | mV | -0.3464 | -1.175 | -1.596 | 1.801 |
+| output common mode against input common mode | VOCM1 | V/V | 0.003515 | 0.007287 | 0.005472 | 0.00645 |
 | input resistor | RIN | MOhm | 2 | 2.3 | 1.7 | 2.299 |
 | feedback resistor | RF | MOhm | 7.998 | 9.198 | 6.798 | 9.198 |
-| feedback capacitor with the resistors' own | CF | pF | 0.7693 | 0.863 | 0.6804 | 0.8626 |
-| input offset at code 64 | VOS | mV | -0.4738 | -0.4284 | -0.574 | -0.5445 |
-| trim step, bit 0 | LSB | mV | 0.8415 | 0.7313 | 1.069 | 0.8999 |
-| trim span, code 0 to 127 | SPAN | mV | 111.5 | 97.39 | 140.9 | 121.1 |
-| closed-loop -3 dB, model | | kHz | 23.46 | 19.19 | 26.96 | 18.59 |
-| closed-loop -3 dB, transistors | | kHz | 23.46 | 19.04 | 27.21 | 18.08 |
+| feedback capacitor with the resistors' own | CF | pF | 0.7299 | 0.8189 | 0.6455 | 0.8185 |
+| input offset at code 64 | VOS | mV | -0.4842 | -0.4213 | -0.5889 | -0.6008 |
+| trim step, bit 0 | LSB | mV | 0.8557 | 0.715 | 1.093 | 0.9852 |
+| trim span, code 0 to 127 | SPAN | mV | 113.5 | 95.25 | 144.2 | 132.8 |
+| closed-loop -3 dB, model | | kHz | 30.58 | 23.13 | 41.57 | 23.13 |
+| closed-loop -3 dB, transistors | | kHz | 30.70 | 23.05 | 41.88 | 22.60 |
 
 The model is linear within its swing and slew limits, so its spectrum says nothing about distortion,
-which the THD rows and the THD curve measure on transistors. At tt its closed-loop gain at 1 kHz is
-flat to 0.001 % from 0.02 to 1.0 Vpp differential and falls by 2.4 % at 1.1 Vpp and 6.9 % at 1.2
-Vpp (`make model-gain-amplitude`). Note that VSWING at ss_hot, 0.19 V a side, lies under the full
-scale of 0.2 V a side, so the model clips there at full scale while the transistors compress
-gradually (THD -65 dBc at 0.8 Vpp at ss_hot).
+which the THD rows and the THD curve measure on transistors. With the parameters of an earlier
+circuit (commit f550e82, not run again on this one) its closed-loop gain at 1 kHz at tt is flat to
+0.001 % from 0.02 to 1.0 Vpp differential and falls by 2.4 % at 1.1 Vpp and 6.9 % at 1.2 Vpp (`make
+model-gain-amplitude`). VSWING at ss_hot, 0.190 V a side, lies under the full scale of 0.2 V a
+side, so the model clips there at full scale while the transistors compress gradually (THD -63.2
+dBc at 0.8 Vpp at ss_hot).
 
-Over 300 offsets drawn from the transistors' spread at tt, the FSM and the model find codes from 59
-to 68 and leave every residual within 1 mV, the worst at 0.568 mV (`make model-trim300`).
+Over 300 offsets drawn from the transistors' spread at tt, the FSM and the model with its default
+DAC find codes from 59 to 68 and leave every residual within 1 mV, the worst at 0.568 mV (`make
+model-trim300`, commit 507310e).
 
 ## Layout
 
 The drawn block is lg_core, the OTA with its CMFB, written by one klayout.db script
-(`layout/lg_core.py`). It measures 485.6 x 324.1 um. The input pair is a common centroid of four
+(`layout/lg_core.py`). It measures 546.5 x 503.0 um. The input pair is a common centroid of four
 isolated p-wells in deep n-well (ABBA), each holding its share of the input device and its replica.
 Each o1 n-well holds its diode, the crossed partner of the other side and the second-stage device,
 with dummies, so that the cross-to-diode ratio and the second-stage mirror ratio are ratios of
@@ -283,14 +304,19 @@ not drawn and are simulated as schematics with estimated wire loads.
 
 ## Open items
 
-- The closed-loop -3 dB frequency is 19.0 kHz (transistors) at ss_cold and 18.1 kHz at ss_hot, so
-  the edge of the 20 kHz band lies beyond -3 dB at the slow corners with the passives high. The Rf
-  Cf pole alone is at 20.0 kHz there. A smaller Cf or more bias current did not reach 20 kHz at
-  every corner while holding 55 deg of phase margin at the slow crossings with the passives low.
-- The output common mode is 26.2 mV from vcm at ss, 0.72 V, 0 C and 22.2 mV at ff, 0.72 V, 70 C,
-  against our own bound of 20 mV. Every other crossing of the ranges is within it.
+The list `signoff/pending`, which `make check` prints, holds every figure not yet met, with its
+figures and attempts:
+
+- THD at ss_hot is -63.2 dBc against the stretch limit of -70 dBc (and -65.2 to -68.6 dBc at three
+  crossings at 0.72 V and 70 C); the specification's -60 dBc holds. The input junction leakage at
+  70 C (34.9 nA at ss, 0.72 V) and the output stage's swing at ss_hot (0.190 V a side, under the
+  full scale of 0.2 V) are the causes named so far.
+- The CMFB loop's gain margin is 6.7 to 9.2 dB at the corners against our own 10 dB; its phase
+  margin holds 66 deg or more. At ss, 0.72 V, 70 C with the input at 0.6 V its phase touches -180
+  deg at 5 kHz, below its crossing, with 71 deg of phase margin.
+- The design review's margins of 62 dB of open-loop gain (61.1 dB at ff_hot) and 60 deg of
+  differential phase margin (59.4 deg at ss, 0.72 V, 0 C with the passives low) are missed at a
+  few corners and crossings; the specification's 60 dB and 55 deg hold everywhere.
 - The isolated p-wells carry the kit's pw2dn junction with its perimeter only, because the model's
   area term misbehaves in ngspice 45. The area's capacitance is a fixed estimate and its reverse
   leakage is left out.
-- pm_source_loop is an estimate from the overshoot of a step, which reads its floor of 76.3 deg at
-  every corner because the step shows no overshoot.
