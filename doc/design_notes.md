@@ -1832,3 +1832,7 @@ With the model, logic and flow benches, the whole `signoff run` of commit 25cc3e
 rows and 214 s for the three faults with `-j 7`. The model bench takes 3 to 5 min a corner, because
 every point of its open-loop DC sweep needs gmin stepping, the logic bench about 1 min and the flow
 about 2 min.
+
+The whole run of commit 4636599 with `-j 8` took 548 s for the rows, alone on the machine, and 370
+s for the four faults, while `make crossings` of the same commit (`-j 6`) shared it;
+`signoff run signoff/launchgain_core.toml` took about 2 min with `-j 2` beside `make trim300`. @TRIM300@
