@@ -1776,6 +1776,20 @@ real state; the noise and transient runs keep that setting. ss_cold then reads 6
 the other corners are unchanged. The repeated solve adds plots, so the noise plots are now found
 from the current one instead of by name.
 
+### The output swing at ss_hot
+
+The model bench's VSWING, the excursion of each side at which the open-loop gain has fallen to
+half, is 0.243, 0.214, 0.269 and 0.190 V at tt, ss_cold, ff_hot and ss_hot (whole run of commit
+4636599), so at ss_hot the amplifier does not swing the full 0.2 V a side that the design review
+asks for (RV14). Its open-loop DC sweep at ss_hot (swing_1.txt of that run, read here) shows where
+the gain goes: while vod runs to +-0.41 V, o1 moves by only +-8 mV, and the gain is 0.73 of its
+peak at 0.145 V a side and 0.42 at 0.2 V, the same at both ends. So the second stage compresses,
+not the first. With the output common mode at AVDD/2 = 0.36 V, a side at +0.2 V leaves Xm6 0.16 V
+of VSD, and at -0.2 V the sink 0.16 V of VDS, about 5 UT at 70 C, where both leave weak-inversion
+saturation. More swing needs the two devices deeper in weak inversion (wider Xm6 and sinks),
+which adds gate capacitance at o1 and lowers the second pole that the 300 kHz unity gain and the
+differential margin rest on. No attempt has been run yet; the item stands in the pending list.
+
 ### Margins at the corners and crossings
 
 The design review (RV15) asks for margins beyond the rows: open-loop gain at least 62 dB,
