@@ -112,7 +112,13 @@ extraction (at least 55). The layout is 546.5 x 503.0 um:
 
 ![lg_core layout](doc/lg_core_layout.png)
 
-@OUTSIDE@
+Outside CI, `make crossings` ran the short benches at the twelve crossings of the ranges on the
+extracted core of the same commit: every locked row holds at every crossing, and our output
+common-mode row holds (2.2 mV at most); the CMFB gain margin and the THD stretch limit are missed
+there as at the corners. `make trim300` of the same commit ran the trim bench over 300 samples on
+the extracted core: 300 of 300 within every trimmed-offset limit, worst 0.872 mV at 27 C. The
+records on the model (`make model-trim300`, `make model-gain-amplitude`, `make model-spectrum`)
+are of earlier commits and were not run again. All are recorded in `doc/design_notes.md`.
 
 ## Commands
 

@@ -145,7 +145,7 @@ out from the same run: the OTA's own input current at 70 C with each corner's pr
 ## Typical curves
 
 Every curve comes from the same run, except the THD sweep over amplitude, which is `make
-datasheet-sweep` of commit d3ec278, on the same circuit. All are from the extracted lg_core with the
+datasheet-sweep` of commit c983b47, on the same circuit. All are from the extracted lg_core with the
 other blocks as schematics, at the four corners. `scripts/datasheet_plots.py` types them out.
 
 ![open-loop and closed-loop response](plots/response.png)
@@ -174,7 +174,9 @@ separately, the worse of 0 and 70 C.
 ![start-up](plots/startup.png)
 
 Output common mode and differential output while AVDD ramps in 10 us and DVDD follows 20 us later.
-The output common mode first follows AVDD and settles once the bias and the CMFB have started.
+The output common mode first follows AVDD while vbp comes down, then falls through to ground once
+as o1 comes off AVDD and the CMFB's integrator unwinds; the worse of the two supply orders settles
+251 to 339 us from the start (startup.settle_us).
 
 ## Trim procedure
 

@@ -383,6 +383,18 @@ On the extracted core with the power-up retry, `make trim300` at commit 91d6c0e 
 Eight samples needed the retry at one point each (a search step, two closed-loop code steps and five
 trimmed points), and each retried point came back inside its window.
 
+On the extracted core of commit 4636599 (64-finger CMFB bleeds, vbp diode at 400 nA), `make
+trim300` (38 min with `-j 6`) gives every sample figures again:
+
+| row | limit | samples within | yield | worst |
+|---|---|---|---|---|
+| offset_trimmed_0c | 5 mV | 300 of 300 | 100 % | 1.031 mV, sample 161 |
+| offset_trimmed_27c | 1 mV | 300 of 300 | 100 % | 0.872 mV, sample 161 |
+| offset_trimmed_70c | 5 mV | 300 of 300 | 100 % | 1.537 mV, sample 215 |
+
+Eight samples needed the retry at one point each (two search steps, two closed-loop code steps and
+four trimmed points), and each retried point came back inside its window.
+
 ### Trimmed offset at the ends of the input common-mode range
 
 The source-bulk junctions of the bulk-driven inputs leak when hot, and Rin in parallel with Rf
@@ -1751,7 +1763,11 @@ vbp diode's 200 nA alone pulls down the gates on vbp, and the 262-finger fixed b
 added about 3,700 um^2 to them. The vbp diode now takes 400 nA in 256 fingers (lg_bias), so every
 mirror keeps its 1.56 nA a finger and the charging current doubles for 13 % more gate. With
 `signoff sim crossings/crossings.toml startup --corner ss_088_0c,tt,ss_072_0c --samples 0` the
-start-up reads 383.5, 338.8 and 299.1 us, and the power at tt rises from 11.15 to 11.31 uW.
+start-up reads 383.5, 338.8 and 299.1 us, and the power at tt rises from 11.15 to 11.31 uW. In the
+start-up curve of the datasheet the output common mode still falls through to ground once, for
+10 to 20 us, when o1 comes off AVDD and the integrator (near AVDD until then, 0.84 V at ss, 0.88
+V, 0 C) unwinds; the start-up rows hold, but a CMFB that does not wind up would settle sooner and
+keep the outputs off the rail. Not attempted here.
 
 ### A false state of the stability bench at ss, 0.88 V, 70 C
 
@@ -1849,4 +1865,5 @@ about 2 min.
 
 The whole run of commit 4636599 with `-j 8` took 548 s for the rows, alone on the machine, and 370
 s for the four faults, while `make crossings` of the same commit (`-j 6`) shared it;
-`signoff run signoff/launchgain_core.toml` took about 2 min with `-j 2` beside `make trim300`. @TRIM300@
+`signoff run signoff/launchgain_core.toml` took about 2 min with `-j 2` beside `make trim300`.
+`make trim300` of the same commit took 38 min with `-j 6`.
