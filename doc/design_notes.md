@@ -1766,7 +1766,7 @@ mirror keeps its 1.56 nA a finger and the charging current doubles for 13 % more
 start-up reads 383.5, 338.8 and 299.1 us, and the power at tt rises from 11.15 to 11.31 uW. In the
 start-up curve of the datasheet the output common mode still falls through to ground once, for
 10 to 20 us, when o1 comes off AVDD and the integrator (near AVDD until then, 0.84 V at ss, 0.88
-V, 0 C) unwinds; the start-up rows hold, but a CMFB that does not wind up would settle sooner and
+V, 0 C in the rerun above) unwinds; the start-up rows hold, but a CMFB that does not wind up would settle sooner and
 keep the outputs off the rail. Not attempted here.
 
 ### A false state of the stability bench at ss, 0.88 V, 70 C
