@@ -601,12 +601,12 @@ again for the modes.
 
 The two-pole estimate: the differential loop crosses near fc = beta_hf f_u, with f_u the OTA's
 unity gain (376 kHz at tt) and beta_hf the feedback factor at the crossover, between Cf/(Cf + Cin)
-and Rin/(Rin + Rf), and its margin is about 90 deg - atan(fc/p2). The gain-4 loop of commit 10cefa2
+and Rin/(Rin + Rf), and its margin is about 90 deg - atan(fc/p2). The gain-4 loop of commit 1734799
 crosses at 67 to 71 kHz at tt with 65 to 68 deg, which puts the effective second pole p2 near
 155 kHz. At gain 2 the loop crosses near 116 kHz and the estimate gives 53 deg; at gain 16 it
 crosses near 30 kHz and the closed loop is set by the Rf Cf pole at 52 kHz and the loop together.
 
-The scratch runs are copies of commit 10cefa2 with lg_feedback changed as above (and, for the
+The scratch runs are copies of commit 1734799 with lg_feedback changed as above (and, for the
 second row, Cc 2.2 pF, w=l=33.1 um, drawn and extracted again), run with `signoff sim
 signoff/launchgain.toml ol stab --corner tt,ss_cold,ff_hot,ss_hot --samples 0` on the extracted
 core; each figure is the worst of input common modes 0.2, 0.4 and 0.6 V.
