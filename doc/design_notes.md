@@ -600,7 +600,7 @@ with Cf 0.38 pF. The Cf switches sit at the summing nodes, not at o1, so the cor
 again for the modes.
 
 The two-pole estimate: the differential loop crosses near fc = beta_hf f_u, with f_u the OTA's
-unity gain (376 kHz at tt) and beta_hf the feedback factor at the crossover, between Cf/(Cf + Cin)
+unity gain (374 kHz at tt) and beta_hf the feedback factor at the crossover, between Cf/(Cf + Cin)
 and Rin/(Rin + Rf), and its margin is about 90 deg - atan(fc/p2). The gain-4 loop of commit 1734799
 crosses at 67 to 71 kHz at tt with 65 to 68 deg, which puts the effective second pole p2 near
 155 kHz. At gain 2 the loop crosses near 116 kHz and the estimate gives 53 deg; at gain 16 it
