@@ -1804,7 +1804,24 @@ not the first. With the output common mode at AVDD/2 = 0.36 V, a side at +0.2 V 
 of VSD, and at -0.2 V the sink 0.16 V of VDS, about 5 UT at 70 C, where both leave weak-inversion
 saturation. More swing needs the two devices deeper in weak inversion (wider Xm6 and sinks),
 which adds gate capacitance at o1 and lowers the second pole that the 300 kHz unity gain and the
-differential margin rest on. No attempt has been run yet; the item stands in the pending list.
+differential margin rest on.
+
+Three attempts, each a scratch copy of commit d842760 drawn and extracted again, run with `signoff
+sim signoff/launchgain.toml model thd ol stab --corner ss_hot,ff_hot,tt --samples 0`:
+
+| attempt | VSWING ss_hot (V) | thd ss_hot (dBc) | ugf ff_hot (kHz) | pm_dm ff_hot (deg) | other |
+|---|---|---|---|---|---|
+| as built | 0.190 | -63.17 | 330.4 | 61.5 | |
+| 1: sinks and their bias diode at 2x the width (100 and 4 fingers), same current | 0.192 | -63.29 | 323.3 | 60.8 | |
+| 2: the same at 3x (150 and 6 fingers) | 0.193 | -63.34 | 316.5 | 60.2 | |
+| 3: Xm6 at 1.5x the width (450 fingers, W/L 112.5) | 0.195 | -65.12 | 310.6 | 61.8 | source-bias loop without a unity crossing at ff_hot with the input at 0.2 V (no figure) |
+
+The sinks are not what limits: three times their width moves the swing by 3 mV. A wider Xm6 gives
+the most, 5 mV of swing and 1.9 dB of THD at ss_hot, but the lower o1 it needs takes the
+source-bias loop's gain under 0 dB at ff_hot, and the unity gain falls toward 300 kHz. None is
+kept; the swing at ss_hot stays in the pending list. The remaining fix is an output stage with more
+headroom than one class-A pair at 0.72 V gives, for example a lower output common mode for the
+pfet side or a push-pull stage, with the CMFB set point moved to match.
 
 ### Margins at the corners and crossings
 
