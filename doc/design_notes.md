@@ -1819,9 +1819,9 @@ sim signoff/launchgain.toml model thd ol stab --corner ss_hot,ff_hot,tt --sample
 The sinks are not what limits: three times their width moves the swing by 3 mV. A wider Xm6 gives
 the most, 5 mV of swing and 1.9 dB of THD at ss_hot, but the lower o1 it needs takes the
 source-bias loop's gain under 0 dB at ff_hot, and the unity gain falls toward 300 kHz. None is
-kept; the swing at ss_hot stays in the pending list. The remaining fix is an output stage with more
-headroom than one class-A pair at 0.72 V gives, for example a lower output common mode for the
-pfet side or a push-pull stage, with the CMFB set point moved to match.
+kept; the swing at ss_hot stays in the pending list. The output common mode is fixed at AVDD/2, so the remaining
+fix is an output stage whose devices compress later at 0.16 V across them without loading o1, for
+example a push-pull stage or a pfet split so that o1 drives less gate.
 
 ### Margins at the corners and crossings
 
