@@ -17,7 +17,7 @@ Xmtb tb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=2 as=2.32 ad=1.16 ps=
 * Its gate sits behind XRg, so the diode looks inductive near the loop crossover and gives the loop
 * its phase lead there.
 Xmx vcmfb ngx avdd ngx sky130_fd_pr__pfet_01v8_lvt w=384 l=8 nf=96 as=55.68 ad=56.84 ps=411.84 pd=420.42 ; 0.3 uA, 1.5 times the conductance of 64 fingers, which lowers the loop crossover
-XRg vcmfb ngx vss sky130_fd_pr__res_xhigh_po_0p35 l=108 ; 0.8 MOhm, with the 64-finger bleeds the most lead that keeps the loop crossing once
+XRg vcmfb ngx vss sky130_fd_pr__res_xhigh_po_0p35 l=108 ; 0.8 MOhm: with the 64-finger bleeds 66 deg or more at the corners, against 46.5 deg at 0.25 MOhm
 * The poly body allows a false operating point hundreds of volts away at a node with gates only, and
 * ngx found one in cmsweep at tt, 0.88 V, 0 C. Xmz holds ngx within a threshold above vcmfb and is
 * off in operation.

@@ -86,10 +86,14 @@ save avdd outp outn vcm o1p o1n feedback_p feedback_n vcmfb_bleed vcmfb_cmfb vs 
 let pm_worst_1 = 360
 let pm_worst_2 = 360
 let pm_worst_3 = 360
-* worst gain margins, 1000 dB where the phase never reaches -180 deg in the sweep
+* worst gain margins, over the common modes where the phase reaches -180 deg in the sweep, and how
+* many of them did
 let gm_worst_1 = 1000
 let gm_worst_2 = 1000
 let gm_worst_3 = 1000
+let gm_found_1 = 0
+let gm_found_2 = 0
+let gm_found_3 = 0
 let loop_failures_1 = 0
 let loop_failures_2 = 0
 let loop_failures_3 = 0
@@ -233,6 +237,7 @@ foreach common_mode 0.2 0.4 0.6
           echo "  $name: phase through -180 deg at $&turn Hz, below the unity crossing, gain margin $&gm dB"
         end
         let gm_worst_$loop = min(gm_worst_$loop, gm)
+        let gm_found_$loop = gm_found_$loop + 1
       else
         echo "  $name: phase stays above -180 deg to 100 MHz, gain margin unbounded in the sweep"
       end
@@ -244,24 +249,38 @@ foreach common_mode 0.2 0.4 0.6
 end
 
 * FIGURES
+* A gain margin is the worst of those read; where the phase reached -180 deg at no common mode it
+* is not printed, so that a row on it fails as not measured rather than pass on a placeholder.
 * A loop without its margin gives no figure, so that its row fails as not measured. The line does not
 * start with "error:", because signoff voids a whole run on that and the other loops' figures stand.
 if op_failures = 0
   if loop_failures_1 = 0
     echo "pm_dm_deg = $&pm_worst_1"
-    echo "gm_dm_db = $&gm_worst_1"
+    if gm_found_1 gt 0
+      echo "gm_dm_db = $&gm_worst_1"
+    else
+      echo "no figure: differential loop phase stays above -180 deg to 100 MHz at every common mode, gain margin not read"
+    end
   else
     echo "no figure: differential loop without a single falling unity crossing at $&loop_failures_1 common modes"
   end
   if loop_failures_2 = 0
     echo "pm_cm_deg = $&pm_worst_2"
-    echo "gm_cm_db = $&gm_worst_2"
+    if gm_found_2 gt 0
+      echo "gm_cm_db = $&gm_worst_2"
+    else
+      echo "no figure: CMFB loop phase stays above -180 deg to 100 MHz at every common mode, gain margin not read"
+    end
   else
     echo "no figure: CMFB loop without a single falling unity crossing at $&loop_failures_2 common modes"
   end
   if loop_failures_3 = 0
     echo "pm_source_loop_deg = $&pm_worst_3"
-    echo "gm_source_loop_db = $&gm_worst_3"
+    if gm_found_3 gt 0
+      echo "gm_source_loop_db = $&gm_worst_3"
+    else
+      echo "no figure: source-bias loop phase stays above -180 deg to 100 MHz at every common mode, gain margin not read"
+    end
   else
     echo "no figure: source-bias loop without a single falling unity crossing at $&loop_failures_3 common modes"
   end
