@@ -1,16 +1,17 @@
 .subckt lg_input avdd vss vbn vbp vinp vinn eq o1p o1n vcmfb vs vs_return
 
 * INPUT PAIR
-* bulk-driven, each in its own isolated p-well that is the input; W/L 100 keeps vg 0.2 V below AVDD,
-* L=4 because the Early voltage of shorter lvt devices took most of A1. Drains are the outer strips, so
-* the source junction that a high input common mode forward-biases is the eight shared inner strips.
-Xmip o1p vg vs vinp sky130_fd_pr__nfet_01v8_lvt w=400 l=4 nf=16 as=58 ad=65.25 ps=404.64 pd=455.22 ; 0.8 uA at VGS near 0.27 V
-Xmin o1n vg vs vinn sky130_fd_pr__nfet_01v8_lvt w=400 l=4 nf=16 as=58 ad=65.25 ps=404.64 pd=455.22 ; matches Xmip
+* bulk-driven, each in its own isolated p-well that is the input; L=4 because the Early voltage of
+* shorter lvt devices took most of A1. Drains are the outer strips, so the source junction that a high
+* input common mode forward-biases is the eight shared inner strips. W=200 halves that junction against
+* W=400, whose conductance at 0.6 V and 70 C (about 1 uS a side) took 0.6 % of the closed-loop gain.
+Xmip o1p vg vs vinp sky130_fd_pr__nfet_01v8_lvt w=200 l=4 nf=16 as=29 ad=32.62 ps=204.64 pd=230.22 ; 0.8 uA at VGS near 0.29 V
+Xmin o1n vg vs vinn sky130_fd_pr__nfet_01v8_lvt w=200 l=4 nf=16 as=29 ad=32.62 ps=204.64 pd=230.22 ; matches Xmip
 
 * GATE REPLICAS
 * four fingers of the input's sixteen, at equal density, in the input wells, so vg tracks the common mode and I1 stays 4x each replica
-Xmrp vg vg vs vinp sky130_fd_pr__nfet_01v8_lvt w=100 l=4 nf=4 as=14.5 ad=21.75 ps=101.16 pd=151.74 ; 0.2 uA at the input density
-Xmrn vg vg vs vinn sky130_fd_pr__nfet_01v8_lvt w=100 l=4 nf=4 as=14.5 ad=21.75 ps=101.16 pd=151.74 ; matches Xmrp
+Xmrp vg vg vs vinp sky130_fd_pr__nfet_01v8_lvt w=50 l=4 nf=4 as=7.25 ad=10.88 ps=51.16 pd=76.74 ; 0.2 uA at the input density
+Xmrn vg vg vs vinn sky130_fd_pr__nfet_01v8_lvt w=50 l=4 nf=4 as=7.25 ad=10.88 ps=51.16 pd=76.74 ; matches Xmrp
 Xmpr vg vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=512 l=16 nf=256 as=74.82 ad=74.24 ps=590.82 pd=586.24 ; 0.4 uA feed, 256 bias fingers
 
 * LOADS
@@ -41,13 +42,17 @@ Xmfn o1n vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=524 l=16 nf=262 as=76.56 ad
 Xmeq o1p eq o1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; DVDD gate, minimum
 
 * SOURCE BIAS LOOP
-* The fixed sink takes the input, replica and shift currents (2.03 uA) less the 0.38 uA that the vs
-* half of the sense pair carries, so the pair sits near balance and o1 - vs stays near the shift.
-* The loop gain is the impedance at vs times the pair's gm. The tail scales with the input current,
-* and the sink runs at L=8 to lower its drain conductance at vs.
-Xmsf vs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=130 l=8 nf=30 as=20.11 ad=18.85 ps=147.95 pd=138.7 ; 1.65 uA at its VDS
+* The loop holds vg 0.07 V above the o1 common mode, so vs = vg - VGS. A rising input common mode
+* lowers VGS through the body, which lifts vs with it and keeps the input junctions' forward bias
+* lower at the top of the range than a fixed o1 - vs would. With vg tied to o1, vg also keeps its
+* headroom under AVDD at ff_hot, where the narrower inputs need more VGS.
+* The fixed sink takes the input and replica currents (2.0 uA) less the 0.4 uA that the vs half of the
+* sense pair carries, so the pair sits at balance; at 30 fingers the pair ran 0.45 against 0.35 uA and
+* the loop gain fell under 0 dB at ss_cold. The loop gain is the impedance at vs times the pair's gm.
+* The tail scales with the input current, and the sink runs at L=8 to lower its drain conductance.
+Xmsf vs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=125.72 l=8 nf=29 as=19.45 ad=18.23 ps=143.1 pd=134.2 ; 1.6 uA at its VDS
 Xmst vt vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=8 as=5.8 ad=4.64 ps=42.9 pd=34.32 ; 0.8 uA sense tail, doubled with the input current
-* sense pair: o1 common mode against vs + 0.17 V
+* sense pair: o1 common mode against vg - 0.07 V
 * The vs-side drains come out as vs_return, joined to vs in lg_ota, so that the loop can be broken
 * there. Every path of the loop ends in this one current, and the drains' impedance is far above that
 * of vs, so the break leaves both sides' loading as it is.
@@ -55,12 +60,14 @@ Xma1 avdd o1p vt vss sky130_fd_pr__nfet_01v8_lvt w=128 l=2 nf=16 as=20.88 ad=18.
 Xma2 avdd o1n vt vss sky130_fd_pr__nfet_01v8_lvt w=128 l=2 nf=16 as=20.88 ad=18.56 ps=149.22 pd=132.64 ; matches Xma1
 Xmb1 vs_return vsh vt vss sky130_fd_pr__nfet_01v8_lvt w=128 l=2 nf=16 as=20.88 ad=18.56 ps=149.22 pd=132.64 ; matches Xma1
 Xmb2 vs_return vsh vt vss sky130_fd_pr__nfet_01v8_lvt w=128 l=2 nf=16 as=20.88 ad=18.56 ps=149.22 pd=132.64 ; matches Xma1
-* 0.17 V shift: 50 nA through 3.4 MOhm (7.38 kOhm/um body, 112 Ohm heads). 0.12 V left the inputs
-* at 0.09 V of VDS once the sense pair settled, where their gds (0.42 uS) took most of A1.
-Xmpsh vsh vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=64 l=16 nf=32 as=9.86 ad=9.28 ps=77.86 pd=73.28 ; 32 bias fingers, 50 nA
-XRsh1 vsh nsh vss sky130_fd_pr__res_xhigh_po_0p35 l=230.5
-XRsh2 nsh vs vss sky130_fd_pr__res_xhigh_po_0p35 l=230.5
-XCvsh vsh vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; with Rsh a lag near 15 kHz, to keep the loop off the CMFB crossing
+* 0.07 V shift: 50 nA from vg through 1.4 MOhm (7.38 kOhm/um body, 112 Ohm heads) into a matched
+* sink. The extra source fingers feed vg, so the replicas keep their 0.4 uA. A larger shift lowers the
+* input VDS at ss_hot, where the inputs' gds then takes A1.
+Xmpsh vg vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=64 l=16 nf=32 as=9.86 ad=9.28 ps=77.86 pd=73.28 ; 32 bias fingers, 50 nA
+XRsh1 vg nsh vss sky130_fd_pr__res_xhigh_po_0p35 l=94.8
+XRsh2 nsh vsh vss sky130_fd_pr__res_xhigh_po_0p35 l=94.8
+Xmssh vsh vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 50 nA, the density of Xmsf
+XCvsh vsh vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; with Rsh a lag near 35 kHz
 * small beside the inputs' source capacitance (tens of pF), which sets the pole on vs
 XCvs vs vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends

@@ -4,6 +4,12 @@
 
 .param trelease=3.95m tsine=4.5m fsig=1k vsig=0.05
 
+* INPUT COMMON MODE AFTER RELEASE
+* The search and the offset reading run at AVDD/2, as the trim procedure has them. Rows with
+* at = {incm_after = ...} then move the input common mode, after the offset window and before the
+* sine, so that the gain is read at that common mode.
+.param incm_after={vdd/2} tmove=4.46m
+
 * SUPPLIES
 * test_mode stays low through power-up, so the FSM starts from its reset
 Vavdd avdd 0 pwl(0 0 10u {vdd})
@@ -12,7 +18,7 @@ Iref avdd iref pwl(0 0 10u 100n)
 
 * SIGNAL SOURCES
 * the sine starts after release, at a zero crossing
-Vcm incm 0 pwl(0 0 10u {vdd/2})
+Vcm incm 0 pwl(0 0 10u {vdd/2} {tmove} {vdd/2} {tmove+20u} {incm_after})
 Vsigp sigp incm sin(0 {vsig} {fsig} {tsine})
 Vsign sign incm sin(0 {-vsig} {fsig} {tsine})
 Rsp sigp inp 1k

@@ -30,7 +30,7 @@ BANDS = [
     {"res": [["xinput.xrsh1", "xinput.xrsh2"], ["xstage2.xrzp"], ["xstage2.xrzn"], ["xcmfb.xrg"],
              ["xcmfb.xrk"], ["xcmfb.xrl"], ["xcmfb.xro"], ["xcmfb.xrp"]]},
     {"stack": ["xstage2.xm7p", "xcmfb.xmcd", "xstage2.xm7n"], "length": 340},
-    {"segments": [["xinput.xmsf"], ["xinput.xmst", "xcmfb.xmta", "xcmfb.xmtb"],
+    {"segments": [["xinput.xmsf"], ["xinput.xmssh"], ["xinput.xmst", "xcmfb.xmta", "xcmfb.xmtb"],
                   ["xinput.xma1", "xinput.xma2", "xinput.xmb1", "xinput.xmb2"],
                   ["xinput.xmeq"], ["xstage2.xmeq"]]},
     {"segments": [["xcmfb.xmk"], ["xcmfb.xml"], ["xcmfb.xmo"], ["xcmfb.xmp"], ["xcmfb.xmz"]]},
