@@ -22,8 +22,10 @@ Rcode1 low_source code1 1k
 Rcode0 low_source code0 1k
 
 * INPUTS
-Vinp source_p 0 dc 0.4 ac 0.5
-Vinn source_n 0 dc 0.4 ac -0.5
+* pin common mode; the rows read it at 0.4 V, and --at incm= reads it elsewhere in the range
+.param incm=0.4
+Vinp source_p 0 dc {incm} ac 0.5
+Vinn source_n 0 dc {incm} ac -0.5
 Rsource_p source_p inp 1k
 Rsource_n source_n inn 1k
 

@@ -144,6 +144,16 @@ def by_corner(config, values):
     return lines
 
 
+# The locked rows' own words leave out a condition that their bench holds fixed; the datasheet
+# names it, so that a reader does not take the row to cover the whole range.
+DATASHEET_WORDS = {
+    "dynamic_range": "full-scale rms over output noise from .noise, 10 Hz to 20 kHz, input common mode 0.4 V",
+    "offset_trimmed_27c": "input offset after trim at 27 C, input common mode AVDD/2, worst of 0.72, 0.80 and 0.88 V",
+    "function_gain": "whole circuit after its trim search: 1 kHz gain against 4, input common mode AVDD/2 "
+                     "(0.2 V and 0.6 V in function_gain_cm_low and function_gain_cm_high)",
+}
+
+
 def datasheet(config, values, sources):
     """Minimum, typical (tt without mismatch, or the median of the samples) and maximum of each
     measured row over its corners and samples."""
@@ -156,7 +166,7 @@ def datasheet(config, values, sources):
         nominal = [value for where, value in found if where == "tt"]
         sampled = [value for where, value in found if "sample" in where]
         typical = f"{nominal[0]:.4g}" if nominal else f"{sorted(sampled)[len(sampled) // 2]:.4g}" if sampled else ""
-        about = spec.get("about") or spec["name"].replace("_", " ")
+        about = DATASHEET_WORDS.get(spec["name"]) or spec.get("about") or spec["name"].replace("_", " ")
         if spec.get("stretch"):
             about += " (stretch, gates nothing)"
         where = f"{len(numbers)} samples" if any("sample" in where for where, _ in found) else \
