@@ -3,7 +3,9 @@ phase margins of the differential, CMFB and source-bias loops by double injectio
 * SUPPLIES AND REFERENCE
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
-Iref avdd iref dc 100n
+* the reference current; the rows read it at 100 nA, and --at iref= reads a reference off its value
+.param iref=100n
+Iref avdd iref dc {iref}
 
 * CONTROL PINS
 * normal mode, trim code 64
