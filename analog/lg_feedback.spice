@@ -48,8 +48,8 @@ xrfn15 rfn_14 rfn_15 vss sky130_fd_pr__res_xhigh_po_0p69 l=158.5 ; 500k unit
 xrfn16 rfn_15 sumn vss sky130_fd_pr__res_xhigh_po_0p69 l=158.5 ; 500k unit
 
 * FEEDBACK CAPACITORS
-xcfp outn sump sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 ; 0.55 pF, Rf Cf pole at 36 kHz (27 kHz with the passives high); 0.46 pF left 57 deg of loop margin at ss, 0 C, passives low
-xcfn outp sumn sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 ; 0.55 pF, Rf Cf pole at 36 kHz (27 kHz with the passives high); 0.46 pF left 57 deg of loop margin at ss, 0 C, passives low
+xcfp outn sump sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 ; 0.55 pF, Rf Cf pole at 36 kHz (28 kHz with the passives high); 0.46 pF left 57 deg of loop margin at ss, 0 C, passives low
+xcfn outp sumn sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 ; 0.55 pF, Rf Cf pole at 36 kHz (28 kHz with the passives high); 0.46 pF left 57 deg of loop margin at ss, 0 C, passives low
 
 * FEEDBACK SWITCHES
 xswp sump fb_en vinp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum, no signal current, 18 kOhm at ss_cold

@@ -288,7 +288,7 @@ Review of the drawn core, the model and the logic
 
 The design review's table "Review of the drawn core, the model and the logic" holds the findings
 RV10 to RV16, measured on commit b3e8aff. The results below are from ``signoff run
-signoff/launchgain.toml`` of commit 4636599 on the extracted core and from ``make crossings`` of
+signoff/launchgain.toml`` of commit 1ec978d on the extracted core and from ``make crossings`` of
 the same commit, unless a row names another run.
 
 .. list-table::
@@ -309,43 +309,44 @@ the same commit, unless a row names another run.
        a proportional path (sense diode behind the lead resistor XRg, 0.8 MOhm) and an integrator;
        64 CMFB bleed fingers and 262 fixed-bleed fingers set its loop gain (design notes, "The
        CMFB margin at ss_hot with the 5 uA second stage").
-     - Held before the fix. On the circuit the CMFB loop reads 75.3, 74.1, 66.1 and 75.2 deg at tt,
-       ss_cold, ff_hot and ss_hot, 67.1 deg or more at every crossing, and 60.4 to 69.1 deg at the
-       corners with 20 pF and 10 kOhm (60.6 deg or more at the crossings). Its gain margin is short
+     - Held before the fix. On the circuit the CMFB loop reads 76.9, 74.9, 66.4 and 80.1 deg at tt,
+       ss_cold, ff_hot and ss_hot, 62.7 deg or more at every crossing, and 59.1 to 73.6 deg at the
+       corners with 20 pF and 10 kOhm (55.5 deg or more at the crossings). Its gain margin is short
        of our 10 dB (RV18).
      - pm_cmfb, pm_cmfb_margin, pm_cmfb_heavy, gm_cmfb_margin (pending)
    * - RV11
      - The source-bias figure was the floor of a step-response estimate, 76.35 deg everywhere.
      - Double injection at a break between vs and the vs-side drains of the sense pair
        (vs_return); no figure where ``|T|`` does not fall through 0 dB exactly once.
-     - Held before the fix. The loop reads 70.3, 107.0, 75.4 and 91.7 deg at the corners and 65.2 to
-       113.1 deg at the crossings, each from one falling crossing (near 7 kHz at tt).
+     - Held before the fix. The loop reads 86.8, 121.5, 88.2 and 99.8 deg at the corners and 83.3 to
+       119.7 deg at the crossings, each from one falling crossing (near 10 kHz at tt).
      - pm_source_loop
    * - RV12
      - The output common mode was 26.2 mV off vcm at ss, 0.72 V, 0 C and 22.2 mV at ff, 0.72 V,
        70 C, against our 20 mV.
      - The CMFB amplifier's integrator removes the remaining error at DC.
-     - Held before the fix. 0.86 to 2.5 mV at the corners and 0.65 to 2.2 mV at all twelve
+     - Held before the fix. 1.0 to 2.9 mV at the corners and 0.61 to 2.6 mV at all twelve
        crossings.
      - output_cm_error; ``make crossings``
    * - RV13
      - The closed loop's -3 dB frequency was 19.0 and 18.1 kHz at ss_cold and ss_hot, under the
        20 kHz band.
      - The OTA was resized for a 300 kHz unity gain (twice the input and stage-2 current, Cc 1.1
-       pF), which leaves room for Cf 0.76 pF with the input capacitance unchanged (design notes,
-       "OTA sizing for a 300 kHz unity gain and the 20 kHz band"). The ol bench prints the
-       transistors' closed-loop -3 dB frequency, so the crossings carry it.
-     - Held before the fix. The transistors' closed loop reaches 30.7, 23.1, 41.6 and 22.2 kHz at
-       the corners and 22.2 kHz or more at every crossing; the model's is within 2.4 % of it. The
-       dynamic range is 61.1 dB or more at the corners and 61.0 dB or more at the crossings.
+       pF), which left room for a smaller Cf (design notes, "OTA sizing for a 300 kHz unity gain
+       and the 20 kHz band"); with the half-width inputs (C1) Cf is 0.55 pF. The ol bench prints
+       the transistors' closed-loop -3 dB frequency, so the crossings carry it.
+     - Held before the fix. The transistors' closed loop reaches 39.6, 30.3, 52.3 and 29.2 kHz at
+       the corners, 28.4 kHz or more at every crossing and 23.9 kHz or more with the pins at 0.2
+       and 0.6 V; the model's is within 1.5 % of it. The dynamic range is 61.4 dB or more at the
+       corners, 61.1 dB or more at the crossings and 59.7 dB at ss_hot with the pins at 0.6 V.
      - closed_loop_bandwidth, model_bandwidth (one row at all four corners), dynamic_range
    * - RV14
      - Both stretch rows missed: unity gain 120 to 137 kHz, THD -65.1 dBc at ss_hot; the model's
        swing at ss_hot was 0.19 V a side.
      - The resized OTA (RV13), 11.3 uW at tt.
-     - Held in part. The unity gain is 373.6, 406.7, 330.4 and 348.7 kHz (330.2 kHz or more at the
-       crossings) with 11.31 uW at tt. THD is -63.17 dBc at ss_hot and the model's swing there is
-       0.190 V a side, so the THD stretch row and the full swing at ss_hot stand in the pending
+     - Held in part. The unity gain is 363.8, 389.8, 327.0 and 328.5 kHz (310.5 kHz or more at the
+       crossings) with 11.27 uW at tt. THD is -65.99 dBc at ss_hot and the model's swing there is
+       0.192 V a side, so the THD stretch row and the full swing at ss_hot stand in the pending
        list.
      - ugf, thd_stretch (pending)
    * - RV15
@@ -353,10 +354,9 @@ the same commit, unless a row names another run.
        deg at a crossing.
      - Read at every corner and crossing against the review's targets (62 dB, 60 deg, 0.62 to
        0.83) and tabled in the design notes ("Margins at the corners and crossings").
-     - Held in part. gm_ratio is 0.629 to 0.805 everywhere. The open-loop gain misses 62 dB at
-       ff_hot (61.1 dB) and two 70 C crossings, and the differential margin misses 60 deg at the two
-       slow cold crossings with the passives low (59.4 deg); both stand in the pending list with the
-       reason.
+     - Held in part. gm_ratio is 0.629 to 0.805 and the differential margin 60.5 deg or more
+       everywhere. The open-loop gain misses 62 dB at ff_hot (61.6 dB) and the two ff, 70 C
+       crossings (61.0 dB least); it stands in the pending list with the reason.
      - the rows at every corner and crossing
    * - RV16
      - Comments contradicted the circuit, and the OTA input current at 70 C and the offset before
@@ -364,9 +364,9 @@ the same commit, unless a row names another run.
      - The stage-2 comment gives W/L 75, 300 times the load diode's 0.25; the load diode's comment
        gives 13 nA; Cf's comment gives its pole and no input capacitance. Both reported figures
        are printed by ``scripts/datasheet_plots.py --reported`` from the whole run.
-     - Held before the fix. The OTA input current at 70 C is 3.7 nA at tt, 34.9 nA at ss, 0.72 V and
-       0.04 nA at ff, 0.88 V; the offset before trim over the 40 samples has a sigma of 1.13 mV and
-       a largest magnitude of 2.59 mV.
+     - Held before the fix. The OTA input current at 70 C is 1.6 nA at tt, 16.8 nA at ss, 0.72 V and
+       0.06 nA at ff, 0.88 V; the offset before trim over the 40 samples has a sigma of 1.39 mV and
+       a largest magnitude of 2.62 mV.
      - the README and datasheet tables
 
 Review of the CMFB amplifier and the faster OTA
@@ -399,32 +399,54 @@ results are from the runs named in the previous section.
        about 5 dB.
      - serious
      - Held. The CMFB gain margin was 5.3 to 6.4 dB; with 64 CMFB bleed fingers and XRg 0.8 MOhm it
-       is 7.9, 8.2, 9.2 and 6.7 dB at the corners and 7.6 to 9.8 dB at eleven crossings. At ss, 0.72
-       V, 70 C with the input at 0.6 V the phase touches -180 deg at 5 kHz, below the crossing (the
-       bench prints -34.1 dB). Six attempts (design notes) did not reach 10 dB with 55 deg of phase
-       margin held.
+       is 7.9, 7.3, 8.8 and 7.1 dB at the corners and 7.5 to 8.9 dB at ten crossings. At ss, 0.72
+       and 0.88 V, 0 C the phase passes -180 deg at 2.6 to 3.8 kHz, below the crossing, where the
+       gain is still 41 to 59 dB (the bench prints -50.6 and -59.4 dB). Six attempts (design notes)
+       did not reach 10 dB with 55 deg of phase margin held.
      - gm_cmfb_margin (pending)
    * - RV19
      - At 70 C with the input at 0.6 V the input source-bulk junctions leak about 30 nA, a cause
        of the THD at ss_hot.
      - moderate
-     - Held. The OTA input current at 70 C is 34.9 nA at ss, 0.72 V, against 3.7 nA at tt, and THD
-       is -63.17 dBc at ss_hot. An earlier attempt that lowered the junction's forward bias gained
-       only 0.7 dB (design notes, "THD and open-loop gain"), and the output stage compresses at
-       ss_hot (RV14), so the leakage is one cause of two.
+     - Held. With the half-width inputs and the source bias referenced to vg (C1) the OTA input
+       current at 70 C is 16.8 nA at ss, 0.72 V, against 1.6 nA at tt, and THD is -65.99 dBc at
+       ss_hot. The output stage compresses at ss_hot (RV14), so the leakage is one cause of two.
      - cmsweep.iin_na; thd_stretch (pending)
    * - RV20
      - With the passives high the Rf Cf pole sits near 21 kHz, so the band at the slow corners has
        little in hand.
      - moderate
-     - Held in part. With the passives high the closed loop reaches 23.1 kHz at ss_cold, 22.2 kHz at
-       ss_hot and 22.2 to 22.7 kHz at the fast crossings: the band holds, with about 10 % in hand.
+     - Held. With the passives high the closed loop reaches 30.3 kHz at ss_cold and 29.2 kHz at
+       ss_hot, 28.4 kHz or more at the crossings, and 23.9 kHz at ss_hot with the pins at 0.6 V,
+       where the input junctions conduct.
      - closed_loop_bandwidth, model_bandwidth
    * - RV21
      - Cf sized for gain 4 does not suit the gain settings: gain 2 needs Rf 4 MOhm with 1.52 pF
        and gain 16 Rf 8 MOhm with 0.38 pF, or the margin or the band is lost.
      - note
-     - Held. Cf switches with the gain setting (1.52, 0.76 and 0.38 pF at gains 2, 4 and 16) and Cc
-       stays 1.1 pF; on the extracted core gain 2 holds 55.3 deg at ff_hot and gain 16 covers 22.9
-       kHz or more. The gain-2 margins with 20 pF and of the CMFB loop are left to the modes.
+     - Held in the plan. Cf switches with the gain setting and Cc stays 1.1 pF. Scratch runs on the
+       earlier input pair (Cf 1.52, 0.76 and 0.38 pF at gains 2, 4 and 16) held 55.3 deg at gain 2
+       at ff_hot and 22.9 kHz or more at gain 16. With the half-width inputs (C1) Cf at gain 4 is
+       0.55 pF, so the other settings' Cf is sized again with the modes, as are the gain-2 margins
+       with 20 pF and of the CMFB loop.
      - design notes, "Gain settings"
+
+Cases found on the built circuit
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 36 18
+
+   * - case
+     - failing case
+     - severity
+     - fix and result on the circuit
+     - covered by
+   * - C1
+     - ss_hot, pins at 0.6 V: the input junctions' conductance raised the noise gain to about 13;
+       gain 1.25 % under 4.
+     - serious
+     - Half-width inputs, vg-referenced source bias, Cf 0.55 pF: 0.91 % (design notes, "The input
+       range at 70 C").
+     - function_gain_cm_low, function_gain_cm_high

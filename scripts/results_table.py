@@ -163,7 +163,8 @@ def datasheet(config, values, sources):
         if not found:
             continue
         numbers = [value for _, value in found]
-        nominal = [value for where, value in found if where == "tt"]
+        # tt without mismatch, also where the row sets a bench parameter ("tt incm_after=0.2")
+        nominal = [value for where, value in found if where.split()[0] == "tt" and "sample" not in where]
         sampled = [value for where, value in found if "sample" in where]
         typical = f"{nominal[0]:.4g}" if nominal else f"{sorted(sampled)[len(sampled) // 2]:.4g}" if sampled else ""
         about = DATASHEET_WORDS.get(spec["name"]) or spec.get("about") or spec["name"].replace("_", " ")

@@ -28,9 +28,9 @@ the open-loop output sign for a successive-approximation FSM, and the code it fi
 The datasheet, `doc/datasheet.md`, gives the electrical characteristics as minimum, typical and
 maximum with the main curves, the trim procedure, the model and the layout.
 
-The figures below are from `signoff run signoff/launchgain.toml` of commit 4636599 on 2026-12-25,
-at the corners tt (0.80 V, 27 C), ss_cold (ss, 0.72 V, 0 C), ff_hot (ff, 0.88 V, 70 C) and ss_hot
-(ss, 0.72 V, 70 C, passives high). Rows marked "extracted lg_core" simulate the drawn core from its
+The figures below are from `signoff run signoff/launchgain.toml` of commit 1ec978d on 2026-12-26, at
+the corners tt (0.80 V, 27 C), ss_cold (ss, 0.72 V, 0 C), ff_hot (ff, 0.88 V, 70 C) and ss_hot (ss,
+0.72 V, 70 C, passives high). Rows marked "extracted lg_core" simulate the drawn core from its
 extraction (Magic's capacitance, one device a schematic instance) with the other blocks as
 schematics; rows marked "schematic" simulate the comparator and level shifter, which are not drawn.
 The model rows run the real-number model with parameters that its bench takes from the extracted
@@ -38,30 +38,32 @@ core at each corner. Rows with samples ran fixed-seed mismatch at tt. The logic 
 once. Every row of the specification is met, and the stretch row ugf too. The stretch row
 thd_stretch is missed at ss_hot, and our own row gm_cmfb_margin (the CMFB loop's gain margin) at
 every corner; both stand in `signoff/pending` with their figures and the attempts made, so the run
-ends SIGNOFF OPEN. The rows after flow_hold_slack are the project's own cases. Every phase margin
-is read by double injection at a break in its loop (Middlebrook). The table was typed out by
+ends SIGNOFF OPEN. The rows after flow_hold_slack are the project's own cases; function_gain_cm_low
+and function_gain_cm_high read the whole circuit's gain with the input common mode moved to 0.2 V
+and 0.6 V after the trim search, where function_gain reads it at AVDD/2. Every phase margin is read
+by double injection at a break in its loop (Middlebrook). The table was typed out by
 `scripts/results_table.py` from the run.
 
 | row | figure | limit | tt | ss_cold | ff_hot | ss_hot | from | status |
 |---|---|---|---|---|---|---|---|---|
-| dc_gain | ol.gain_db | at least 60 dB | 64.84 | 65.8 | 61.12 | 62.97 | extracted lg_core | met |
-| pm_closed_loop | stab.pm_dm_deg | at least 55 deg | 65.02 | 69.4 | 61.46 | 70.23 | extracted lg_core | met |
-| pm_cmfb | stab.pm_cm_deg | at least 45 deg | 75.31 | 74.13 | 66.08 | 75.18 | extracted lg_core | met |
-| gm_ratio | load.gm_ratio | at least 0.6 and at most 0.85 | 0.7967 | 0.8043 | 0.7594 | 0.6292 | extracted lg_core | met |
-| ugf | ol.ugf_khz | at least 300 kHz | 373.6 | 406.7 | 330.4 | 348.7 | extracted lg_core | met (stretch) |
-| thd | thd.thd_dbc | at most -60 dBc | -79.79 | -76.1 | -80.3 | -63.17 | extracted lg_core | met |
-| thd_stretch | thd.thd_dbc | at most -70 dBc | -79.79 | -76.1 | -80.3 | -63.17 | extracted lg_core | missed (stretch) |
-| dynamic_range | noise.dr_db | at least 56 dB | 62.23 | 62.91 | 61.19 | 61.08 | extracted lg_core | met |
-| gain_vs_cm | cmsweep.gain_dev_db | at most 0.5 dB | 0.003422 | 0.003746 | 0.003401 | 0.0519 | extracted lg_core | met |
-| power | power.power_uw | at most 12 uW | 11.31 |  |  |  | extracted lg_core | met |
-| trim_range | trimrange.range_mv | at least 40 mV | 56.12 | 47.09 | 71.2 | 65.58 | extracted lg_core | met |
-| offset_trimmed_27c | trim.offset_27c_mv | at most 1 mV | 0.0265 to 0.6331 (40 samples) |  |  |  | extracted lg_core | met |
-| offset_trimmed_0c | trim.offset_0c_mv | at most 5 mV | 0.1164 to 0.7275 (40 samples) |  |  |  | extracted lg_core | met |
-| offset_trimmed_70c | trim.offset_70c_mv | at most 5 mV | 0.062 to 1.105 (40 samples) |  |  |  | extracted lg_core | met |
-| function_trim_typical | top.offset_after_trim_mv | at most 1 mV | 0.02313 to 0.3291 (5 samples) |  |  |  | extracted lg_core | met |
-| function_gain | top.gain_err_pct | at most 1 % | 0.3512 | 0.3775 | 0.4729 | 0.5471 | extracted lg_core | met |
-| startup | startup.settle_us | at most 500 us | 338.7 | 319.3 | 251.1 | 303.9 | extracted lg_core | met |
-| model_agreement | model.f3db_err_pct | at most 15 % | 0.3968 | 0.3195 | 0.73 | 2.357 | model, parameters from extracted lg_core | met |
+| dc_gain | ol.gain_db | at least 60 dB | 65.12 | 65.89 | 61.65 | 62.3 | extracted lg_core | met |
+| pm_closed_loop | stab.pm_dm_deg | at least 55 deg | 66.55 | 70.39 | 63.81 | 72.18 | extracted lg_core | met |
+| pm_cmfb | stab.pm_cm_deg | at least 45 deg | 76.87 | 74.92 | 66.38 | 80.12 | extracted lg_core | met |
+| gm_ratio | load.gm_ratio | at least 0.6 and at most 0.85 | 0.7967 | 0.8043 | 0.7594 | 0.6295 | extracted lg_core | met |
+| ugf | ol.ugf_khz | at least 300 kHz | 363.8 | 389.8 | 327 | 328.5 | extracted lg_core | met (stretch) |
+| thd | thd.thd_dbc | at most -60 dBc | -80.53 | -76.92 | -80.89 | -65.99 | extracted lg_core | met |
+| thd_stretch | thd.thd_dbc | at most -70 dBc | -80.53 | -76.92 | -80.89 | -65.99 | extracted lg_core | missed (stretch) |
+| dynamic_range | noise.dr_db | at least 56 dB | 62.47 | 63.07 | 61.47 | 61.42 | extracted lg_core | met |
+| gain_vs_cm | cmsweep.gain_dev_db | at most 0.5 dB | 0.002539 | 0.002791 | 0.002647 | 0.03018 | extracted lg_core | met |
+| power | power.power_uw | at most 12 uW | 11.27 |  |  |  | extracted lg_core | met |
+| trim_range | trimrange.range_mv | at least 40 mV | 58.2 | 49.83 | 72.37 | 64.67 | extracted lg_core | met |
+| offset_trimmed_27c | trim.offset_27c_mv | at most 1 mV | 0.0546 to 0.6142 (40 samples) |  |  |  | extracted lg_core | met |
+| offset_trimmed_0c | trim.offset_0c_mv | at most 5 mV | 0.0539 to 0.8778 (40 samples) |  |  |  | extracted lg_core | met |
+| offset_trimmed_70c | trim.offset_70c_mv | at most 5 mV | 0.1367 to 1.033 (40 samples) |  |  |  | extracted lg_core | met |
+| function_trim_typical | top.offset_after_trim_mv | at most 1 mV | 0.1168 to 0.393 (5 samples) |  |  |  | extracted lg_core | met |
+| function_gain | top.gain_err_pct | at most 1 % | 0.3234 | 0.3349 | 0.4418 | 0.5167 | extracted lg_core | met |
+| startup | startup.settle_us | at most 500 us | 378.1 | 347.4 | 271.9 | 401.3 | extracted lg_core | met |
+| model_agreement | model.f3db_err_pct | at most 15 % | 0.939 | 0.1587 | 1.452 | 0.9223 | model, parameters from extracted lg_core | met |
 | logic_bench | logic.failures | at most 0 | 0 |  |  |  | RTL and gates in Icarus | met |
 | logic_reset | logic.unknown_outputs | at most 0 | 0 |  |  |  | RTL and gates in Icarus | met |
 | flow_violations | flow.violations | at most 0 | 0 |  |  |  | routed FSM in OpenROAD | met |
@@ -70,23 +72,25 @@ is read by double injection at a break in its loop (Middlebrook). The table was 
 | dr10_close_decision | top_dr10.trim_code | at least 64 and at most 64 | 64 |  |  |  | extracted lg_core | met |
 | comparator_decisions | cmp.errors | at most 0 | 0 | 0 | 0 | 0 | schematic | met |
 | comparator_time | cmp.decide_us | at most 30 us | 0.6131 | 4.291 | 0.3745 | 0.7075 | schematic | met |
-| startup_slow_ramp | startup.settle_slow_us | at most 1500 us | 1060 | 1051 | 1054 | 1067 | extracted lg_core | met |
-| startup_o1_high | startup.settle_o1high_us | at most 500 us | 231 | 275.1 | 180 | 264.8 | extracted lg_core | met |
-| overload_recovery | startup.recover_us | at most 500 us | 97.22 | 84.85 | 77.87 | 120.8 | extracted lg_core | met |
-| dc_gain_mismatch | ol.gain_db | at least 60 dB | 64.71 to 65.16 (5 samples) |  |  |  | extracted lg_core | met |
-| pm_closed_loop_mismatch | stab.pm_dm_deg | at least 55 deg | 64.96 to 65.26 (5 samples) |  |  |  | extracted lg_core | met |
-| gm_ratio_mismatch | load.gm_ratio | at least 0.6 and at most 0.85 | 0.7903 to 0.8095 (5 samples) |  |  |  | extracted lg_core | met |
-| pm_source_loop | stab.pm_source_loop_deg | at least 45 deg | 70.33 | 107 | 75.36 | 91.74 | extracted lg_core | met |
-| headroom_bleed | load.vsd_bleed_mv | at least 150 mV | 317.6 | 413.1 | 198 | 319.5 | extracted lg_core | met |
-| headroom_input | load.vds_input_mv | at least 94 mV | 199.6 | 181.5 | 178.8 | 211 | extracted lg_core | met |
-| output_cm_error | cmsweep.out_cm_error_mv | at most 20 mV | 0.861 | 2.099 | 2.506 | 2.31 | extracted lg_core | met |
-| function_gain_mismatch | top.gain_err_pct | at most 1 % | 0.1591 to 0.4742 (5 samples) |  |  |  | extracted lg_core | met |
-| model_bandwidth | model.f3db_khz | at least 20 kHz | 30.58 | 23.13 | 41.57 | 23.13 | model, parameters from extracted lg_core | met |
-| closed_loop_bandwidth | ol.f3db_khz | at least 20 kHz | 30.69 | 23.15 | 41.57 | 22.24 | extracted lg_core | met |
-| pm_closed_loop_heavy | stab.pm_dm_deg | at least 45 deg | 55.98 | 61.12 | 52.23 | 62.17 | extracted lg_core | met |
-| pm_cmfb_heavy | stab.pm_cm_deg | at least 45 deg | 69.08 | 67.86 | 60.35 | 68.31 | extracted lg_core | met |
-| pm_cmfb_margin | stab.pm_cm_deg | at least 55 deg | 75.31 | 74.13 | 66.08 | 75.18 | extracted lg_core | met |
-| gm_cmfb_margin | stab.gm_cm_db | at least 10 dB | 7.904 | 8.157 | 9.158 | 6.677 | extracted lg_core | missed |
+| startup_slow_ramp | startup.settle_slow_us | at most 1500 us | 1061 | 971.8 | 1044 | 1081 | extracted lg_core | met |
+| startup_o1_high | startup.settle_o1high_us | at most 500 us | 218.7 | 275.7 | 177.6 | 266.2 | extracted lg_core | met |
+| overload_recovery | startup.recover_us | at most 500 us | 111.8 | 73.58 | 80.9 | 108.7 | extracted lg_core | met |
+| dc_gain_mismatch | ol.gain_db | at least 60 dB | 64.96 to 65.38 (5 samples) |  |  |  | extracted lg_core | met |
+| pm_closed_loop_mismatch | stab.pm_dm_deg | at least 55 deg | 66.49 to 66.74 (5 samples) |  |  |  | extracted lg_core | met |
+| gm_ratio_mismatch | load.gm_ratio | at least 0.6 and at most 0.85 | 0.7835 to 0.8068 (5 samples) |  |  |  | extracted lg_core | met |
+| pm_source_loop | stab.pm_source_loop_deg | at least 45 deg | 86.77 | 121.5 | 88.16 | 99.77 | extracted lg_core | met |
+| headroom_bleed | load.vsd_bleed_mv | at least 150 mV | 317.6 | 413.1 | 198 | 319.4 | extracted lg_core | met |
+| headroom_input | load.vds_input_mv | at least 94 mV | 213.5 | 181.9 | 207.7 | 179.7 | extracted lg_core | met |
+| output_cm_error | cmsweep.out_cm_error_mv | at most 20 mV | 1.029 | 2.922 | 1.577 | 1.48 | extracted lg_core | met |
+| function_gain_mismatch | top.gain_err_pct | at most 1 % | 0.1366 to 0.4475 (5 samples) |  |  |  | extracted lg_core | met |
+| function_gain_cm_low | top.gain_err_pct | at most 1 % | 0.3537 | 0.3626 | 0.479 | 0.5323 | extracted lg_core | met |
+| function_gain_cm_high | top.gain_err_pct | at most 1 % | 0.2998 | 0.3273 | 0.4214 | 0.9109 | extracted lg_core | met |
+| model_bandwidth | model.f3db_khz | at least 20 kHz | 39.27 | 30.12 | 52 | 29.64 | model, parameters from extracted lg_core | met |
+| closed_loop_bandwidth | ol.f3db_khz | at least 20 kHz | 39.64 | 30.32 | 52.34 | 29.23 | extracted lg_core | met |
+| pm_closed_loop_heavy | stab.pm_dm_deg | at least 45 deg | 56.54 | 61.05 | 53.7 | 63.18 | extracted lg_core | met |
+| pm_cmfb_heavy | stab.pm_cm_deg | at least 45 deg | 69.67 | 70.5 | 59.08 | 73.57 | extracted lg_core | met |
+| pm_cmfb_margin | stab.pm_cm_deg | at least 55 deg | 76.87 | 74.92 | 66.38 | 80.12 | extracted lg_core | met |
+| gm_cmfb_margin | stab.gm_cm_db | at least 10 dB | 7.877 | 7.287 | 8.775 | 7.146 | extracted lg_core | missed |
 | comparator_decisions_dvdd_high | cmp.errors | at most 0 |  | 0 |  | 0 | schematic | met |
 | comparator_time_dvdd_high | cmp.decide_us | at most 30 us |  | 4.445 |  | 0.6492 | schematic | met |
 | comparator_decisions_dvdd_low | cmp.errors | at most 0 |  |  | 0 |  | schematic | met |
@@ -99,26 +103,29 @@ fixed-seed samples at tt before trim.
 
 | figure | tt | ss_cold | ff_hot | ss_hot | unit |
 |---|---|---|---|---|---|
-| OTA input current at 70 C with the corner's process and AVDD, largest over input common modes 0.2 to 0.6 V | 3.735 | 34.85 | 0.04284 | 34.85 | nA |
+| OTA input current at 70 C with the corner's process and AVDD, largest over input common modes 0.2 to 0.6 V | 1.598 | 16.8 | 0.05674 | 16.8 | nA |
 
 | figure | samples | mean | sigma | largest magnitude | unit |
 |---|---|---|---|---|---|
-| input offset before trim at 27 C | 40 | -0.436 | 1.13 | 2.59 | mV |
+| input offset before trim at 27 C | 40 | -0.218 | 1.39 | 2.62 | mV |
 
 The drawn core's own configuration, `signoff run signoff/launchgain_core.toml` of the same commit,
 ends SIGNOFF PASS: DRC (KLayout and Magic) and LVS clean, extraction, the planted layout fault caught
-by LVS, and core.pm_dm_deg of 65.0, 69.4, 61.5 and 70.2 deg at tt, ss_cold, ff_hot and ss_hot on the
-extraction (at least 55). The layout is 546.5 x 503.0 um:
+by LVS, and core.pm_dm_deg of 66.6, 70.4, 63.8 and 72.2 deg at tt, ss_cold, ff_hot and ss_hot on the
+extraction (at least 55). The layout is 569.5 x 488.8 um:
 
 ![lg_core layout](doc/lg_core_layout.png)
 
 Outside CI, `make crossings` ran the short benches at the twelve crossings of the ranges on the
 extracted core of the same commit: every locked row holds at every crossing, and our output
-common-mode row holds (2.2 mV at most); the CMFB gain margin and the THD stretch limit are missed
-there as at the corners. `make trim300` of the same commit ran the trim bench over 300 samples on
-the extracted core: 300 of 300 within every trimmed-offset limit, worst 0.872 mV at 27 C. The
-records on the model (`make model-trim300`, `make model-gain-amplitude`, `make model-spectrum`)
-are of earlier commits and were not run again. All are recorded in `doc/design_notes.md`.
+common-mode row holds (2.6 mV at most); the CMFB gain margin and the THD stretch limit are missed
+there as at the corners. `make trim300` of commit 323e1ca, whose circuit differs only in Cf, which
+the trim bench's DC points do not see, ran the trim bench over 300 samples on the extracted core: 299 of 300 within every trimmed-offset limit, worst 0.769 mV at 27 C; the
+bench found no DC operating point for one step of sample 267, whose points from power-up are
+within every limit (`make trim-powerup`, listed in `signoff/pending`). The ol and noise benches with
+the pins at 0.2 V and 0.6 V (`--at incm=`) give a closed-loop band of 23.9 kHz or more and a dynamic
+range of 59.7 dB or more at the four corners. The records on the model (`make model-trim300`, `make
+model-gain-amplitude`, `make model-spectrum`) are of earlier commits and were not run again. All are recorded in `doc/design_notes.md`.
 
 ## Commands
 
@@ -148,7 +155,7 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff
 |---|---|---|---|
 | inp, inn | in | AVDD | signal, common mode 0.2 to 0.6 V |
 | outp, outn | out | AVDD | 0.8 Vpp differential full scale, common mode AVDD/2, 10 pF each |
-| iref | in | AVDD | 100 nA sunk by the macro |
+| iref | in | AVDD | 100 nA sunk by the macro; characterised at 100 nA only, see the datasheet's operating conditions |
 | test_mode | in | DVDD | high runs the trim search; low is normal operation and resets the FSM; must be low while DVDD comes up |
 | clk32k | in | DVDD | 32.768 kHz |
 | fuse[6:0] | in | DVDD | fused trim code, drives the DAC in normal mode |

@@ -395,6 +395,27 @@ trim300` (38 min with `-j 6`) gives every sample figures again:
 Eight samples needed the retry at one point each (two search steps, two closed-loop code steps and
 four trimmed points), and each retried point came back inside its window.
 
+On the extracted core with the half-width inputs, `make trim300` of commit 323e1ca (Cf 0.46 pF,
+which the bench's DC points do not see) gives 299 samples figures. The bench writes no value for a
+row when one sample fails, so each sample's printed figures were copied from its command.log into
+a values.csv of the same form for scripts/trim_yield.py; sample 267 counts as a failure:
+
+| row | limit | samples within | yield | worst |
+|---|---|---|---|---|
+| offset_trimmed_0c | 5 mV | 299 of 300 | 99.7 % | 0.919 mV, sample 146 |
+| offset_trimmed_27c | 1 mV | 299 of 300 | 99.7 % | 0.769 mV, sample 187 |
+| offset_trimmed_70c | 5 mV | 299 of 300 | 99.7 % | 1.279 mV, sample 173 |
+
+Three samples needed the retry at one trimmed point each (0 C, 0.72 V), and each came back inside its
+window. Sample 267's search ends at code 63, but its next DC step, the closed loop at code 64 for
+the offset before trim, finds no operating point: gmin stepping, source stepping and ngspice's
+transient operating point all fail, so its retry cannot start either. From power-up (`make
+trim-powerup` on the same run's netlist) that point settles with o1 316 mV under AVDD and -1.20 mV
+of offset, and at code 63 its trimmed points read at most 0.12, 0.29 and 0.19 mV at 27, 0 and 70 C
+over the supplies and, at 0 and 70 C, the input common modes 0.2 V, AVDD/2 and 0.6 V. The DC
+failure is a convergence failure of the step, not a state of the circuit; convergence from
+ngspice's own guess is the next step's work, and the sample stands in the pending list.
+
 ### Trimmed offset at the ends of the input common-mode range
 
 The source-bulk junctions of the bulk-driven inputs leak when hot, and Rin in parallel with Rf
@@ -1827,42 +1848,131 @@ example a push-pull stage or a pfet split so that o1 drives less gate.
 
 The design review (RV15) asks for margins beyond the rows: open-loop gain at least 62 dB,
 differential phase margin at least 60 deg and gm_ratio between 0.62 and 0.83, at every corner and
-crossing. The table reads them, with the other loop figures, from `signoff run
-signoff/launchgain.toml` (corners) and `make crossings` (crossings), both of commit 4636599 on the
-extracted core; each target is in brackets, the heavy columns are 20 pF loads with a 10 kOhm
-source, and thd is the worst of input common modes 0.2, 0.4 and 0.6 V.
+crossing. The table reads them, with the other loop figures, from `.ci/run` (corners) and `make
+crossings` (crossings), both of commit 1ec978d on the extracted core; each target is in brackets,
+the heavy columns are 20 pF loads with a 10 kOhm source, and thd is the worst of input common
+modes 0.2, 0.4 and 0.6 V.
 
 | corner | gain dB (62) | pm_dm (60) | gm_ratio (0.62-0.83) | pm_cm (55) | gm_cm dB (10) | pm_dm heavy (45) | pm_cm heavy (45) | pm_source (45) | f3db kHz (20) | ugf kHz (300) | thd dBc (-70) | cm error mV (20) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 64.8 | 65.0 | 0.797 | 75.3 | 7.9 | 56.0 | 69.1 | 70.3 | 30.7 | 373.6 | -79.8 | 0.86 |
-| ss_cold | 65.8 | 69.4 | 0.804 | 74.1 | 8.2 | 61.1 | 67.9 | 107.0 | 23.1 | 406.7 | -76.1 | 2.1 |
-| ff_hot | 61.1 | 61.5 | 0.759 | 66.1 | 9.2 | 52.2 | 60.4 | 75.4 | 41.6 | 330.4 | -80.3 | 2.5 |
-| ss_hot | 63.0 | 70.2 | 0.629 | 75.2 | 6.7 | 62.2 | 68.3 | 91.7 | 22.2 | 348.7 | -63.2 | 2.3 |
-| ff 072 0c | 65.0 | 68.8 | 0.803 | 78.0 | 7.7 | 59.9 | 71.5 | 71.7 | 22.7 | 395.9 | -74.8 | 1.3 |
-| ff 072 70c | 61.8 | 70.3 | 0.758 | 74.3 | 7.6 | 62.0 | 67.6 | 84.4 | 22.6 | 337.5 | -68.6 | 2.1 |
-| ff 088 0c | 65.0 | 70.0 | 0.803 | 80.3 | 8 | 61.3 | 74.4 | 65.2 | 22.4 | 386.7 | -85.6 | 1.1 |
-| ff 088 70c | 62.2 | 70.2 | 0.759 | 77.5 | 7.9 | 61.8 | 71.2 | 72.0 | 22.2 | 330.2 | -80.6 | 0.99 |
-| ss 072 0c | 64.4 | 59.4 | 0.804 | 68.7 | 9.8 | 50.2 | 62.7 | 113.1 | 44.5 | 404.0 | -75.6 | 2.2 |
-| ss 072 70c | 61.9 | 60.5 | 0.629 | 67.1 | -34.1 | 51.5 | 60.6 | 82.0 | 43.4 | 349.1 | -65.2 | 0.65 |
-| ss 088 0c | 65.3 | 59.6 | 0.798 | 72.3 | 9.1 | 50.2 | 66.1 | 87.0 | 43.5 | 400.4 | -87.1 | 1.4 |
-| ss 088 70c | 62.0 | 60.7 | 0.629 | 69.8 | 8.4 | 51.7 | 63.9 | 72.4 | 42.9 | 341.6 | -81.1 | 0.8 |
-| tt 072 0c | 65.2 | 64.5 | 0.805 | 72.8 | 8.3 | 55.4 | 66.2 | 84.0 | 31.1 | 401.6 | -75.5 | 1.4 |
-| tt 072 70c | 63.1 | 65.8 | 0.75 | 72.8 | 7.6 | 57.0 | 66.4 | 75.1 | 30.8 | 343.3 | -68.4 | 1.2 |
-| tt 088 0c | 65.2 | 65.5 | 0.803 | 76.6 | 8.4 | 56.5 | 70.6 | 71.6 | 30.4 | 392.6 | -86.4 | 1.2 |
-| tt 088 70c | 63.3 | 65.8 | 0.751 | 74.6 | 7.7 | 57.0 | 68.7 | 67.2 | 30.2 | 335.8 | -81.8 | 0.78 |
+| tt | 65.1 | 66.6 | 0.797 | 76.9 | 7.88 | 56.5 | 69.7 | 86.8 | 39.6 | 363.8 | -80.5 | 1 |
+| ss_cold | 65.9 | 70.4 | 0.804 | 74.9 | 7.29 | 61.0 | 70.5 | 121.5 | 30.3 | 389.8 | -76.9 | 2.9 |
+| ff_hot | 61.6 | 63.8 | 0.759 | 66.4 | 8.77 | 53.7 | 59.1 | 88.2 | 52.3 | 327.0 | -80.9 | 1.6 |
+| ss_hot | 62.3 | 72.2 | 0.629 | 80.1 | 7.15 | 63.2 | 73.6 | 99.8 | 29.2 | 328.5 | -66.0 | 1.5 |
+| ff 072 0c | 64.7 | 70.4 | 0.803 | 81.4 | 8.14 | 60.7 | 74.3 | 88.7 | 29.7 | 376.4 | -75.2 | 1.9 |
+| ff 072 70c | 61.0 | 72.5 | 0.758 | 79.6 | 8.8 | 63.4 | 73.1 | 102.5 | 28.9 | 313.7 | -69.1 | 2.6 |
+| ff 088 0c | 64.9 | 71.9 | 0.803 | 82.5 | 8.41 | 62.3 | 76.4 | 83.3 | 29.1 | 371.1 | -86.1 | 1.5 |
+| ff 088 70c | 61.7 | 72.9 | 0.759 | 80.5 | 8.85 | 63.8 | 74.1 | 99.9 | 28.4 | 310.5 | -80.8 | 2.3 |
+| ss 072 0c | 65.9 | 61.3 | 0.804 | 62.7 | -50.6 | 51.0 | 55.5 | 119.7 | 57.8 | 403.9 | -77.1 | 2 |
+| ss 072 70c | 62.3 | 63.1 | 0.63 | 65.8 | 7.58 | 53.1 | 58.0 | 100.9 | 54.6 | 342.6 | -66.2 | 0.81 |
+| ss 088 0c | 66.3 | 60.5 | 0.798 | 70.7 | -59.4 | 49.9 | 63.0 | 93.4 | 56.8 | 403.6 | -88.3 | 0.87 |
+| ss 088 70c | 62.6 | 63.3 | 0.629 | 68.7 | 7.87 | 53.4 | 61.4 | 87.3 | 54.6 | 338.7 | -81.9 | 0.61 |
+| tt 072 0c | 65.6 | 65.6 | 0.805 | 73.6 | 7.54 | 55.5 | 65.7 | 100.7 | 40.5 | 392.0 | -76.4 | 1.6 |
+| tt 072 70c | 62.9 | 68.0 | 0.751 | 74.5 | 7.72 | 58.4 | 67.3 | 91.2 | 39.2 | 329.1 | -69.8 | 1.3 |
+| tt 088 0c | 65.7 | 66.8 | 0.803 | 78.0 | 8.21 | 56.7 | 71.1 | 85.8 | 39.5 | 386.9 | -87.3 | 1.1 |
+| tt 088 70c | 63.4 | 67.9 | 0.751 | 75.7 | 7.8 | 58.2 | 68.8 | 85.5 | 38.4 | 325.3 | -82.4 | 1.1 |
 
 - gm_ratio holds 0.629 to 0.805 everywhere.
-- The open-loop gain misses 62 dB at ff_hot (61.1 dB), at ff, 0.72 V, 70 C (61.8 dB) and at ss,
-  0.72 V, 70 C (61.9 dB). It is set by the second stage at L=4; L=5 and L=6 reach 62 dB at ff_hot
+- The differential margin holds 60 deg everywhere, 60.5 deg least at ss, 0.88 V, 0 C with the
+  passives low, where Cf is smallest and gives the least lead; with Cf at 0.46 pF it was 56.9 deg
+  there ("The input range at 70 C").
+- The open-loop gain misses 62 dB at ff_hot (61.6 dB), at ff, 0.72 V, 70 C (61.0 dB) and at ff,
+  0.88 V, 70 C (61.7 dB). It is set by the second stage at L=4; L=5 and L=6 reach 62 dB at ff_hot
   but take the unity gain under 300 kHz or the differential margin at ff_hot to 55.7 deg
   ("THD and open-loop gain" and "The o1 wiring and the second stage on the extracted core"
-  above), so the gain is the margin given up for the stretch unity gain.
-- The differential margin misses 60 deg at ss, 0.72 V, 0 C (59.4 deg) and ss, 0.88 V, 0 C (59.6
-  deg), slow and cold with the passives low, where Cf is smallest and gives the least lead. A
-  larger Cf would give more lead there and less closed-loop band at ss_hot (22.2 kHz against 20),
-  the trade measured in "The closed loop misses 20 kHz at the slow corners" above; it was not run
-  again on this circuit.
-- Both stand in the pending list.
+  above), so the gain is the margin given up for the stretch unity gain. It stands in the pending
+  list.
+- At ss, 0.72 and 0.88 V, 0 C the CMFB loop's phase passes -180 deg at 2.6 to 3.8 kHz, below its
+  crossing, where its gain is still 41 to 59 dB; the bench prints that gain as a negative margin.
+
+## The input range at 70 C
+
+### The 1 kHz gain at ss_hot with the input common mode at 0.6 V
+
+The whole-circuit rows read the 1 kHz gain only with the inputs at AVDD/2. With the input common
+mode moved to 0.6 V after the trim search, the circuit of commit 077f300 read 1.25 % under 4 at
+ss_hot, against the 1 % of function_gain; at AVDD/2 it read 0.55 % and at 0.2 V 0.56 %, and tt,
+ss_cold and ff_hot read 0.52 % or less at both ends.
+
+Cause. At 70 C with the pins at 0.6 V the OTA inputs sit near 0.55 V, and the source-bulk
+junctions of the bulk-driven inputs and their gate replicas conduct: 34.9 nA a side at ss, 0.72 V,
+the reported input current of that commit. Their differential conductance at 1 kHz, about 0.92 uS
+against 49 nS at 0.36 V, sits beside Rin || Rf (1.84 MOhm at ss_hot) and raises the noise gain from
+about 5 to about 13, so the loop gain at 1 kHz falls by the same factor. The gain error is close to
+the noise gain over the OTA's gain at 1 kHz, plus about 0.1 % from Cf. The junction current limits
+itself through its own drop across Rin || Rf, so the conductance, not the current, sets the loss.
+
+Bench. `benches/top_circuit.inc` takes incm_after: the search runs with the inputs at AVDD/2, as the
+trim procedure says, and after the offset window the input common mode moves to incm_after in 20 us,
+before the 1 kHz sine. Our rows function_gain_cm_low and function_gain_cm_high hold the gain
+against 4 to 1 % at every corner with the input at 0.2 V and 0.6 V.
+
+Attempts, each on a scratch copy of commit 077f300. The figure is the closed-loop gain at 1 kHz
+against 4 from a small-signal run at ss_hot with the pins at 0.6 V, 1.10 % on that commit; the
+whole-circuit bench reads about 1.13 times as much, because the full-scale sine compresses there.
+
+| attempt | gain error, ss_hot, 0.6 V | what else moved |
+|---|---|---|
+| 1: inputs and replicas at half the width (W=200) | 1.00 % | vg 0.093 V under AVDD at ff_hot; closed loop 20.2 kHz at ss_hot with Cf 0.76 pF |
+| 2: W=400, the sense pair compares o1 with vg less a fixed shift, three shifts | 1.00, 0.97 and 0.95 % | open-loop gain at ss_hot 62.97, 62.45 and 62.05 dB, as each shift lowers the input VDS |
+| 3: inputs at L=6, three runs | moved little; figures not kept | |
+| 4: W=100 with the vg-referenced source bias | 0.78 % | the source-bias loop's gain fell under 0 dB at ff_hot |
+| 5: W=200 with the vg-referenced source bias, Cf 0.46 pF | 0.80 % (whole circuit 0.91 %) | the source-bias loop gave no figure at ss_cold: its sense pair ran 0.45 against 0.35 uA |
+| 6: attempt 5 with the fixed sink at 29 fingers (kept) | whole circuit 0.88 % | |
+
+Fix: attempt 6, with Cf sized again on the crossings:
+- The inputs and their replicas are half as wide (W=200, 16 fingers), so the forward-biased source
+  junction has half the area, and each input well shrinks from 3100 to 1708 um^2.
+- The source-bias loop holds vg 0.07 V above the o1 common mode instead of vs 0.17 V under it. Since
+  vs = vg - VGS and a rising input common mode lowers VGS through the body, vs now rises with the
+  input and the junctions' forward bias at the top of the range is lower than with a fixed o1 - vs.
+  With vg tied to o1, vg also keeps its headroom under AVDD at ff_hot, where the narrower inputs
+  need more VGS. The 50 nA shift current flows from vg through 1.4 MOhm into its own sink.
+- The fixed sink is 29 fingers (1.6 uA), so the sense pair sits at balance; at 30 it ran 0.45
+  against 0.35 uA and its loop lost its gain at ss_cold (attempt 5).
+- Cf is 0.55 pF (16.5 um square). With the smaller input wells the closed loop follows the Rf Cf
+  pole, and 0.76 pF left 20.2 kHz at ss_hot (attempt 1). Attempt 6 kept 0.46 pF (15 um), but `make
+  crossings` of its commit, ad0d03b, read 57.6 and 56.9 deg of differential margin at ss, 0.72 and
+  0.88 V, 0 C with the passives low, where the design review asks for 60. On scratch copies with
+  the extracted core, 16.5 um gives 61.3 and 60.5 deg there and 23.9 kHz of closed-loop band at
+  ss_hot with the pins at 0.6 V; 18 um gives 63.3 and 62.4 deg but 20.2 kHz. The Rf Cf pole is
+  then at 36 kHz, 28 kHz with the passives high. The input capacitance fell too (CIN 2.74 against
+  5.23 pF a side at tt, model bench), so the loop's high-frequency feedback factor Cf/(Cf + CIN)
+  moves from 0.12 to 0.16 (model bench's CF).
+
+Figures of the fixed circuit, from `.ci/run` of commit 1ec978d on a clean clone (extracted core,
+the other blocks as schematics), against those of commit 4636599, the last whole run before:
+
+| figure | before | after |
+|---|---|---|
+| gain error at 0.6 V, worst corner (ss_hot) | 1.25 % (077f300) | 0.911 % |
+| gain error at 0.2 V, worst corner (ss_hot) | 0.56 % (077f300) | 0.532 % |
+| OTA input current at 70 C, ss, 0.72 V | 34.85 nA | 16.8 nA |
+| THD at ss_hot | -63.17 dBc | -65.99 dBc |
+| gain against input common mode, ss_hot | 0.0519 dB | 0.0302 dB |
+| closed-loop -3 dB frequency, least corner (ss_hot) | 22.24 kHz | 29.23 kHz |
+| differential phase margin, least corner (ff_hot) | 61.46 deg | 63.81 deg |
+| CMFB gain margin at tt, ss_cold, ff_hot, ss_hot | 7.90, 8.16, 9.16, 6.68 dB | 7.88, 7.29, 8.78, 7.15 dB |
+| output swing at ss_hot, model bench's VSWING | 0.190 V | 0.192 V |
+| start-up at ss_hot | 303.9 us | 401.3 us |
+| input offset before trim, sigma over 40 samples | 1.13 mV | 1.39 mV |
+| power at tt | 11.31 uW | 11.27 uW |
+
+The worst CMFB gain margin rises by 0.5 dB, while ss_cold and ff_hot lose 0.9 and 0.4 dB; the loop
+is the next step's work (architecture, "Beyond the specification"). Start-up at ss_hot is slower and
+holds the 500 us; its cause was not separated by a run. The offset before trim spreads more
+because the input devices have half the area; every trimmed-offset row holds.
+
+### The DR10 case after the narrower inputs
+
+The whole run of commit ad0d03b ended the DR10 case at code 63. The case injected 0.378 nA into o1n,
+calibrated on the earlier circuit. The same DC sweeps of the injected current in the trim bench's
+circuit on the new extracted core (the case's comment gives them) put the first trial's
+crossing at 0.088 nA and the step to code 65 at 5.890 nA, so 0.378 nA was 0.049 LSB above the DC
+boundary, and the transient search, which starts each bit from balance, cleared the MSB there. The
+case now injects 0.677 nA, 0.1 LSB on the keep side as the design review's DR10 asks, and ends at
+code 64 (`signoff sim signoff/launchgain.toml top_dr10 --corner tt --samples 0`). The search's own
+boundary thus sits between 0.049 and 0.1 LSB above the DC one.
 
 ## Run times
 
@@ -1884,3 +1994,8 @@ The whole run of commit 4636599 with `-j 8` took 548 s for the rows, alone on th
 s for the four faults, while `make crossings` of the same commit (`-j 6`) shared it;
 `signoff run signoff/launchgain_core.toml` took about 2 min with `-j 2` beside `make trim300`.
 `make trim300` of the same commit took 38 min with `-j 6`.
+
+`.ci/run` of commit 1ec978d on a clean clone took 38 min from start to end: 1374 s for the rows
+and 849 s for the four faults with `-j 8`, while `make trim300` (`-j 4`), `make crossings` (`-j 3`)
+and two short sweeps shared the machine, so it does not show CI's time alone. `make trim300` of
+commit 323e1ca took 87 min with `-j 4` on the shared machine.
