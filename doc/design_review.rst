@@ -391,8 +391,8 @@ results are from the runs named in the previous section.
        may have too little headroom to carry its tail.
      - serious
      - Not held. The sense pair is W/L 64 at 0.4 uA a half, sized for its lowest VGS with o1 at 0.30
-       V at ss, 0.72 V, 0 C. There the source-bias loop reads 113.1 deg from one falling crossing
-       and the input devices keep 150.2 mV of VDS against 94 mV.
+       V at ss, 0.72 V, 0 C. There the source-bias loop reads 119.7 deg from one falling crossing
+       and the input devices keep 194.7 mV of VDS against 94 mV.
      - pm_source_loop and headroom_input at the crossings
    * - RV18
      - The lead resistor XRg makes the sense path resonant, and the CMFB loop's gain margin is
