@@ -1999,5 +1999,6 @@ s for the four faults, while `make crossings` of the same commit (`-j 6`) shared
 and 849 s for the four faults with `-j 8`, while `make trim300` (`-j 4`), `make crossings` (`-j 3`)
 and two short sweeps shared the machine, so it does not show CI's time alone. `make trim300` of
 commit 323e1ca took 87 min with `-j 4` on the shared machine.
+
 `.ci/run` of commit ee26459, the same circuit, alone on the machine on a clean clone, took 20 min:
 679 s for the rows and 458 s for the four faults with `-j 8`.
