@@ -4,7 +4,7 @@
 * bulk-driven, each in its own isolated p-well that is the input; L=4 because the Early voltage of
 * shorter lvt devices took most of A1. Drains are the outer strips, so the source junction that a high
 * input common mode forward-biases is the eight shared inner strips. W=200 halves that junction against
-* W=400, whose conductance at 0.6 V and 70 C (about 1 uS a side) took 0.6 % of the closed-loop gain.
+* W=400, whose conductance at 0.6 V and 70 C (about 1 uS a side) took 0.7 % of the closed-loop gain.
 Xmip o1p vg vs vinp sky130_fd_pr__nfet_01v8_lvt w=200 l=4 nf=16 as=29 ad=32.62 ps=204.64 pd=230.22 ; 0.8 uA at VGS near 0.29 V
 Xmin o1n vg vs vinn sky130_fd_pr__nfet_01v8_lvt w=200 l=4 nf=16 as=29 ad=32.62 ps=204.64 pd=230.22 ; matches Xmip
 
@@ -46,11 +46,13 @@ Xmeq o1p eq o1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.4
 * lowers VGS through the body, which lifts vs with it and keeps the input junctions' forward bias
 * lower at the top of the range than a fixed o1 - vs would. With vg tied to o1, vg also keeps its
 * headroom under AVDD at ff_hot, where the narrower inputs need more VGS.
-* The fixed sink takes the input and replica currents (2.0 uA) less the 0.4 uA that the vs half of the
-* sense pair carries, so the pair sits at balance; at 30 fingers the pair ran 0.45 against 0.35 uA and
-* the loop gain fell under 0 dB at ss_cold. The loop gain is the impedance at vs times the pair's gm.
-* The tail scales with the input current, and the sink runs at L=8 to lower its drain conductance.
-Xmsf vs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=125.72 l=8 nf=29 as=19.45 ad=18.23 ps=143.1 pd=134.2 ; 1.6 uA at its VDS
+* The fixed sink takes most of the input and replica currents (1.95 uA at tt); the vs half of the
+* sense pair takes the rest, 0.19 of its 0.76 uA tail at tt. At ss_cold o1 sits low, the tail keeps
+* only 0.25 uA and the pair runs near balance (0.14 against 0.11 uA), where the loop's DC gain is
+* lowest (3 to 6 dB); at 30 fingers it fell under 0 dB there. The loop gain is the impedance at vs
+* times the pair's gm. The tail scales with the input current, and the sink runs at L=8 to lower its
+* drain conductance.
+Xmsf vs vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=125.72 l=8 nf=29 as=19.45 ad=18.23 ps=143.1 pd=134.2 ; 1.77 uA at tt
 Xmst vt vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=8 as=5.8 ad=4.64 ps=42.9 pd=34.32 ; 0.8 uA sense tail, doubled with the input current
 * sense pair: o1 common mode against vg - 0.07 V
 * The vs-side drains come out as vs_return, joined to vs in lg_ota, so that the loop can be broken
@@ -67,7 +69,7 @@ Xmpsh vg vbp avdd avdd sky130_fd_pr__pfet_01v8_lvt w=64 l=16 nf=32 as=9.86 ad=9.
 XRsh1 vg nsh vss sky130_fd_pr__res_xhigh_po_0p35 l=94.8
 XRsh2 nsh vsh vss sky130_fd_pr__res_xhigh_po_0p35 l=94.8
 Xmssh vsh vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 50 nA, the density of Xmsf
-XCvsh vsh vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; with Rsh a lag near 35 kHz
+XCvsh vsh vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; with Rsh a lag near 35 kHz on the sense reference, 3.5 times the loop's 10 kHz crossing at tt
 * small beside the inputs' source capacitance (tens of pF), which sets the pole on vs
 XCvs vs vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends

@@ -92,10 +92,14 @@ meas tran ins_int integ v(ins) from=5.5m to=6.5m
 meas tran inc_int integ v(inc) from=5.5m to=6.5m
 let gain = sqrt(outs_int^2 + outc_int^2) / sqrt(ins_int^2 + inc_int^2)
 let gain_err = abs(gain / 4 - 1) * 100
+* the pins' common mode over the same window, so each run shows the common mode its gain was read at
+let pin_cm = (v(inp) + v(inn)) / 2
+meas tran input_cm avg pin_cm from=5.5m to=6.5m
 
 echo "trim_done = $&done_flag"
 echo "trim_code = $&code"
 echo "offset_after_trim_mv = $&offset_mv"
 echo "gain = $&gain"
 echo "gain_err_pct = $&gain_err"
+echo "input_cm = $&input_cm"
 .endc

@@ -1905,7 +1905,10 @@ itself through its own drop across Rin || Rf, so the conductance, not the curren
 Bench. `benches/top_circuit.inc` takes incm_after: the search runs with the inputs at AVDD/2, as the
 trim procedure says, and after the offset window the input common mode moves to incm_after in 20 us,
 before the 1 kHz sine. Our rows function_gain_cm_low and function_gain_cm_high hold the gain
-against 4 to 1 % at every corner with the input at 0.2 V and 0.6 V.
+against 4 to 1 % at every corner with the input at 0.2 V and 0.6 V. The bench prints the pins'
+common mode over the gain window (top.input_cm), 0.59998 V at tt with incm_after=0.6 (`signoff sim
+signoff/launchgain.toml top --corner tt --samples 0 --at incm_after=0.6`), so each run shows where
+its gain was read.
 
 Attempts, each on a scratch copy of commit 077f300. The figure is the closed-loop gain at 1 kHz
 against 4 from a small-signal run at ss_hot with the pins at 0.6 V, 1.10 % on that commit; the
@@ -1928,8 +1931,12 @@ Fix: attempt 6, with Cf sized again on the crossings:
   input and the junctions' forward bias at the top of the range is lower than with a fixed o1 - vs.
   With vg tied to o1, vg also keeps its headroom under AVDD at ff_hot, where the narrower inputs
   need more VGS. The 50 nA shift current flows from vg through 1.4 MOhm into its own sink.
-- The fixed sink is 29 fingers (1.6 uA), so the sense pair sits at balance; at 30 it ran 0.45
-  against 0.35 uA and its loop lost its gain at ss_cold (attempt 5).
+- The fixed sink is 29 fingers, 1.77 uA at tt, where the vs half of the sense pair takes 0.19 of
+  its 0.76 uA tail. At ss_cold o1 sits low and the tail keeps only 0.25 uA, as on commit 077f300
+  (0.25 uA there too); the pair then runs near balance (0.14 against 0.11 uA) and the loop's DC gain
+  is 3 to 6 dB over the three input common modes, with its crossing at 1.6 to 2.8 kHz and 121 to
+  138 deg of margin. At 30 fingers the loop lost its unity crossing at ss_cold (attempt 5). These
+  currents are operating points of the ol bench's decks of commit 1ec978d and 077f300, read here.
 - Cf is 0.55 pF (16.5 um square). With the smaller input wells the closed loop follows the Rf Cf
   pole, and 0.76 pF left 20.2 kHz at ss_hot (attempt 1). Attempt 6 kept 0.46 pF (15 um), but `make
   crossings` of its commit, ad0d03b, read 57.6 and 56.9 deg of differential margin at ss, 0.72 and
