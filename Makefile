@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 NGSPICE ?= ngspice
 JOBS    ?= $(shell nproc)
 
-.PHONY: all netlists layout extracted picture sim check test pending crossings clean trim300 trim-powerup datasheet-sweep datasheet flow \
+.PHONY: all netlists layout layout-rules extracted picture sim check test pending crossings clean trim300 trim-powerup datasheet-sweep datasheet flow \
   logic model-trim300 model-gain-amplitude model-spectrum
 
 all: rtl netlists layout extracted
@@ -40,6 +40,10 @@ extracted: build/layout/lg_core_extracted.spice
 build/layout/lg_core_extracted.spice: build/layout/lg_core.gds scripts/merge_fingers.py analog/lg_core.spice layout/extract.toml
 	$(SIGNOFF) extract layout/extract.toml lg_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/lg_core.spice analog/lg_core.spice $@
+
+# the kit's rule licon.15, which the sign-off's DRC deck leaves out, on the drawn core
+layout-rules: build/layout/lg_core.gds
+	$(PYTHON_EXE) scripts/layout_rules.py $<
 
 picture: build/layout/lg_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/lg_core_layout.png
@@ -132,7 +136,7 @@ model-spectrum: $(MODEL_TT)
 	$(PYTHON) scripts/model_records.py spectrum $(MODEL_TT) build/model_spectrum.csv
 
 # SIGN-OFF
-test: all
+test: all layout-rules
 	$(PYTHON) -m pytest -q tests
 	ngspice -b tests/cases/bench_arithmetic.sp > build/bench_arithmetic.log 2>&1 || { tail -n 20 build/bench_arithmetic.log; exit 1; }
 	grep -x 'failures = 0' build/bench_arithmetic.log

@@ -301,7 +301,11 @@ def draw_row(drawing, regions, gates, device, left, bottom):
         drawing.cut("mcon", centre, head + 0.085, 0.17)
         drawing.box("li", centre - 0.165, head - 0.08, centre + 0.165, head + 0.25)
         columns.append(Column(net, centre, head - 0.06, top=head + 0.23, gate=True))
-    drawing.box("npc", left + dummy[0] - 0.1, head - 0.1, right - dummy[1] + 0.1, head + 0.27)
+    # npc encloses every gate contact by 0.1 um (licon.15); a gate under 0.17 um long has a contact
+    # wider than its poly, so the contact, not the poly, sets the box's ends
+    spans = [(min(origin, origin + length / 2 - 0.085), max(origin + length, origin + length / 2 + 0.085))
+            for origin, length, _ in poly]
+    drawing.box("npc", min(low for low, _ in spans) - 0.1, head - 0.1, max(high for _, high in spans) + 0.1, head + 0.27)
 
     # implants and threshold
     drawing.box("psdm" if model.startswith("pfet") else "nsdm", left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)

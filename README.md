@@ -112,7 +112,10 @@ fixed-seed samples at tt before trim.
 The drawn core's own configuration, `signoff run signoff/launchgain_core.toml` of the same commit,
 ends SIGNOFF PASS: DRC (KLayout and Magic) and LVS clean, extraction, the planted layout fault caught
 by LVS, and core.pm_dm_deg of 66.6, 70.4, 63.8 and 72.2 deg at tt, ss_cold, ff_hot and ss_hot on the
-extraction (at least 55). The layout is 569.5 x 488.8 um:
+extraction (at least 55). The kit's rule licon.15 (npc around each poly contact), which the
+sign-off's KLayout deck leaves out, is held by `make layout-rules` in `make check`. The layout now
+differs from that of 1ec978d in npc alone, and its extraction equals 1ec978d's line for line, so the
+figures above stand for it. The layout is 569.5 x 488.8 um:
 
 ![lg_core layout](doc/lg_core_layout.png)
 
@@ -133,8 +136,9 @@ model-gain-amplitude`, `make model-spectrum`) are of earlier commits and were no
 |---|---|
 | `make` | builds everything from source: the FSM's co-simulation image (Icarus), a Yosys synthesis check of the RTL, checks that the generated DAC and core netlists match their generators, the layout of lg_core (`build/layout/lg_core.gds`) and its merged extraction (`build/layout/lg_core_extracted.spice`) |
 | `make picture` | renders the layout to `doc/lg_core_layout.png` |
+| `make layout-rules` | holds the drawn core to the kit's rule licon.15 (npc encloses each poly contact by 0.1 um), which the sign-off's DRC deck leaves out (also part of `make check`) |
 | `make sim` | runs the whole circuit at typical (power-up, trim search through comparator, level shifter and FSM, fuse, release, 1 kHz amplification) and prints its results table |
-| `make check` | the test command: unit tests of the measurement scripts, the FSM smoke test, then `signoff run` on `signoff/launchgain.toml` and on `signoff/launchgain_core.toml` (the drawn core), then the open items |
+| `make check` | the test command: the layout rule licon.15, unit tests of the measurement scripts, the FSM smoke test, then `signoff run` on `signoff/launchgain.toml` and on `signoff/launchgain_core.toml` (the drawn core), then the open items |
 | `make crossings` | outside CI: the short benches at the twelve crossings of process, AVDD and temperature, with the passives against the transistors and DVDD opposite AVDD |
 | `make trim300` | outside CI: the trim bench over 300 fixed-seed samples at tt, and its yield |
 | `make logic` | the logic bench: the trim search on the model (48 cases) and the reset test on the RTL and the gate netlist (also the `logic` bench) |

@@ -318,7 +318,8 @@ isolated p-wells in deep n-well (ABBA), each holding its share of the input devi
 Each o1 n-well holds its diode, the crossed partner of the other side and the second-stage device,
 with dummies, so that the cross-to-diode ratio and the second-stage mirror ratio are ratios of
 matched devices. The Miller capacitors are MIM over the second stage. The core is DRC clean in
-KLayout and Magic, matches its schematic in LVS, and every row marked "extracted lg_core" simulates
+the kit's KLayout deck, in Magic's rules and in the kit's rule licon.15, which that deck leaves out
+(`make layout-rules`), matches its schematic in LVS, and every row marked "extracted lg_core" simulates
 Magic's capacitance extraction. The feedback network, DAC, bias, comparator and level shifter are
 not drawn and are simulated as schematics with estimated wire loads.
 
