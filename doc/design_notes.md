@@ -895,12 +895,13 @@ both netlists give 64.5 dB. A bench on the merged netlist runs in about the time
 - The number of rows in a stack was taken from the longest L in it, which would have drawn each o1
   well in fifteen rows and two rings once the loads went to L=20. It now comes from the length of
   every finger (seven rows, one ring).
-- In the rows of the two equalising switches, npc enclosed the outer gate contacts by 0.09 um,
-  where the kit's rule licon.15 asks 0.1 um. The strip ended 0.1 um past the first and last poly,
-  and a 0.15 um gate carries a 0.17 um contact. It now ends 0.1 um past each gate's poly or contact,
-  whichever reaches further. The sign-off's KLayout deck (sky130A_mr.drc) has no licon.15 and
-  Magic's rules did not report it, so `make layout-rules`, part of `make check`, holds it; the
-  planted fault npc_short_of_gate_contacts shows that it reports the 0.09 um.
+- In the rows of the two equalising switches, npc enclosed the outer gate contacts by 0.09 um (`make
+  layout-rules` on the layout of 3dde396, four markers), where the kit's rule licon.15 asks 0.1 um.
+  The strip ended 0.1 um past the first and last poly, and a 0.15 um gate carries a 0.17 um contact.
+  It now ends 0.1 um past each gate's poly or contact, whichever reaches further. The sign-off's
+  KLayout deck (sky130A_mr.drc) has no licon.15 and Magic's rules did not report it, so `make
+  layout-rules`, part of `make check`, holds it; the planted fault npc_short_of_gate_contacts shows
+  that it reports the 0.09 um.
 
 ## Headroom (DR3) and the o1 well bias window (RV2)
 
